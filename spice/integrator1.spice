@@ -1,0 +1,39 @@
+* integrator1
+
+* First integrator with its sampling switches, Cs1 = 2 pF and Ci1 = 8 pF per
+* side. Every NMOS sits in the isolated p-well (body vssq) and every PMOS has
+* its body on vdnw, so no device of this level has the substrate as its body.
+.subckt integrator1 vinp vinn refp refn cm cmi cmo outp outn
++ p1 p1b p2 p2b p1e p1eb p2e p2eb inen inenb tsten tstenb rpen rpenb rnen rnenb
++ ib vdda vssa vssq vdnw vsub
+
+* input and test switches
+xinp vinp bp inen inenb vssq vdnw tg_sample
+xinn vinn bn inen inenb vssq vdnw tg_sample
+xtstp cm bp tsten tstenb vssq vdnw tg_sample
+xtstn cm bn tsten tstenb vssq vdnw tg_sample
+
+* reference switches
+xrpp refp bp rpen rpenb vssq vdnw tg_sample
+xrpn refn bn rpen rpenb vssq vdnw tg_sample
+xrnp refn bp rnen rnenb vssq vdnw tg_sample
+xrnn refp bn rnen rnenb vssq vdnw tg_sample
+
+* top-plate switches
+xtop1p tp cmi p1e p1eb vssq vdnw tg_top
+xtop1n tn cmi p1e p1eb vssq vdnw tg_top
+xtop2p tp sp p2e p2eb vssq vdnw tg_top
+xtop2n tn sn p2e p2eb vssq vdnw tg_top
+
+* capacitor arrays
+xcaps tp bp tn bn sp outn sn outp vssq caps1
+
+* amplifier and common-mode feedback
+xota sp sn outp outn cmfb vbcm ib vdda vssa vssq vdnw ota1
+xcmfb outp outn cmfb vbcm cmo p1 p1b p2 p2b vdda vssa vssq vdnw cmfb1
+
+* estimated wires and wells
+xwota sp sn outp outn vsub int1_loads
+xwcap tp tn bp bn vsub int1_plates
+xwell vssq vdnw vsub int1_wells
+.ends integrator1
