@@ -1,0 +1,1 @@
+"""Cactra measurement code."""

@@ -1,0 +1,105 @@
+"""Figures of the dc and testmode benches."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bitstream, decimate
+
+DC_INPUT_V = 0.3
+WORD_BITS = 16
+
+
+def run_folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def show(name, value):
+    print(f"{name} = {value:.7g}")
+
+
+def read_bits(name):
+    path = run_folder() / name
+    bits = bitstream.clocked_bits(path, supply())
+    print(f"{name}: {bits.size} clocks read")
+    return bits
+
+
+def tester_word(path, vdd):
+    """The tester's word from a wrdata file of v(w0) ... v(w15) and v(word_valid), at the end of the run."""
+    signals = bitstream.read_wrdata(path)
+    if len(signals) != WORD_BITS + 1:
+        raise ValueError(f"{path}: {len(signals)} signals, and w0 to w15 with word_valid are expected")
+    levels = np.array([value[-1] for _, value in signals]) / vdd
+    if np.any(np.abs(levels - 0.5) < 0.25):
+        raise ValueError(f"{path}: a word bit or word_valid ends between the logic levels")
+    *bits, valid = levels > 0.5
+    if not valid:
+        raise ValueError(f"{path}: word_valid is low at the end of the run, so the word is not complete")
+    unsigned = sum(int(bit) << position for position, bit in enumerate(bits))
+    return unsigned - (1 << WORD_BITS) if bits[-1] else unsigned
+
+
+def analysis_seconds(name):
+    """CPU seconds of an ngspice run, from the output of its 'rusage all'."""
+    path = run_folder() / name
+    for line in path.read_text().splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            return float(line.split("=")[1])
+    raise ValueError(f"{path}: no total analysis time")
+
+
+def dc():
+    show("cpu_s", analysis_seconds("rusage.txt"))
+    bits = read_bits("bits.txt")
+    first, last = decimate.window()
+    volts = decimate.decimated_volts(bits)
+    show("decimated_v", volts)
+    show("error_pct", 100 * abs(volts - DC_INPUT_V) / DC_INPUT_V)
+    show("first_clock", first)
+    show("last_clock", last)
+
+
+def testmode():
+    test_bits = read_bits("bits_test.txt")
+    short_bits = read_bits("bits_short.txt")
+    word = tester_word(run_folder() / "word_test.txt", supply())
+    print(f"word_test.txt: tester word {word}")
+
+    # Decimate both runs over the tester's own window
+    short_word = decimate.sinc2_word(short_bits)
+    test_word = decimate.sinc2_word(test_bits)
+    millivolts = 1e3 * decimate.word_to_volts(1)
+    show("word_test_mv", word * millivolts)
+    show("word_short_mv", short_word * millivolts)
+    show("word_error_mv", abs(word - short_word) * millivolts)
+    show("word_check_mv", (word - test_word) * millivolts)
+    show("first_diff_clock", bitstream.first_difference(test_bits, short_bits))
+
+
+ENTRIES = {"dc": dc, "testmode": testmode}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ENTRIES:
+        print(f"usage: python3 -m cactra.post {{{'|'.join(ENTRIES)}}}", file=sys.stderr)
+        return 2
+    try:
+        ENTRIES[arguments[0]]()
+    except KeyError as missing:
+        print(f"cactra.post: the environment variable {missing} is not set", file=sys.stderr)
+        return 1
+    except (OSError, ValueError) as problem:
+        print(f"cactra.post: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
