@@ -2,7 +2,7 @@
 
 * Integrator1 with its bias, clocks and DAC select, loaded by integrator2,
 * with the comparator's decision replaced by a D that alternates every
-* clock. Parameters: vlive (differential input), tst (1 asserts short),
+* clock. The deck sets vlive (differential input), tst (1 asserts short),
 * asub and tsub (substrate square wave and its rising-edge delay).
 .include $ROOT/spice/loads.spice
 .include $ROOT/spice/substrate.spice
@@ -10,7 +10,6 @@
 .include $ROOT/spice/integrator2.spice
 
 .param period=488.28125n delay=10n
-.param vlive=0 tst=0 asub=0 tsub=0
 
 * supplies and wells
 vdda vdda 0 {vdd}

@@ -1,10 +1,11 @@
 * offset: integrator1 drift with shorted inputs
+.param vlive=0 tst=0 asub=0 tsub=0
 .include $ROOT/benches/int1_fixture.spice
 
 .control
 set num_threads=1
 save y1p y1n
-tran 0.5n 14.2u
+tran 5n 14.2u
 
 * y1 near the end of p1 in clocks 8 and 28
 * Clock k's p1 ends at 10 ns + (k + 0.5) * 488.28 ns, so 230 ns after its

@@ -1,4 +1,5 @@
 * substrate: integrator1 offset shift under a substrate square wave
+.param vlive=0 tst=0 asub=0 tsub=0
 .include $ROOT/benches/int1_fixture.spice
 
 .control
@@ -6,13 +7,14 @@ set num_threads=1
 save y1p y1n p1e vddd
 
 * quiet run
-tran 0.5n 14.2u
+tran 5n 14.2u
 meas tran ypa find v(y1p) at=4.14625u
 meas tran yna find v(y1n) at=4.14625u
 meas tran ypb find v(y1p) at=13.91187u
 meas tran ynb find v(y1n) at=13.91187u
 let quiet_mv = ((ypb - ynb) - (ypa - yna)) / (20 * 0.25) * 1000
 print quiet_mv
+set quiet = $&quiet_mv
 
 * sampling instant: the fall of p1e in clock 9
 meas tran vlogic find v(vddd) at=4u
@@ -22,10 +24,12 @@ let tedge = tsample - 9 * 488.28125n - 0.5n
 print tsample
 
 * same sample with 100 mV pp on vsub, rising at each sampling instant
+* The first run's vectors stay in its own plot, so its offset is carried over
+* in the variable quiet.
 alterparam asub = 0.1
 alterparam tsub = $&tedge
 reset
-tran 0.5n 14.2u
+tran 5n 14.2u
 meas tran ypc find v(y1p) at=4.14625u
 meas tran ync find v(y1n) at=4.14625u
 meas tran ypd find v(y1p) at=13.91187u
@@ -33,7 +37,7 @@ meas tran ynd find v(y1n) at=13.91187u
 let kicked_mv = ((ypd - ynd) - (ypc - ync)) / (20 * 0.25) * 1000
 print kicked_mv
 
-let shift_mv = abs(kicked_mv - quiet_mv)
+let shift_mv = abs(kicked_mv - $quiet)
 print shift_mv
 .endc
 .end

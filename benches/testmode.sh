@@ -4,11 +4,11 @@ set -euo pipefail
 root=$(pwd)
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-# Write and run one deck
-# Both decks are the same netlist with different source values, so the
-# sample's mismatch draws are the same in both.
-run() {
-  local name=$1 tmode=$2 vlive=$3
+# Write one deck from a bench body
+# Decks of one body differ only in their parameter line, so the sample's
+# mismatch draws are the same in each.
+compose() {
+  local name=$1 body=$2 parameters=$3
   local folder=$SIGNOFF_DIR/$name
   mkdir -p "$folder"
   {
@@ -16,9 +16,15 @@ run() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $stdcells"
-    echo ".param tmode=$tmode vlive=$vlive"
-    sed "s|\$ROOT|$root|g" "$root/benches/testmode.sp"
+    echo ".param $parameters"
+    sed -e "s|\$ROOT|$root|g" -e '/^\.param vlive=/d' "$root/benches/$body"
   } > "$folder/run.sp"
+}
+
+# Run one deck and check its log
+run() {
+  local name=$1
+  local folder=$SIGNOFF_DIR/$name
   echo "testmode: running the $name run"
   (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || {
     echo "testmode: ngspice failed in the $name run, see $folder/run.log"
@@ -28,11 +34,25 @@ run() {
     echo "testmode: the $name run reported an error, see $folder/run.log"
     exit 1
   fi
-  awk -v run="$name" '/Total analysis time/ { print "cpu_" run "_s = " $NF }' "$folder/rusage.txt"
 }
 
-run test 1 0.7
-run short 0 0
+# Run the modulator with the tester, then with the outside short
+compose test testmode.sp "tmode=1 vlive=0.7"
+run test
+compose short testmode.sp "tmode=0 vlive=0"
+run short
+for name in test short; do
+  awk -v run="$name" '/Total analysis time/ { print "cpu_" run "_s = " $NF }' "$SIGNOFF_DIR/$name/rusage.txt"
+done
+
+# Measure integrator1's drift with the test short and with the outside short
+compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0"
+run drift_test
+compose drift_short offset.sp "vlive=0 tst=0 asub=0 tsub=0"
+run drift_short
+for name in test short; do
+  grep -m1 '^offset_mv' "$SIGNOFF_DIR/drift_$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/drift_$name.txt"
+done
 
 # Collect the files and decimate
 cp "$SIGNOFF_DIR/test/bits.txt" "$SIGNOFF_DIR/bits_test.txt"

@@ -11,6 +11,10 @@ from . import bitstream, decimate
 DC_INPUT_V = 0.3
 WORD_BITS = 16
 
+# Two sinc2 words of the same input taken from unrelated loop states differ by
+# up to this much from quantization alone.
+UNRELATED_STATES_MV = 0.45
+
 
 def run_folder():
     return Path(os.environ["SIGNOFF_DIR"])
@@ -66,6 +70,15 @@ def dc():
     show("last_clock", last)
 
 
+def drift_millivolts(name):
+    """Integrator1's input-referred drift offset printed by an offset run."""
+    path = run_folder() / name
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise ValueError(f"{path}: one offset in mV is expected")
+    return float(words[0])
+
+
 def testmode():
     test_bits = read_bits("bits_test.txt")
     short_bits = read_bits("bits_short.txt")
@@ -76,11 +89,17 @@ def testmode():
     short_word = decimate.sinc2_word(short_bits)
     test_word = decimate.sinc2_word(test_bits)
     millivolts = 1e3 * decimate.word_to_volts(1)
+    check = (word - test_word) * millivolts
     show("word_test_mv", word * millivolts)
     show("word_short_mv", short_word * millivolts)
-    show("word_error_mv", abs(word - short_word) * millivolts)
-    show("word_check_mv", (word - test_word) * millivolts)
+    show("word_difference_mv", abs(word - short_word) * millivolts)
+    show("word_check_mv", check)
     show("first_diff_clock", bitstream.first_difference(test_bits, short_bits))
+
+    # Bound the error of a word taken after an unrelated input history
+    difference = drift_millivolts("drift_test.txt") - drift_millivolts("drift_short.txt")
+    show("short_difference_mv", difference)
+    show("word_error_mv", abs(check) + abs(difference) + UNRELATED_STATES_MV)
 
 
 ENTRIES = {"dc": dc, "testmode": testmode}

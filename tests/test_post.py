@@ -61,6 +61,8 @@ def testmode_folder(tmp_path):
     write_wrdata(tmp_path / "bits_test.txt", *clocked_waveforms(test_bits))
     write_wrdata(tmp_path / "bits_short.txt", *clocked_waveforms(short_bits))
     write_word(tmp_path / "word_test.txt", by_hand(test_bits))
+    (tmp_path / "drift_test.txt").write_text("0.125\n")
+    (tmp_path / "drift_short.txt").write_text("0.2\n")
     return tmp_path, test_bits, short_bits
 
 
@@ -87,8 +89,11 @@ def test_testmode(testmode_folder, capsys, monkeypatch):
     assert code == 0
     assert found["word_test_mv"] == pytest.approx(by_hand(test_bits) * LSB_MV, abs=1e-4)
     assert found["word_short_mv"] == pytest.approx(by_hand(short_bits) * LSB_MV, abs=1e-4)
-    assert found["word_error_mv"] == pytest.approx(abs(by_hand(test_bits) - by_hand(short_bits)) * LSB_MV, abs=1e-4)
+    assert found["word_difference_mv"] == pytest.approx(abs(by_hand(test_bits) - by_hand(short_bits)) * LSB_MV,
+                                                        abs=1e-4)
     assert found["word_check_mv"] == 0
+    assert found["short_difference_mv"] == pytest.approx(-0.075)
+    assert found["word_error_mv"] == pytest.approx(0.075 + 0.45)
     assert found["first_diff_clock"] == 40
 
 
@@ -100,7 +105,28 @@ def test_testmode_negative_word_and_equal_runs(testmode_folder, capsys, monkeypa
     assert code == 0
     assert found["word_test_mv"] == pytest.approx(-1234 * LSB_MV, abs=1e-4)
     assert found["word_check_mv"] == pytest.approx((-1234 - by_hand(test_bits)) * LSB_MV, abs=1e-4)
+    assert found["word_error_mv"] == pytest.approx(abs(-1234 - by_hand(test_bits)) * LSB_MV + 0.075 + 0.45, abs=1e-4)
     assert found["first_diff_clock"] == 287
+
+
+def test_testmode_drift_in_either_order(testmode_folder, capsys, monkeypatch):
+    folder, _, _ = testmode_folder
+    (folder / "drift_test.txt").write_text("0.3\n")
+    (folder / "drift_short.txt").write_text("-0.1\n")
+    assert run(folder, "testmode", capsys, monkeypatch)[1]["word_error_mv"] == pytest.approx(0.4 + 0.45)
+    (folder / "drift_test.txt").write_text("-0.1\n")
+    (folder / "drift_short.txt").write_text("0.3\n")
+    assert run(folder, "testmode", capsys, monkeypatch)[1]["word_error_mv"] == pytest.approx(0.4 + 0.45)
+
+
+def test_testmode_missing_or_garbled_drift_fails(testmode_folder, capsys, monkeypatch):
+    folder, _, _ = testmode_folder
+    (folder / "drift_test.txt").write_text("")
+    assert run(folder, "testmode", capsys, monkeypatch)[0] == 1
+    (folder / "drift_test.txt").write_text("offset\n")
+    assert run(folder, "testmode", capsys, monkeypatch)[0] == 1
+    (folder / "drift_test.txt").unlink()
+    assert run(folder, "testmode", capsys, monkeypatch)[0] == 1
 
 
 def test_incomplete_or_garbled_word_fails(testmode_folder, capsys, monkeypatch):
