@@ -38,7 +38,7 @@ xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save clk bitstream vdda#branch vddd#branch vdnw#branch
+save clk bitstream vdda vdda#branch vddd#branch vdnw#branch
 tran 5n 140.14672u
 rusage all > rusage.txt
 

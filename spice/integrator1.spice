@@ -20,10 +20,12 @@ xrnp refn bp rnen rnenb vssq vdnw tg_sample
 xrnn refp bn rnen rnenb vssq vdnw tg_sample
 
 * top-plate switches
+* Each side's sampling capacitor feeds the opposite summing node, whose Ci
+* goes to the same side's output, so y = outp - outn follows the input.
 xtop1p tp cmi p1e p1eb vssq vdnw tg_top
 xtop1n tn cmi p1e p1eb vssq vdnw tg_top
-xtop2p tp sp p2e p2eb vssq vdnw tg_top
-xtop2n tn sn p2e p2eb vssq vdnw tg_top
+xtop2p tp sn p2e p2eb vssq vdnw tg_top
+xtop2n tn sp p2e p2eb vssq vdnw tg_top
 
 * capacitor arrays
 xcaps tp bp tn bn sp outn sn outp vssq caps1

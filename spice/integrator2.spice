@@ -20,11 +20,13 @@ xrnp refn dp rnen rnenb vsub vdda tg_sample
 xrnn refp dn rnen rnenb vsub vdda tg_sample
 
 * top-plate switches
+* Each side's sampling capacitor feeds the opposite summing node, whose Ci
+* goes to the same side's output, so y = outp - outn follows the input.
 * Cs2 and Cd2 share one top plate on each side.
 xtop1p tp cmi p1e p1eb vsub vdda tg_top
 xtop1n tn cmi p1e p1eb vsub vdda tg_top
-xtop2p tp sp p2e p2eb vsub vdda tg_top
-xtop2n tn sn p2e p2eb vsub vdda tg_top
+xtop2p tp sn p2e p2eb vsub vdda tg_top
+xtop2n tn sp p2e p2eb vsub vdda tg_top
 
 * capacitor arrays
 xcaps tp bp tn bn tp dp tn dn sp outn sn outp vsub caps2
