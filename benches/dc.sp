@@ -36,6 +36,11 @@ xdut vinp vinn refp refn clk 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
 * bitstream load
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
+* Tighten the tolerance to 1e-4. At the default, the StrongARM's
+* regeneration falls between time points and takes the wrong side for
+* inputs of up to 0.16 V. KLU saves about 8% of the CPU time.
+.option reltol=1e-4 klu
+
 .control
 set num_threads=1
 save clk bitstream vdda vdda#branch vddd#branch vdnw#branch

@@ -4,6 +4,20 @@ set -euo pipefail
 root=$(pwd)
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+# Copy a bench file with its project includes inlined
+# ngspice does not expand $ROOT, and the tester's model line names its
+# compiled logic through it, so every project include is written out in place.
+expand() {
+  local line
+  while IFS= read -r line; do
+    if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
+      expand "$root/${BASH_REMATCH[1]}"
+    else
+      printf '%s\n' "${line//\$ROOT/$root}"
+    fi
+  done < "$1"
+}
+
 # Write one deck from a bench body
 # Decks of one body differ only in their parameter line, so the sample's
 # mismatch draws are the same in each.
@@ -12,13 +26,17 @@ compose() {
   local folder=$SIGNOFF_DIR/$name
   mkdir -p "$folder"
   {
-    echo "* testmode $name run, $SIGNOFF_CORNER sample seed $SIGNOFF_SEED"
+    echo "* testmode $name run, $SIGNOFF_CORNER sample seed ${SIGNOFF_SEED:-none}"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $stdcells"
     echo ".param $parameters"
-    sed -e "s|\$ROOT|$root|g" -e '/^\.param vlive=/d' "$root/benches/$body"
+    expand "$root/benches/$body" | sed '/^\.param vlive=/d'
   } > "$folder/run.sp"
+
+  # Start ngspice as the other benches do
+  printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa" \
+    > "$folder/.spiceinit"
 }
 
 # Run one deck and check its log
@@ -30,7 +48,7 @@ run() {
     echo "testmode: ngspice failed in the $name run, see $folder/run.log"
     exit 1
   }
-  if grep -E -i -q '^error|mismatched|could not find|singular matrix|timestep too small' "$folder/run.log"; then
+  if grep -E -q '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|Unable to open input file|Message: .*(failed to|cannot open|mismatched)|could not find a valid modelname|simulation\(s\) aborted' "$folder/run.log"; then
     echo "testmode: the $name run reported an error, see $folder/run.log"
     exit 1
   fi

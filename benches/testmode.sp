@@ -52,6 +52,11 @@ xtester clk test rst_n bitstream short w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12
 * bitstream load
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
+* Tighten the tolerance to 1e-4. At the default, the StrongARM's
+* regeneration falls between time points and takes the wrong side for
+* inputs of up to 0.16 V. KLU saves about 8% of the CPU time.
+.option reltol=1e-4 klu
+
 .control
 set num_threads=1
 save clk bitstream w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 word_valid

@@ -108,8 +108,9 @@ in ``signoff/pending``.
      - With 0 V on the pins in the test-mode run, a DAC-select fault that
        leaves the input gates on beside the test gates changes nothing.
      - serious
-     - The test-mode run holds a live input of +0.7 V on the pins from
-       clock 4 to the end, through the 1 kOhm sources.
+     - The test-mode run holds a live input of +0.7 V on the pins, through
+       the 1 kOhm sources, from p2 of clock 4 to the end. The drift run with
+       the test short holds the same input.
      - Row offset_word (CI).
    * - R4
      - The only configuration judges the schematic, so a drawn core with a
@@ -129,7 +130,10 @@ in ``signoff/pending``.
        a circuit difference of 0.1 mV between the two shorts can miss the
        0.5 mV limit in use while the row passes.
      - serious
-     - Not fixed yet. The circuit's own offset difference between the two
-       shorts must be measured from integrator1 drift, held to 0.05 mV, and
-       added to the 0.45 mV quantization bound in ``word_error_mv``.
-     - Pending.
+     - ``word_error_mv`` is the tester's arithmetic error against the sinc2
+       of its own run, plus the difference of integrator1's drift offset
+       between the test short (with the live input on the pins) and the
+       outside short, plus the 0.45 mV bound of words from unrelated states.
+       The two same-state runs still print both words and
+       ``word_difference_mv``.
+     - Row offset_word (CI).
