@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {input and ref paths, Ron near 300 Ohm} 60 -20 0 0 0.2 0.2 {}
+T {input and ref paths, Ron near 700 Ohm, one finger since 2 um fingers bin to a negative Pclm at ff_cold} 60 -20 0 0 0.2 0.2 {}
 T {PMOS twice NMOS width, balances Ron at mid rail} 260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=b}

@@ -70,8 +70,8 @@ in ``signoff/pending``.
      - serious
      - Ci2 = 1 pF (a2 = 1/4). OTA1 keeps 60 dB over plus and minus 0.32 V
        per side at ss_hot.
-     - ``gain_min_db`` of the ota1_loop bench at every corner (CI, printed,
-       no row yet). The model with the fitted gain curve is pending.
+     - Rows ota1_gain_over_swing and ota2_gain_over_swing at every corner
+       (CI). The model with the fitted gain curve is pending.
    * - DR7
      - OTA1's NMOS sinks of 65 um2 dominated flicker noise and cost 1.8 dB
        of SNDR at ss_hot.
@@ -102,8 +102,8 @@ in ``signoff/pending``.
      - The ota1_loop bench sweeps the differential output over plus and
        minus 0.32 V per side at every corner, prints the lowest gain and
        writes the curve for the model.
-     - ``gain_min_db`` (CI, printed). The model's use of the curve is
-       pending.
+     - Row ota1_gain_over_swing at every corner (CI). The model's use of the
+       curve is pending.
    * - R3
      - With 0 V on the pins in the test-mode run, a DAC-select fault that
        leaves the input gates on beside the test gates changes nothing.

@@ -26,6 +26,50 @@ Comparator decisions between time points
    in 53 clocks (2e-4 left errors at up to 16 mV, 4e-4 at up to 0.27 V). The
    price is about twice the CPU time of each run.
 
+Amplifiers
+----------
+
+OTA1 gain with lvt loads
+   The first OTA1 with pfet_01v8_lvt top devices and cascodes reached only 48
+   to 54 dB of DC gain, because that device's gm·ro is 5 to 20 at 0.2 to
+   0.5 V of Vsd. The top devices and cascodes are pfet_01v8 (gm·ro 55 to 130
+   at the same Vsd), which gives 72 to 74 dB.
+
+Top PMOS in triode
+   The top PMOS sat at 0.2 V of Vsd and carried 34 uA instead of 40, because
+   the triode device of the self-cascode bias was too wide. MP4A is now
+   1.5/1 and MN3A 1.6/4.
+
+Gain at ss_hot
+   gain_min was 51.5 dB at ss_hot with 14 uA of bias, because the triode
+   devices' Vds grows with Vov when hot and used the cascodes' headroom, and
+   the sinks had 0.22 V of Vdsat at W/L 5. The sinks are now W/L 10 at L 4 and
+   the replicas share the cascodes' L, which gives about 66 dB there.
+
+Slew-limited settling
+   0.1% settling took 231 ns at ss_hot and 256 ns at ss_cold with a 32 uA
+   tail, because a reference step kicks the summing node by about 0.6 V and
+   recovery slews at half the tail current per side. The tail, top devices,
+   cascodes and sinks were doubled at the same current densities, which gives
+   100, 141 and 174 ns at tt, ss_hot and ss_cold for 273 uW.
+
+Operating point of a floating plate
+   A settling deck fell back to a transient operating point, with its
+   fixture inductors open and the OTA saturated, because the Cs2 and Cd2 top
+   plates had no DC path. The loop benches give every plate a DC path and stop
+   without figures when the operating point is not the intended one.
+
+Open-loop gain sweep
+   The open-loop DC sweep of the gain against output took more than 9 minutes
+   per corner at ff_cold, with every point falling back to gmin stepping. Each
+   point is now an operating point and a 10 Hz AC run on a copy held by a DC
+   servo, which takes 13 s and gives the same gains.
+
+Switch model bin
+   nfet_01v8_lvt of W 4 in two fingers of 2 um bins to a negative Pclm at
+   ff_cold, which ngspice's model check refuses. The sampling switch's NMOS is
+   one finger of 4 um.
+
 Bias, clocks and comparator
 ---------------------------
 

@@ -17,9 +17,10 @@ module tester (
     // test high with rst_n released. The synchronizer takes clocks 0 and 1,
     // so short changes at the falling edge of clock 1 (the start of p2, with
     // the input gates already off) and the window holds the bits of clocks
-    // 32 to 286. word_valid rises at the falling edge of clock 286. After
-    // test falls, short drops at the second falling edge and word_valid and
-    // word clear one clock later.
+    // 32 to 286. word and word_valid change together at the falling edge of
+    // clock 286, so the word pins switch once a word and not every clock
+    // beside the modulator. After test falls, short drops at the second
+    // falling edge and word_valid and word clear one clock later.
     localparam logic [8:0] FIRST_SEEN = 9'd2;
     localparam logic [8:0] FIRST = 9'd32;
     localparam logic [8:0] PEAK = 9'd159;
@@ -29,6 +30,7 @@ module tester (
     logic [8:0] clock_index;
     logic [7:0] weight;
     logic [15:0] sum;
+    logic [15:0] next_sum;
 
     // Synchronize test
     always_ff @(negedge clk or negedge rst_n)
@@ -46,28 +48,29 @@ module tester (
         else
             weight = 8'((LAST + 9'd1) - clock_index);
 
+    // Add or subtract the weight of this clock's bit
+    assign next_sum = bitstream ? sum + {8'd0, weight} : sum - {8'd0, weight};
+
     // Count clocks and accumulate
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             clock_index <= FIRST_SEEN;
             sum <= 16'd0;
+            word <= 16'd0;
             word_valid <= 1'b0;
         end else if (!short) begin
             clock_index <= FIRST_SEEN;
             sum <= 16'd0;
+            word <= 16'd0;
             word_valid <= 1'b0;
         end else if (!word_valid) begin
             clock_index <= clock_index + 9'd1;
-            if (clock_index >= FIRST) begin
-                if (bitstream)
-                    sum <= sum + {8'd0, weight};
-                else
-                    sum <= sum - {8'd0, weight};
-            end
-            if (clock_index == LAST)
+            if (clock_index >= FIRST)
+                sum <= next_sum;
+            if (clock_index == LAST) begin
+                word <= next_sum;
                 word_valid <= 1'b1;
+            end
         end
-
-    assign word = sum;
 
 endmodule
