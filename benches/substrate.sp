@@ -7,11 +7,12 @@ set num_threads=1
 save y1p y1n p1e vddd
 
 * quiet run
-tran 5n 14.2u
-meas tran ypa find v(y1p) at=4.14625u
-meas tran yna find v(y1n) at=4.14625u
-meas tran ypb find v(y1p) at=13.91187u
-meas tran ynb find v(y1n) at=13.91187u
+* The drift is taken over clocks 40 to 60, as in the offset bench.
+tran 5n 29.8u
+meas tran ypa find v(y1p) at=19.77125u
+meas tran yna find v(y1n) at=19.77125u
+meas tran ypb find v(y1p) at=29.53688u
+meas tran ynb find v(y1n) at=29.53688u
 let quiet_mv = ((ypb - ynb) - (ypa - yna)) / (20 * 0.25) * 1000
 print quiet_mv
 set quiet = $&quiet_mv
@@ -29,11 +30,11 @@ print tsample
 alterparam asub = 0.1
 alterparam tsub = $&tedge
 reset
-tran 5n 14.2u
-meas tran ypc find v(y1p) at=4.14625u
-meas tran ync find v(y1n) at=4.14625u
-meas tran ypd find v(y1p) at=13.91187u
-meas tran ynd find v(y1n) at=13.91187u
+tran 5n 29.8u
+meas tran ypc find v(y1p) at=19.77125u
+meas tran ync find v(y1n) at=19.77125u
+meas tran ypd find v(y1p) at=29.53688u
+meas tran ynd find v(y1n) at=29.53688u
 let kicked_mv = ((ypd - ynd) - (ypc - ync)) / (20 * 0.25) * 1000
 print kicked_mv
 

@@ -103,6 +103,16 @@ Comparator memory
 Bench mechanics
 ---------------
 
+Drift window before the common mode settles
+   The first corner run of the drift benches read 56 mV of offset at ss_hot
+   on both mismatch samples, and so 0.77 mV of substrate shift and 24 mV of
+   difference between the two shorts. The operating point leaves the OTA1
+   outputs near vdda, because the switched-capacitor common-mode feedback has
+   no DC path, and at ss_hot the outputs reached cmo only after about 40
+   clocks, while the drift was taken over clocks 8 to 28 with the outputs
+   clipping. A 70-clock run of the same sample showed a steady drift from
+   clock 24 on. The drift benches now take clocks 40 to 60.
+
 Transient step of the drift benches
    The offset deck at a 0.5 ns step took 67 s of CPU for 29 clocks. At 5 ns it
    took 18 s and the offset moved by 3.5 uV, so the drift decks use 5 ns.
