@@ -18,11 +18,11 @@ expand() {
   done < "$1"
 }
 
-# Write one deck from a bench body
-# Decks of one body differ only in their parameter line, so the sample's
-# mismatch draws are the same in each.
+# Write one deck from a bench body, with its parameters and any options
+# Decks of one body differ only in their parameter and option lines, so the
+# sample's mismatch draws are the same in each.
 compose() {
-  local name=$1 body=$2 parameters=$3
+  local name=$1 body=$2 parameters=$3 options=${4:-}
   local folder=$SIGNOFF_DIR/$name
   mkdir -p "$folder"
   {
@@ -31,6 +31,7 @@ compose() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $stdcells"
     echo ".param $parameters"
+    [[ -z $options ]] || echo ".option $options"
     expand "$root/benches/$body" | sed '/^\.param vlive=/d'
   } > "$folder/run.sp"
 
@@ -64,9 +65,13 @@ for name in test short; do
 done
 
 # Measure integrator1's drift with the test short and with the outside short
-compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0"
+# Both drifts are taken over clocks 100 to 120, once the common mode has
+# settled at every corner (at ss_hot the two runs still differ by 0.24 mV
+# over clocks 40 to 60 and by 0.01 mV from clock 90 on), and at reltol 1e-4,
+# because at the default the drift of one run moves by up to 0.05 mV.
+compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0 first=100" "reltol=1e-4"
 run drift_test
-compose drift_short offset.sp "vlive=0 tst=0 asub=0 tsub=0"
+compose drift_short offset.sp "vlive=0 tst=0 asub=0 tsub=0 first=100" "reltol=1e-4"
 run drift_short
 for name in test short; do
   grep -m1 '^offset_mv' "$SIGNOFF_DIR/drift_$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/drift_$name.txt"

@@ -94,7 +94,8 @@ in ``signoff/pending``.
        corner, holds it to the design current, and times the ramp against
        it. A ramp that never arrives prints the whole simulated time.
      - Row bias_startup at every corner (CI) and the planted fault
-       bias_startup_tied_low (CI).
+       bias_startup_sense_on_vp, whose start-up sense watches the
+       mirror gate (CI).
    * - R2
      - No bench printed OTA1's gain against output swing, so a gain that
        falls to 40 dB beyond 0.27 V at ss_hot would pass every row.

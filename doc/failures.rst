@@ -26,6 +26,25 @@ Comparator decisions between time points
    in 53 clocks (2e-4 left errors at up to 16 mV, 4e-4 at up to 0.27 V). The
    price is about twice the CPU time of each run.
 
+Whole-modulator CPU time
+   A 287-clock run takes 8 to 12 CPU minutes against the plan's 4 (dc bench
+   of the corner runs, 497 s at tt and 725 s at ff_cold), because of the
+   tolerance above. Three ways round the tolerance were tried, each on the
+   clock generator, comparator and latch alone, deciding 44 inputs from
+   plus and minus 0.3 V down to 1 mV (runs of 25 December 2026, not kept):
+
+   - KLU, kept in every deck, saves about 8%.
+   - Tightening only the truncation error at the default reltol: trtol 3
+     decided all 44 at tt, ss_hot and ff_cold in 13 to 16 s against 20 to
+     28 s at reltol 1e-4, but 15 wrong at ss_cold. trtol 1 decided all 44 at
+     ss_cold in 22 s against 28 s, too little to count.
+   - Gear integration at the default tolerance made 10 wrong decisions at
+     5 mV and below, and time points forced every 0.25 ns through the
+     decision window made none but took 18.5 s against 20.2 s.
+
+   None of them comes near 4 CPU minutes, so the limit stays pending with
+   its figure.
+
 Amplifiers
 ----------
 
@@ -112,6 +131,20 @@ Drift window before the common mode settles
    clocks, while the drift was taken over clocks 8 to 28 with the outputs
    clipping. A 70-clock run of the same sample showed a steady drift from
    clock 24 on. The drift benches now take clocks 40 to 60.
+
+Drift difference of the two shorts
+   With the drift over clocks 40 to 60, the testmode corner runs printed
+   word_error_mv of 0.53 and 0.69 at ss_hot and 0.51 at ss_cold, from
+   differences of up to 0.24 mV between the drift with the test short and
+   with the outside short. A 140-clock run of ss_hot sample 2 showed the
+   common mode of the two runs still 2 mV apart at clock 60, and the
+   difference falling to 0.01 mV from clock 90 on; the live input on the
+   pins changed the drift by 0.1 uV. Over clocks 100 to 120 the ff_cold
+   sample 1 still differed by 0.052 mV, and at reltol 1e-4 by 0.002 mV, so
+   the default tolerance moved each drift by up to 0.05 mV. The testmode
+   bench's drift runs now take clocks 100 to 120 at reltol 1e-4. The offset
+   bench keeps clocks 40 to 60 at the default tolerance, whose error is
+   small against its 2 mV sigma limit.
 
 Transient step of the drift benches
    The offset deck at a 0.5 ns step took 67 s of CPU for 29 clocks. At 5 ns it

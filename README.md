@@ -30,7 +30,8 @@ settling clocks.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results begin: written by doc/results.py -->
+<!-- results end -->
 
 ## Using the design
 
