@@ -31,7 +31,42 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
+Figures of the CI run of 25 December 2026 on commit d563d03 (.ci/run on a clean clone, 8 cores), from its table of rows (build/signoff/cactra/spec/table.md).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.0729 | mV | tt, sigma of 40 samples | 1.0729 | 1.0729 | met on the schematic |
+| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47082 | mV | ss_cold sample 2 | 0.45058 | 0.47082 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.012207 | % | tt | 0.012207 | 0.012207 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.048828 | % | ff_cold | 0.012207 | 0.048828 | met on the schematic |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.11156 | mV | ss_cold sample 2 | 0.00222 | 0.11156 | met on the schematic |
+| stretch goal of the substrate offset shift | at most 0.05 | 0.11156 | mV | ss_cold sample 2 | 0.00222 | 0.11156 | missed on the schematic (stretch) |
+| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 |  | dB |  |  |  | not measured |
+| stretch goal of the model SNDR | at least 86 |  | dB |  |  |  | not measured (stretch) |
+| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45036 | mW | tt | 0.45036 | 0.45036 | met on the schematic |
+| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 |  | % of full scale |  |  |  | not measured |
+| first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 66.154 | deg | ff_cold | 66.154 | 75.598 | met on the schematic |
+| second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
+| supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
+| self-checking bench of the tester logic around the modulator model | at most 0 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| violations left by detailed routing of the tester logic | at most 0 |  |  |  |  |  | not measured |
+| first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 79.822 | deg | ff_cold | 79.822 | 81.801 | met on the schematic |
+| second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.666 | deg | ss_cold | 73.666 | 76.571 | met on the schematic |
+| lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.163 | dB | ss_hot | 69.163 | 71.942 | met on the schematic |
+| lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
 <!-- results end -->
+
+Every figure above comes from the schematic netlists, with estimated wire
+loads and well junctions; nothing is drawn or extracted yet. The substrate
+rows therefore judge the schematic of integrator1, not its extracted core,
+until the layout stands (pending row integrator1_layout). Their figures are
+taken over clocks 40 to 60; re-runs of the worst sample's deck over clocks
+100 to 120 read 0.13 mV at reltol 1e-4, still under the 0.2 mV limit
+(pending row substrate_shift_stretch). Rows that print no figure are those
+of parts not built yet, each listed in signoff/pending.
 
 ## Using the design
 
@@ -88,4 +123,14 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-SIGNOFF_TIME
+`signoff run signoff/cactra.toml` took 2568 s (43 minutes) on 8 cores in
+the CI run of 25 December 2026 on commit d563d03: 2566 s for the rows and
+2 s for the planted fault, as that run printed. The whole of `.ci/run`, with
+its installs, the netlists and the unit tests, took 2582 s.
+
+The run pinned with taskset to 2 cores has not been made (pending row
+signoff_time_two_cores). The ngspice runs of the 8-core run took about
+19,200 s of single-thread time together (the dc and testmode runs from their
+resource reports, the others from their run folders' times), so on 2 cores
+the run would take at least 9,600 s, about 2.7 hours, over the 120 minutes
+that CI allows.
