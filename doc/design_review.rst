@@ -62,9 +62,10 @@ in ``signoff/pending``.
      - Every whole-modulator run is 287 clocks and prints its CPU time, and
        planted circuit faults sit on short benches.
      - ``cpu_s`` of the dc bench and ``cpu_test_s`` and ``cpu_short_s`` of the
-       testmode bench (CI), and the timed run on 8 cores in the README
-       (recorded). The run pinned to 2 cores is pending, and every
-       whole-modulator run is still over its 4 CPU minutes (pending).
+       testmode bench (CI), and the timed runs in the README (recorded):
+       43 minutes on 8 cores, and 157 minutes pinned to 2 cores, which is
+       over the 120-minute limit. The finding is still open (pending), as
+       every whole-modulator run is still over its 4 CPU minutes.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side

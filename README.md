@@ -128,9 +128,11 @@ the CI run of 25 December 2026 on commit d563d03: 2566 s for the rows and
 2 s for the planted fault, as that run printed. The whole of `.ci/run`, with
 its installs, the netlists and the unit tests, took 2582 s.
 
-The run pinned with taskset to 2 cores has not been made (pending row
-signoff_time_two_cores). The ngspice runs of the 8-core run took about
-19,200 s of single-thread time together (the dc and testmode runs from their
-resource reports, the others from their run folders' times), so on 2 cores
-the run would take at least 9,600 s, about 2.7 hours, over the 120 minutes
-that CI allows.
+Pinned with `taskset -c 0,1` to 2 cores, `signoff run signoff/cactra.toml`
+took 9429 s (157 minutes) on a clean clone of commit 922d413 on 25 December
+2026, with the same figures and the same verdict as the 8-core run. That is
+over the 120 minutes that CI allows, so the failing case of finding DR5
+still stands (pending row signoff_time_two_cores): the ngspice runs add up
+to about 320 CPU minutes, against the plan's budget of 130, because every
+whole-modulator run takes 8 to 12 CPU minutes instead of 4 (pending row
+modulator_cpu_time).
