@@ -167,3 +167,15 @@ Tester reset
    the co-simulator presents its inputs before the registers wait on an
    edge. The benches take rst_n high at t = 0 and pulse it low before the
    first clock.
+
+Substrate shift of ss_cold sample 2
+   The CI run of 25 December 2026 read 0.112 mV of substrate shift at
+   ss_cold sample 2, against 0.002 to 0.033 mV at the other samples and the
+   0.05 mV stretch goal. Re-runs of that sample's deck gave 0.075 mV at
+   reltol 1e-4 over clocks 40 to 60, and 0.130 mV at reltol 1e-4 over clocks
+   100 to 120, so part of the figure is the bench's early window and default
+   tolerance, and about 0.13 mV is the circuit. The coupling path in that
+   sample is not traced yet. The fix is still to come: the bench is to take
+   settled clocks at reltol 1e-4, and the shift is to be taken again on the
+   extracted core (pending rows substrate_shift_stretch and
+   integrator1_layout).
