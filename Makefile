@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic sim check test signoff clean
+.PHONY: all netlists logic sim check test signoff crossings clean
 
 all: netlists logic
 
@@ -48,6 +48,23 @@ signoff: all
 	done
 
 check: all test signoff
+
+# Run each block's shortest bench once at each crossing, outside CI
+CROSSINGS := x_ss_cold x_ff_hot_low x_ss_hot_lowrc x_ff_cold_highrc
+CROSSING_BENCHES := startup offset ota1_loop ota2_loop dc
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+
+# A bench that crashes or misses a row is written to the log, and the other
+# benches of that corner still run.
+build/crossings/%.log: all | build
+	@mkdir -p build/crossings
+	@: > $@
+	@for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $*"; \
+		signoff sim crossings/cactra.toml $$bench --corner $* --samples 0 -D corner=$* >> $@ 2>&1 \
+			|| echo "crossings: $$bench at $* exited with status $$?" >> $@; \
+	done
 
 clean:
 	rm -rf build

@@ -1,63 +1,10 @@
 ota1 loop gain in the p1 and p2 integrator networks
 
-.include $ROOT/spice/loads.spice
-.param ibias=10u
+.param hold_step=0
+.include $ROOT/benches/ota1_p1.spice
 
-* supplies and references
-vdda vdda 0 {vdd}
+* supply of the p2 network
 vpwr vdda vdda_2 0
-vdnw vdnw 0 {vdd}
-vddd vddd 0 {vdd}
-vcmi cmi 0 {vdd/2}
-vcmo cmo 0 {vdd/2}
-vcm cm 0 0.9
-vrefp refp_src 0 1.35
-rrefp refp_src refp 10
-crefp refp 0 100n
-vrefn refn_src 0 0.45
-rrefn refn_src refn 10
-crefn refn 0 100n
-vin vin_src 0 0.9
-rinp vin_src vinp 1k
-rinn vin_src vinn 1k
-
-* p1 network: Cs1 samples the input, Cs2 of integrator2 hangs on y1
-xota_1 sp_1 sn_1 ap_1 an_1 cmfb_1 vbcm_1 ib_1 vdda 0 0 vdnw ota1
-iib_1 vdda ib_1 {ibias}
-vvp_1 yp_1 ap_1 dc 0 ac 0
-vvn_1 yn_1 an_1 dc 0 ac 0
-iip_1 0 ap_1 dc 0 ac 0
-iin_1 0 an_1 dc 0 ac 0
-xcmfb_1 yp_1 yn_1 cmfb_1 vbcm_1 cmo vddd 0 0 vddd vdda 0 0 vdnw cmfb1
-xcaps_1 tp_1 bp_1 tn_1 bn_1 sp_1 yn_1 sn_1 yp_1 0 caps1
-xinp_1 bp_1 vinp vddd 0 0 vdnw tg_sample
-xtsp_1 bp_1 cm 0 vddd 0 vdnw tg_sample
-xrpp_1 bp_1 refp 0 vddd 0 vdnw tg_sample
-xrnp_1 bp_1 refn 0 vddd 0 vdnw tg_sample
-xinn_1 bn_1 vinn vddd 0 0 vdnw tg_sample
-xtsn_1 bn_1 cm 0 vddd 0 vdnw tg_sample
-xrpn_1 bn_1 refn 0 vddd 0 vdnw tg_sample
-xrnn_1 bn_1 refp 0 vddd 0 vdnw tg_sample
-xtcp_1 tp_1 cmi vddd 0 0 vdnw tg_top
-xtsp2_1 tp_1 sn_1 0 vddd 0 vdnw tg_top
-xtcn_1 tn_1 cmi vddd 0 0 vdnw tg_top
-xtsn2_1 tn_1 sp_1 0 vddd 0 vdnw tg_top
-xw_1 sp_1 sn_1 yp_1 yn_1 0 int1_loads
-xwc_1 tp_1 tn_1 bp_1 bn_1 0 int1_plates
-
-* integrator2 sampling y1, its summing nodes held at cmi
-xsmp_1 yp_1 b2p_1 vddd 0 0 vdda tg_sample
-xsmn_1 yn_1 b2n_1 vddd 0 0 vdda tg_sample
-xcmp_1 cm b2p_1 0 vddd 0 vdda tg_sample
-xcmn_1 cm b2n_1 0 vddd 0 vdda tg_sample
-xdcp_1 cm d2p_1 vddd 0 0 vdda tg_sample
-xdcn_1 cm d2n_1 vddd 0 0 vdda tg_sample
-xtop1p2_1 t2p_1 cmi vddd 0 0 vdda tg_top
-xtop1n2_1 t2n_1 cmi vddd 0 0 vdda tg_top
-xtop2p2_1 t2p_1 cmi 0 vddd 0 vdda tg_top
-xtop2n2_1 t2n_1 cmi 0 vddd 0 vdda tg_top
-xcaps2_1 t2p_1 b2p_1 t2n_1 b2n_1 t2p_1 d2p_1 t2n_1 d2n_1 cmi cmo cmi cmo 0 caps2
-xwc2_1 t2p_1 t2n_1 b2p_1 b2n_1 d2p_1 d2n_1 0 int2_plates
 
 * p2 network: Cs1 from the reference into the opposite summing node (D = 1)
 xota_2 sp_2 sn_2 ap_2 an_2 cmfb_2 vbcm_2 ib_2 vdda_2 0 0 vdnw ota1
@@ -97,14 +44,7 @@ xtop2n2_2 t2n_2 cmi vddd 0 0 vdda tg_top
 xcaps2_2 t2p_2 b2p_2 t2n_2 b2n_2 t2p_2 d2p_2 t2n_2 d2n_2 cmi cmo cmi cmo 0 caps2
 xwc2_2 t2p_2 t2n_2 b2p_2 b2n_2 d2p_2 d2n_2 0 int2_plates
 
-* DC fixture of both networks
-* The inductors close the loop at DC only, so the summing nodes settle at the
-* output common mode and cmfb at vbcm + (output common mode - cmo), which is
-* where the switched-capacitor feedback holds them in operation.
-lfp_1 sp_1 yn_1 1e9
-lfn_1 sn_1 yp_1 1e9
-ecf_1 cfx_1 0 vol='v(vbcm_1)+(v(yp_1)+v(yn_1))/2-v(cmo)'
-lcf_1 cfx_1 cmfb_1 1e9
+* DC fixture of the p2 network and the open-loop copy
 lfp_2 sp_2 yn_2 1e9
 lfn_2 sn_2 yp_2 1e9
 ecf_2 cfx_2 0 vol='v(vbcm_2)+(v(yp_2)+v(yn_2))/2-v(cmo)'
