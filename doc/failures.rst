@@ -179,3 +179,21 @@ Substrate shift of ss_cold sample 2
    settled clocks at reltol 1e-4, and the shift is to be taken again on the
    extracted core (pending rows substrate_shift_stretch and
    integrator1_layout).
+
+Hold-phase step in the loop fixture
+   The first hold-step decks in the OTA1 loop fixture stopped with a time
+   step too small at xota_1.vbp or sp_1, or showed lone time points that
+   jumped by 0.5 mV and read as a 43% overshoot at ss_cold. The fixture's
+   1e9 H inductors, which close the loop at DC only, put companion terms of
+   about 1e20 into the transient matrix. The hold_step deck shrinks them to
+   10 H after the operating point, and its ff_cold figure is the same at
+   reltol 1e-3, 1e-4 and 1e-5 (0.81% overshoot). A charge pulse into the
+   summing nodes was tried first and gave a feedthrough spike of the
+   opposite sign, so the step is a voltage in series with the OTA's inputs.
+
+Bias current at the hot crossings
+   The crossing runs of 25 December 2026 found the beta multiplier at
+   13.04 uA (ff, 1.62 V, 125 C) and 15.20 uA (ss, 1.62 V, 125 C, low
+   resistors), outside the startup bench's band of 10 uA plus or minus 30%,
+   because its current follows 1/(mu R^2). It is not mended yet (pending row
+   crossing_bias_current, doc/crossings.rst).
