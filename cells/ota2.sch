@@ -4,146 +4,188 @@ K {}
 V {}
 S {}
 E {}
-T {ota2 folded cascode} -300 -1000 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -300 -860 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -300 -820 0 0 {name=p3 lab=outp}
-C {devices/opin.sym} -300 -780 0 0 {name=p4 lab=outn}
-C {devices/ipin.sym} -300 -740 0 0 {name=p5 lab=cmfb}
-C {devices/opin.sym} -300 -700 0 0 {name=p6 lab=vbcm}
-C {devices/ipin.sym} -300 -660 0 0 {name=p7 lab=ib}
-C {devices/iopin.sym} -300 -620 0 0 {name=p8 lab=vdda}
-C {devices/iopin.sym} -300 -580 0 0 {name=p9 lab=vssa}
-C {devices/iopin.sym} -300 -540 0 0 {name=p10 lab=vsub}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=MP1 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -730 0 1 {name=l1 lab=vdda}
-C {devices/lab_pin.sym} 80 -700 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 120 -670 0 1 {name=l3 lab=vbp}
-C {devices/lab_pin.sym} 120 -700 0 1 {name=l4 lab=vdda}
-T {diode, 5 uA at top density} 40 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MP2 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -730 0 1 {name=l5 lab=vdda}
-C {devices/lab_pin.sym} 380 -700 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 420 -670 0 1 {name=l7 lab=vbcm}
-C {devices/lab_pin.sym} 420 -700 0 1 {name=l8 lab=vdda}
-T {vbcm branch, 5 uA} 340 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MP3 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -730 0 1 {name=l9 lab=vdda}
-C {devices/lab_pin.sym} 680 -700 0 0 {name=l10 lab=vbp}
-C {devices/lab_pin.sym} 720 -670 0 1 {name=l11 lab=vbnc}
-C {devices/lab_pin.sym} 720 -700 0 1 {name=l12 lab=vdda}
-T {vbnc branch, 5 uA} 640 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MP4A L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -730 0 1 {name=l13 lab=vdda}
-C {devices/lab_pin.sym} 980 -700 0 0 {name=l14 lab=vbpc}
-C {devices/lab_pin.sym} 1020 -670 0 1 {name=l15 lab=pbias}
-C {devices/lab_pin.sym} 1020 -700 0 1 {name=l16 lab=vdda}
-T {triode, sets top Vsd} 940 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -700 0 0 {name=MTP L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -730 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} 1280 -700 0 0 {name=l18 lab=vbp}
-C {devices/lab_pin.sym} 1320 -670 0 1 {name=l19 lab=foldp}
-C {devices/lab_pin.sym} 1320 -700 0 1 {name=l20 lab=vdda}
-T {16 uA, regular Vt for ro} 1240 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MTN L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=l21 lab=vdda}
-C {devices/lab_pin.sym} 1580 -700 0 0 {name=l22 lab=vbp}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=l23 lab=foldn}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=l24 lab=vdda}
-T {16 uA, regular Vt for ro} 1540 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MP4B L=0.7 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -530 0 1 {name=l25 lab=pbias}
-C {devices/lab_pin.sym} 980 -500 0 0 {name=l26 lab=vbpc}
-C {devices/lab_pin.sym} 1020 -470 0 1 {name=l27 lab=vbpc}
-C {devices/lab_pin.sym} 1020 -500 0 1 {name=l28 lab=vdda}
-T {cascode replica} 940 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MCP L=0.7 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -530 0 1 {name=l29 lab=foldp}
-C {devices/lab_pin.sym} 1280 -500 0 0 {name=l30 lab=vbpc}
-C {devices/lab_pin.sym} 1320 -470 0 1 {name=l31 lab=outp}
-C {devices/lab_pin.sym} 1320 -500 0 1 {name=l32 lab=vdda}
-T {cascode, ro at low Vsd} 1240 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=MCN L=0.7 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -530 0 1 {name=l33 lab=foldn}
-C {devices/lab_pin.sym} 1580 -500 0 0 {name=l34 lab=vbpc}
-C {devices/lab_pin.sym} 1620 -470 0 1 {name=l35 lab=outn}
-C {devices/lab_pin.sym} 1620 -500 0 1 {name=l36 lab=vdda}
-T {cascode, ro at low Vsd} 1540 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -300 0 0 {name=MN4 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 -330 0 1 {name=l37 lab=vbpc}
-C {devices/lab_pin.sym} 80 -300 0 0 {name=l38 lab=ib}
-C {devices/lab_pin.sym} 120 -270 0 1 {name=l39 lab=vssa}
-C {devices/lab_pin.sym} 120 -300 0 1 {name=l40 lab=vsub}
-T {5 uA} 40 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MN2 L=4 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l41 lab=vbcm}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l42 lab=vbcm}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l43 lab=vssa}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l44 lab=vsub}
-T {sink replica, sets vbcm} 340 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MN3B L=0.7 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -330 0 1 {name=l45 lab=vbnc}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l46 lab=vbnc}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=l47 lab=nbias}
-C {devices/lab_pin.sym} 720 -300 0 1 {name=l48 lab=vsub}
-T {cascode replica} 640 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -300 0 0 {name=MINP L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l49 lab=foldn}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l50 lab=inp}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l51 lab=tail}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l52 lab=vsub}
-T {weak inversion, short for low Cin} 1240 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -300 0 0 {name=MINN L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l53 lab=foldp}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l54 lab=inn}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l55 lab=tail}
-C {devices/lab_pin.sym} 1620 -300 0 1 {name=l56 lab=vsub}
-T {weak inversion, short for low Cin} 1540 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=MNCP L=0.7 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l57 lab=outp}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l58 lab=vbnc}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l59 lab=sinkp}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l60 lab=vsub}
-T {cascode} 1840 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -300 0 0 {name=MNCN L=0.7 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l61 lab=outn}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l62 lab=vbnc}
-C {devices/lab_pin.sym} 2220 -270 0 1 {name=l63 lab=sinkn}
-C {devices/lab_pin.sym} 2220 -300 0 1 {name=l64 lab=vsub}
-T {cascode} 2140 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MB0 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 -130 0 1 {name=l65 lab=ib}
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l66 lab=ib}
-C {devices/lab_pin.sym} 120 -70 0 1 {name=l67 lab=vssa}
-C {devices/lab_pin.sym} 120 -100 0 1 {name=l68 lab=vsub}
-T {ib diode, 10 uA} 40 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l69 lab=vbp}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l70 lab=ib}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l71 lab=vssa}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l72 lab=vsub}
-T {5 uA} 340 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=MN3A L=4 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -130 0 1 {name=l73 lab=nbias}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l74 lab=vbnc}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l75 lab=vssa}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l76 lab=vsub}
-T {triode, sets sink Vds} 640 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1450 -100 0 0 {name=MT L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1470 -130 0 1 {name=l77 lab=tail}
-C {devices/lab_pin.sym} 1430 -100 0 0 {name=l78 lab=ib}
-C {devices/lab_pin.sym} 1470 -70 0 1 {name=l79 lab=vssa}
-C {devices/lab_pin.sym} 1470 -100 0 1 {name=l80 lab=vsub}
-T {tail 16 uA} 1390 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=MSP L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -130 0 1 {name=l81 lab=sinkp}
-C {devices/lab_pin.sym} 1880 -100 0 0 {name=l82 lab=cmfb}
-C {devices/lab_pin.sym} 1920 -70 0 1 {name=l83 lab=vssa}
-C {devices/lab_pin.sym} 1920 -100 0 1 {name=l84 lab=vsub}
-T {lvt sink, cmfb control} 1840 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=MSN L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -130 0 1 {name=l85 lab=sinkn}
-C {devices/lab_pin.sym} 2180 -100 0 0 {name=l86 lab=cmfb}
-C {devices/lab_pin.sym} 2220 -70 0 1 {name=l87 lab=vssa}
-C {devices/lab_pin.sym} 2220 -100 0 1 {name=l88 lab=vsub}
-T {lvt sink, cmfb control} 2140 -190 0 0 0.2 0.2 {}
+T {ota2 folded cascode} -200 -1000 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 2000 -420 2 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 1520 -420 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 1180 -480 2 0 {name=p3 lab=outp}
+C {devices/opin.sym} 2340 -480 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} 1180 -240 0 0 {name=p5 lab=cmfb}
+C {devices/opin.sym} 540 -480 0 0 {name=p6 lab=vbcm}
+C {devices/ipin.sym} -100 -330 0 0 {name=p7 lab=ib}
+C {devices/iopin.sym} -160 -800 2 0 {name=p8 lab=vdda}
+C {devices/iopin.sym} -160 -150 2 0 {name=p9 lab=vssa}
+C {devices/iopin.sym} -160 -60 2 0 {name=p10 lab=vsub}
+N -160 -800 2220 -800 {}
+N -160 -150 2220 -150 {}
+N 0 -240 -70 -240 {}
+N -100 -330 0 -330 {}
+N 0 -330 0 -270 {}
+N 240 -240 310 -240 {}
+N 40 -240 200 -240 {}
+N 60 -240 60 -300 {}
+N 60 -300 0 -300 {}
+N 240 -720 170 -720 {}
+N 480 -720 550 -720 {}
+N 280 -720 440 -720 {}
+N 300 -720 300 -660 {}
+N 300 -660 240 -660 {}
+N 240 -690 240 -270 {}
+N 480 -240 550 -240 {}
+N 480 -690 480 -270 {}
+N 440 -240 420 -240 {}
+N 420 -240 420 -300 {}
+N 420 -300 480 -300 {}
+N 480 -480 540 -480 {}
+N 720 -720 790 -720 {}
+N 720 -400 790 -400 {}
+N 720 -240 790 -240 {}
+N 720 -690 720 -430 {}
+N 720 -370 720 -270 {}
+N 680 -400 660 -400 {}
+N 660 -400 660 -460 {}
+N 660 -460 720 -460 {}
+N 660 -400 660 -240 {}
+N 660 -240 680 -240 {}
+N 960 -720 1030 -720 {}
+N 960 -560 1030 -560 {}
+N 960 -240 1030 -240 {}
+N 960 -690 960 -590 {}
+N 920 -560 900 -560 {}
+N 900 -560 900 -500 {}
+N 900 -500 960 -500 {}
+N 900 -560 900 -720 {}
+N 900 -720 920 -720 {}
+N 960 -530 960 -270 {}
+N 240 -750 240 -800 {}
+N 480 -750 480 -800 {}
+N 720 -750 720 -800 {}
+N 960 -750 960 -800 {}
+N 0 -210 0 -150 {}
+N 240 -210 240 -150 {}
+N 480 -210 480 -150 {}
+N 720 -210 720 -150 {}
+N 960 -210 960 -150 {}
+N 1300 -720 1370 -720 {}
+N 1300 -560 1370 -560 {}
+N 1300 -400 1370 -400 {}
+N 1300 -240 1370 -240 {}
+N 1300 -750 1300 -800 {}
+N 1300 -690 1300 -590 {}
+N 1300 -530 1300 -430 {}
+N 1300 -370 1300 -270 {}
+N 1300 -210 1300 -150 {}
+N 2220 -720 2150 -720 {}
+N 2220 -560 2150 -560 {}
+N 2220 -400 2150 -400 {}
+N 2220 -240 2150 -240 {}
+N 2220 -750 2220 -800 {}
+N 2220 -690 2220 -590 {}
+N 2220 -530 2220 -430 {}
+N 2220 -370 2220 -270 {}
+N 2220 -210 2220 -150 {}
+N 1300 -480 1180 -480 {}
+N 2220 -480 2340 -480 {}
+N 1180 -240 1260 -240 {}
+N 1620 -420 1900 -420 {}
+N 1620 -450 1620 -640 {}
+N 1620 -640 1300 -640 {}
+N 1900 -450 1900 -640 {}
+N 1900 -640 2220 -640 {}
+N 1520 -420 1580 -420 {}
+N 1940 -420 2000 -420 {}
+N 1760 -270 1830 -270 {}
+N 1620 -390 1620 -340 {}
+N 1620 -340 1900 -340 {}
+N 1900 -340 1900 -390 {}
+N 1760 -340 1760 -300 {}
+N 1760 -240 1760 -150 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -240 0 1 {name=MB0 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {ib diode, 10 uA} -10 -205 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -70 -240 0 0 {name=l1 lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -240 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {5 uA} 250 -205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 310 -240 0 1 {name=l2 lab=vsub}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -720 0 1 {name=MP1 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode, 5 uA at top density} 230 -685 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 170 -720 0 0 {name=l3 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -720 0 0 {name=MP2 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbcm branch, 5 uA} 490 -685 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 550 -720 0 1 {name=l4 lab=vdda}
+C {devices/lab_wire.sym} 240 -480 0 0 {name=l5 lab=vbp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -240 0 0 {name=MN2 L=4 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {sink replica,
+sets vbcm} 490 -205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 550 -240 0 1 {name=l6 lab=vsub}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -720 0 0 {name=MP3 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbnc branch, 5 uA} 730 -685 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 790 -720 0 1 {name=l7 lab=vdda}
+C {devices/lab_pin.sym} 680 -720 0 0 {name=l8 lab=vbp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=MN3B L=0.7 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode replica} 730 -365 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 790 -400 0 1 {name=l9 lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -240 0 0 {name=MN3A L=4 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {triode, sets sink Vds} 730 -205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 790 -240 0 1 {name=l10 lab=vsub}
+C {devices/lab_wire.sym} 720 -340 0 0 {name=l11 lab=nbias}
+C {devices/lab_wire.sym} 720 -560 0 0 {name=l12 lab=vbnc}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -720 0 0 {name=MP4A L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {triode, sets top Vsd} 970 -685 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1030 -720 0 1 {name=l13 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -560 0 0 {name=MP4B L=0.7 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode replica} 970 -525 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1030 -560 0 1 {name=l14 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -240 0 0 {name=MN4 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {5 uA} 970 -205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1030 -240 0 1 {name=l15 lab=vsub}
+C {devices/lab_wire.sym} 960 -660 0 0 {name=l16 lab=pbias}
+C {devices/lab_wire.sym} 960 -400 0 0 {name=l17 lab=vbpc}
+C {devices/lab_pin.sym} 920 -240 0 0 {name=l18 lab=ib}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -720 0 0 {name=MTP L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 uA, regular Vt for ro} 1310 -685 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1370 -720 0 1 {name=l19 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -560 0 0 {name=MCP L=0.7 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, ro at low Vsd} 1310 -525 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1370 -560 0 1 {name=l20 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -400 0 0 {name=MNCP L=0.7 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode} 1310 -365 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1370 -400 0 1 {name=l21 lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -240 0 0 {name=MSP L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt sink,
+cmfb control} 1310 -205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1370 -240 0 1 {name=l22 lab=vsub}
+C {devices/lab_pin.sym} 1260 -720 0 0 {name=l23 lab=vbp}
+C {devices/lab_pin.sym} 1260 -560 0 0 {name=l24 lab=vbpc}
+C {devices/lab_pin.sym} 1260 -400 0 0 {name=l25 lab=vbnc}
+C {devices/lab_wire.sym} 1300 -320 0 0 {name=l26 lab=sinkp}
+C {devices/lab_wire.sym} 1300 -660 0 0 {name=l27 lab=foldp}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -720 0 1 {name=MTN L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 uA, regular Vt for ro} 2210 -685 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 2150 -720 0 0 {name=l28 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -560 0 1 {name=MCN L=0.7 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, ro at low Vsd} 2210 -525 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 2150 -560 0 0 {name=l29 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 -400 0 1 {name=MNCN L=0.7 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode} 2210 -365 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 2150 -400 0 0 {name=l30 lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 -240 0 1 {name=MSN L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt sink,
+cmfb control} 2210 -205 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 2150 -240 0 0 {name=l31 lab=vsub}
+C {devices/lab_pin.sym} 2260 -720 0 1 {name=l32 lab=vbp}
+C {devices/lab_pin.sym} 2260 -560 0 1 {name=l33 lab=vbpc}
+C {devices/lab_pin.sym} 2260 -400 0 1 {name=l34 lab=vbnc}
+C {devices/lab_wire.sym} 2220 -320 0 1 {name=l35 lab=sinkn}
+C {devices/lab_wire.sym} 2220 -660 0 1 {name=l36 lab=foldn}
+C {devices/lab_pin.sym} 2260 -240 0 1 {name=l37 lab=cmfb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=MINN L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {weak inversion,
+short for low Cin} 1400 -385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -420 0 1 {name=MINP L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {weak inversion,
+short for low Cin} 1930 -385 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1760 -420 0 0 {name=l38 lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -270 0 0 {name=MT L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail 16 uA} 1770 -235 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1830 -270 0 1 {name=l39 lab=vsub}
+C {devices/lab_wire.sym} 1760 -340 0 0 {name=l40 lab=tail}
+C {devices/lab_pin.sym} 1720 -270 0 0 {name=l41 lab=ib}
