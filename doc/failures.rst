@@ -179,3 +179,41 @@ Substrate shift of ss_cold sample 2
    settled clocks at reltol 1e-4, and the shift is to be taken again on the
    extracted core (pending rows substrate_shift_stretch and
    integrator1_layout).
+
+Schematic drawing
+-----------------
+
+Each entry below was caught by netlisting the redrawn cell with
+``make build/CELL.spice`` and comparing its device lines with the netlist of
+the cell before it was redrawn.
+
+Source and drain of the p2 switches
+   The first drawing of cmfb1 hung every switch drain up, so the p2 switches
+   MS2 and MS4 had cmo and vbcm on their sources and the refresh plates on
+   their drains. The p2 switches are now drawn drain down, with the NMOS
+   mirrored top to bottom and the PMOS upright.
+
+Comparator buffer input across its output
+   The input wire of the first buffer on the p side was drawn from the wrong
+   side of the inverter, through its output node, which shorted latchp to
+   outp_n, and xschem exited with status 10. The wire now enters the gate
+   line from the side away from the drains.
+
+NAND body tap on the output
+   In the first dacsel drawing the wire from each NAND output to its enb port
+   ran through the end of the PMOS body stub beside it, which put the body of
+   Minpb and its siblings on inenb, tstenb, rpenb and rnenb. The port tap now
+   leaves the output beyond the body label.
+
+Divider taps
+   The first bias drawing ran the cmi and cmo taps at the height of the fifth
+   resistor of each divider, across its body, instead of from the node
+   between the fourth and fifth resistors. That node netlisted as net1 and
+   net2, and the taps reached only the capacitors and the ports. Each tap now
+   starts from the wire between those two resistors.
+
+Label on the pin of another device
+   The first clockgen drawing netlisted equal, yet xschem exited with status
+   10, because the body stub label of the second PMOS of each gate NAND landed on
+   the vddd gate pin of the pass gate beside it. The pass gate now stands 120
+   units further right, so that no label sits on a pin of another device.

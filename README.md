@@ -112,7 +112,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics in xschem, and the scripts that type out the regular ones (capacitor arrays, logic, bias, clock generator, comparator, latch) |
+| cells/ | leaf schematics in xschem, drawn by hand except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads and well junctions, and the substrate resistances |
 | rtl/ | the tester logic in SystemVerilog |
 | benches/ | ngspice decks and the testmode script |
