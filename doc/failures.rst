@@ -214,6 +214,7 @@ Divider taps
 
 Label on the pin of another device
    The first clockgen drawing netlisted equal, yet xschem exited with status
-   10, because the body stub label of the second PMOS of each gate NAND landed on
-   the vddd gate pin of the pass gate beside it. The pass gate now stands 120
-   units further right, so that no label sits on a pin of another device.
+   10, because the body stub label of the second PMOS of each gate NAND
+   landed on the vddd gate pin of the pass gate beside it. The pass gate now
+   stands 120 units further right, so that no label sits on a pin of another
+   device.
