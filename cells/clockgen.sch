@@ -362,8 +362,8 @@ N 1840 3510 1840 3450 {}
 N 1840 3690 1840 3830 {}
 N 1580 3600 1800 3600 {}
 N 1840 3600 1920 3600 {}
-T {Each phase latch is fed back from the late output of the other phase. The early phase falls with early
-and both phases rise with late, after the RC delay, which tracks the corners.} -200 -340 0 0 0.25 0.25 {}
+T {The NOR of each phase is fed back from the output of the other phase. Within a phase, p1e falls with early,
+and p1e and p1 both rise with late, after the RC delay, which tracks the corners.} -200 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -60 0 0 {name=Min1p
 L=0.15
 W=0.84

@@ -89,8 +89,8 @@ N -200 -340 200 -340 {}
 N 0 -280 70 -280 {}
 N 0 -340 0 -310 {}
 N 0 -250 0 -150 {}
-T {Both sides are buffered, so the SR latch state puts no load difference on the regenerating nodes,
-which otherwise repeats the last decision at 1 mV.} -1400 -940 0 0 0.25 0.25 {}
+T {Both sides carry equal buffers to keep the SR latch state from loading one regenerating node more than
+the other, which otherwise repeats the last decision at 1 mV.} -1400 -940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -700 0 1 {name=Mloadp
 L=0.15
 W=1.0
