@@ -71,15 +71,23 @@ of parts not built yet, each listed in signoff/pending.
 ## Using the design
 
 You need the tools of the machine image on your PATH: xschem, ngspice 45
-with XSPICE, Icarus Verilog, GNU make and `signoff`, the project's sign-off
-command, with the sky130A PDK under `$PDK_ROOT`. Python 3 needs numpy,
-scipy, matplotlib and pytest.
+with XSPICE, Magic, netgen, KLayout, Icarus Verilog, GNU make and
+`signoff`, the project's sign-off command, with the sky130A PDK under
+`$PDK_ROOT`. From a fresh clone, install the Python packages and build:
+
+```
+python3 -m pip install numpy scipy matplotlib pytest
+make
+make sim
+make check
+```
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf schematic into build/ and compiles the tester for ngspice's d_cosim |
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
 | `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
@@ -112,7 +120,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics in xschem, drawn by hand except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
+| cells/ | leaf schematics in xschem, drawn with wires, except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads and well junctions, and the substrate resistances |
 | rtl/ | the tester logic in SystemVerilog |
 | benches/ | ngspice decks and the testmode script |
