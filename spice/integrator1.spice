@@ -33,9 +33,4 @@ xcaps tp bp tn bn sp outn sn outp vssq caps1
 * amplifier and common-mode feedback
 xota sp sn outp outn cmfb vbcm ib vdda vssa vssq vdnw ota1
 xcmfb outp outn cmfb vbcm cmo p1 p1b p2 p2b vdda vssa vssq vdnw cmfb1
-
-* estimated wires and wells
-xwota sp sn outp outn vsub int1_loads
-xwcap tp tn bp bn vsub int1_plates
-xwell vssq vdnw vsub int1_wells
 .ends integrator1
