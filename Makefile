@@ -30,7 +30,9 @@ layout: build/integrator1.gds build/integrator1.spice
 
 # Draw the first integrator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# The old GDS is removed first, because Magic exits 0 after a script error.
 build/integrator1.gds: layout/integrator1.tcl build/caps1.spice | build
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl </dev/null
 	@test -s $@ || { echo "error: magic wrote no $@"; exit 1; }
 

@@ -395,26 +395,42 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # Column tracks rise to the lower channel
+# A track starts at the lowest unit that it serves, and a row track ends at
+# the unit furthest from the buses, to keep the plates' wiring short.
 set xbus [expr {$ax1 + 1.6}]
 for {set c 0} {$c < $cols} {incr c} {
     set left [expr {$ax0 + $c * $pitchx}]
     foreach net $tops {
+        set lowest ""
+        for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+            if {[lindex [dict get $units $r,$c] 0] eq $net} {set lowest $r}
+        }
+        if {$lowest eq ""} continue
         set xt [expr {$left - 1.6 - [lsearch -exact $tops $net] * 1.0}]
         set yt [tracky n $capnet($net)]
-        rect m3 [expr {$xt - 0.2}] [expr {$ay0 - $gapy}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
+        set y0 [expr {$ay0 + $lowest * $pitchy + $capy / 2.0 - 0.3}]
+        rect m3 [expr {$xt - 0.2}] $y0 [expr {$xt + 0.2}] [expr {$yt + 0.2}]
         cut via2 $xt $yt 0.4 0.4
         drop n $capnet($net) $xt $yt
     }
 }
 
 # Row tracks join on buses right of the array
+array set lowrow {}
 for {set r 0} {$r < $rows} {incr r} {
     set base [expr {$ay0 + $r * $pitchy}]
     foreach net $bottoms {
+        set firstcol ""
+        for {set c [expr {$cols - 1}]} {$c >= 0} {incr c -1} {
+            if {[lindex [dict get $units $r,$c] 1] eq $net} {set firstcol $c}
+        }
+        if {$firstcol eq ""} continue
+        if {![info exists lowrow($net)]} {set lowrow($net) $r}
         set k [lsearch -exact $bottoms $net]
         set yb [expr {$base - 1.6 - $k * 1.0}]
         set xb [expr {$xbus + $k * 1.0}]
-        rect m2 [expr {$ax0 - $gapx}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+        set x0 [expr {$ax0 + $firstcol * $pitchx + $capx / 2.0 - 0.3}]
+        rect m2 $x0 [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
         cut via2 $xb $yb 0.4 0.4
     }
 }
@@ -422,7 +438,8 @@ foreach net $bottoms {
     set k [lsearch -exact $bottoms $net]
     set xb [expr {$xbus + $k * 1.0}]
     set yt [tracky n $capnet($net)]
-    rect m3 [expr {$xb - 0.2}] [expr {$ay0 - 1.6 - $k - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+    set y0 [expr {$ay0 + $lowrow($net) * $pitchy - 1.6 - $k - 0.2}]
+    rect m3 [expr {$xb - 0.2}] $y0 [expr {$xb + 0.2}] [expr {$yt + 0.2}]
     cut via2 $xb $yt 0.4 0.4
     drop n $capnet($net) $xb $yt
 }
@@ -501,6 +518,24 @@ foreach net $ports {
     set channel [expr {[info exists first($net,n)] ? "n" : "p"}]
     tag $net m2 [expr {$first($net,$channel) - 0.25}] [tracky $channel $net]
 }
+
+# Report the wells for the substrate bench
+proc well {what x0 y0 x1 y1 {width {}}} {
+    set w [expr {$x1 - $x0}]
+    set h [expr {$y1 - $y0}]
+    set line [format "integrator1: %-16s %8.2f x %6.2f um, area %9.1f um2, perimeter %7.1f um" \
+        $what $w $h [expr {$w * $h}] [expr {2 * ($w + $h)}]]
+    if {$width ne ""} {append line [format ", width %.2f um" $width]}
+    puts $line
+}
+well "deep n-well" $dx0 $dy0 $dx1 $dy1
+well "isolated p-well" [expr {$dx0 + 1.6}] [expr {$dy0 + 1.6}] [expr {$dx1 - 1.6}] $boundary
+well "inner ring" $ix0 $pbottom $ix1 2.2 1.0
+well "n-well ring" [expr {$dx0 - 0.5}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}] 2.1
+well "n-well tap" [expr {$dx0 - 0.3}] [expr {$dy0 - 0.3}] [expr {$dx1 + 0.3}] [expr {$dy1 + 0.3}] 1.0
+well "outer ring" $ox0 $oy0 $ox1 $oy1 1.0
+well "NMOS row" [expr {-$nhalf}] -12.5 $nhalf 0.0
+well "PMOS row" [expr {-$phalf}] $pedge $phalf [expr {$pedge + 25.0}]
 
 puts "integrator1: writing build/integrator1.gds"
 select top cell
