@@ -256,16 +256,22 @@ proc placerow {row edge side} {
 # Rows and channels
 # The NMOS diffusions end at y = 0 under the lower channel, and the PMOS
 # diffusions start above the upper channel.
-set norder {
-    vssq vssa tail ib sinkp sinkn nbias vbnc vbcm vbpc vbp foldp foldn
-    outp outn sp sn tp tn bp bn cmi cmfb cmo topp topn botp botn
-    vinp vinn cm refp refn inen tsten rpen rnen p1e p2e p1 p2
+# The tracks of each differential pair mirror about cmi, so both halves of
+# a pair see the same neighbours, and outp runs beside sn (and outn beside
+# sp) as Ci does.
+set pairs {bp bn tp tn outp outn sn sp foldp foldn vinp vinn refp refn topp topn botp botn sinkp sinkn}
+proc mirrored {shared} {
+    global pairs
+    set lower [list]
+    set upper [list]
+    foreach {left right} $pairs {
+        set lower [linsert $lower 0 $left]
+        lappend upper $right
+    }
+    return [concat $shared $lower cmi $upper]
 }
-set porder {
-    vdda pbias vbp vbpc vbnc vbcm foldp foldn outp outn sp sn tp tn bp bn
-    cmi cmfb cmo topp topn botp botn vinp vinn cm refp refn
-    inenb tstenb rpenb rnenb p1eb p2eb p1b p2b
-}
+set norder [mirrored {vssq vssa tail ib nbias vbnc vbcm vbpc vbp cmfb cmo cm inen tsten rpen rnen p1e p2e p1 p2}]
+set porder [mirrored {vdda pbias vbp vbpc vbnc vbcm cmfb cmo cm inenb tstenb rpenb rnenb p1eb p2eb p1b p2b}]
 set ntrack0 3.0
 set ntrack1 [expr {$ntrack0 + [llength $norder] - 1}]
 set boundary [expr {$ntrack1 + 1.5}]
@@ -344,8 +350,8 @@ puts "integrator1: placing capacitors"
 array set capnet {
     cspt tp cspb bp csnt tn csnb bn cipt sp cipb outn cint sn cinb outp vdum vssq
 }
-set tops {cspt csnt cipt cint vdum}
-set bottoms {cspb csnb cipb cinb vdum}
+set tops {cipt cspt vdum csnt cint}
+set bottoms {cipb cspb vdum csnb cinb}
 set units [dict create]
 set netlist [open build/caps1.spice]
 foreach line [split [read $netlist] \n] {
@@ -501,12 +507,22 @@ foreach item $drops {
     }
     lappend span($channel,$net) $x
 }
+# Give both tracks of a pair the extent of the longer one
+foreach channel {n p} {
+    foreach {left right} $pairs {
+        if {[info exists span($channel,$left)] && [info exists span($channel,$right)]} {
+            set both [concat $span($channel,$left) $span($channel,$right)]
+            set reach($channel,$left) $both
+            set reach($channel,$right) $both
+        }
+    }
+}
 foreach key [array names span] {
     lassign [split $key ,] channel net
-    set xs [lsort -real $span($key)]
+    set xs [lsort -real [expr {[info exists reach($key)] ? $reach($key) : $span($key)}]]
     set yt [tracky $channel $net]
     rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.2}]
-    set first($net,$channel) [lindex $xs 0]
+    set first($net,$channel) [lindex [lsort -real $span($key)] 0]
 }
 
 # Port labels
