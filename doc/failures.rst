@@ -179,3 +179,54 @@ Substrate shift of ss_cold sample 2
    settled clocks at reltol 1e-4, and the shift is to be taken again on the
    extracted core (pending rows substrate_shift_stretch and
    integrator1_layout).
+
+Layout
+------
+
+The figures of this section are from ``signoff run signoff/integrator1.toml
+--only drc,lvs,pex`` and ``signoff extract signoff/integrator1.toml
+integrator1`` on the layout of the commit named in each entry.
+
+MIM plates against nearby metal3
+   The first draw, before 509a9f3, kept the array's metal3 tracks 0.7 um
+   from the plates, and DRC found 125 capm.2b_a errors in the KLayout deck
+   and 1224 capm.11 errors in Magic's rules. The kit asks 1.2 um from a
+   bottom plate and 1.34 um from a top plate to any other metal3. Every
+   track and drop now keeps 1.4 um, which widens the gaps between units to
+   7.2 um.
+
+Via1 on the generator's stripes
+   The same draw had 2196 Magic errors for metal1 and 536 for metal2 round
+   via1 (met2.5 - met2.4, via.5a - via.4a), and 264 m2.5 and 12 via.5a errors
+   in the KLayout deck. The kit's transistor stripes are 0.23 um wide,
+   narrower than Magic's 0.26 um via1, and the straps ended flush with the
+   vias. A 0.26 x 0.66 um metal1 pad now sits under each stripe via, the
+   straps are 0.66 um tall, and the gate bars are 0.4 um wide.
+
+Metal1 area of the far gate contacts
+   With the gate bar on the channel side only, the poly contacts at the
+   other end of the fingers kept their own 0.31 x 0.23 um metal1, below the
+   0.083 um2 minimum (48 m1.6 errors in the KLayout deck, 144 met1.6 in
+   Magic). A second bar now joins the far contacts, so every gate is
+   contacted at both ends.
+
+N-tap distance in the PMOS row
+   Magic's rules found 142 LU.3 errors (P+ diffusion more than 15 um from an
+   N+ tap), because the 25 um tall PMOS row had only the deep n-well's ring.
+   N+ tap bars now run along both edges of the row.
+
+Stale GDS after a script error
+   A script error ("can't set first(cm,p): variable isn't array") left the
+   previous build/integrator1.gds in place, Magic exited 0, and the sign-off
+   run passed on the old layout. The make rule now removes the GDS before
+   Magic runs, so a script that stops early leaves no layout to judge.
+
+Unequal parasitics of the two halves
+   The extraction of 1420643 gave sn 103.6 fF to vssq against 44.5 fF for
+   sp, and 375.2 fF of wiring across Ci on the sn side against 413.8 fF on
+   the sp side, because the sn column tracks ran beside the dummy (vssq)
+   tracks in every array gap, and the channel tracks of each pair had
+   different neighbours and lengths. The tracks of each pair now mirror
+   about cmi with equal extents, and the dummy track sits between the two
+   sides in every gap. The extraction of 173a041 gives 56.8 and 52.5 fF to
+   vssq, 425.0 and 423.6 fF across Ci, and 5.2 fF from sp to sn (was 97 fF).
