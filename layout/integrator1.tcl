@@ -550,10 +550,40 @@ well "inner ring" $ix0 $pbottom $ix1 2.2 1.0
 well "n-well ring" [expr {$dx0 - 0.5}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}] 2.1
 well "n-well tap" [expr {$dx0 - 0.3}] [expr {$dy0 - 0.3}] [expr {$dx1 + 0.3}] [expr {$dy1 + 0.3}] 1.0
 well "outer ring" $ox0 $oy0 $ox1 $oy1 1.0
-well "NMOS row" [expr {-$nhalf}] -12.5 $nhalf 0.0
-well "PMOS row" [expr {-$phalf}] $pedge $phalf [expr {$pedge + 25.0}]
+well "NMOS slots" [expr {-$nhalf}] -12.5 $nhalf 0.0
+well "PMOS slots" [expr {-$phalf}] $pedge $phalf [expr {$pedge + 25.0}]
 
 puts "integrator1: writing build/integrator1.gds"
 select top cell
 gds write build/integrator1.gds
 quit -noprompt
+
+# Well geometry for the substrate bench
+#
+# Printed by this script at 173a041 (make build/integrator1.gds), with the
+# diffusion extents read from its GDS. The axis of the rows is x = 0, and
+# the NMOS diffusions end at y = 0.
+#
+#   region           outer (um)        width   inner (um)        area (um2)  perimeter (um)
+#   deep n-well      335.38 x 133.80   -       -                 44873.8     938.4
+#   isolated p-well  332.18 x  62.10   -       -                 20628.4     788.6
+#   inner P+ ring    327.38 x  17.40   1.00    325.38 x  15.40   -           689.6 (outer)
+#   n-well ring      336.38 x 134.80   2.10    332.18 x 130.60   -           942.4 (outer)
+#   N+ tap in it     335.98 x 134.40   1.00    333.98 x 132.40   -           940.8 (outer)
+#   outer P+ ring    341.38 x 139.80   1.00    339.38 x 137.80   -           962.4 (outer)
+#
+# The deep n-well spans x = -167.69 to 167.69 and y = -19.2 to 114.6, and
+# the isolated p-well x = -166.09 to 166.09 and y = -17.6 to 44.5. The NMOS
+# diffusions fill x = -158.56 to 158.56 and y = -12.5 to 0, and the inner
+# ring's inner edge lies 1.2 um above them, 1.7 um below the widest one
+# (12.5 um) and 4.1 um beyond the row's ends. The p-well runs on above the
+# ring to y = 44.5 under the lower channel, with no device or tap there.
+# The PMOS diffusions fill x = -148.26 to 148.26 and y = 85.0 to 110.0 in the
+# n-well, between N+ tap bars 1.0 um tall at y = 83.0 and y = 111.0 that
+# span x = -149.79 to 149.79. The capacitor arrays lie outside the outer
+# ring, over the substrate.
+#
+# Magic's extraction of this layout holds only capacitors between the three
+# well nets: vdnw to vsub 5.52 pF (the deep n-well's area at 120 aF/um2),
+# vdnw to vssq 2.50 pF (the p-well's area at about the same rate) and vssq
+# to vsub 0.43 pF of wiring. It has no diode and no resistor between them.
