@@ -74,6 +74,8 @@ proc kitcell {name device parameters x y} {
 }
 
 # Channel tracks and the vertical drops that reach them
+# Every via2 and via3 that has room is drawn 0.8 um long for two cuts
+# (Chapter 4, Layout Hardening Techniques, section 4.4).
 set drops [list]
 proc drop {channel net x y} {
     global drops
@@ -220,8 +222,8 @@ proc device {name cx edge side} {
     set xevenlast [expr {$x0 + 2 * ($nf / 2) * $pitch}]
     rect m2 [expr {$xA - 0.2}] [expr {$yA - 0.33}] [expr {$xevenlast + 0.13}] [expr {$yA + 0.33}]
     rect m2 [expr {$x0 + $pitch - 0.13}] [expr {$yB - 0.33}] [expr {$xB + 0.2}] [expr {$yB + 0.33}]
-    cut via2 $xA $yA 0.4 0.4
-    cut via2 $xB $yB 0.4 0.4
+    cut via2 $xA $yA 0.8 0.4
+    cut via2 $xB $yB 0.8 0.4
     drop $side $netA $xA $yA
     drop $side $netB $xB $yB
 
@@ -391,12 +393,12 @@ for {set r 0} {$r < $rows} {incr r} {
         # Top plate to its column track
         set xt [expr {$left - 1.6 - [lsearch -exact $tops $top] * 1.0}]
         rect m4 [expr {$cx - 5.8}] [expr {$cy - 0.3}] [expr {$xt - 0.2}] [expr {$cy + 0.3}]
-        cut via3 $xt $cy 0.4 0.6
+        cut via3 $xt $cy 0.4 0.8
 
         # Bottom plate to its row track
         set yb [expr {$base - 1.6 - [lsearch -exact $bottoms $bottom] * 1.0}]
         rect m3 [expr {$cx - 0.3}] [expr {$base + 0.2}] [expr {$cx + 0.3}] [expr {$yb - 0.2}]
-        cut via2 $cx $yb 0.6 0.4
+        cut via2 $cx $yb 0.8 0.4
     }
 }
 
@@ -416,7 +418,7 @@ for {set c 0} {$c < $cols} {incr c} {
         set yt [tracky n $capnet($net)]
         set y0 [expr {$ay0 + $lowest * $pitchy + $capy / 2.0 - 0.3}]
         rect m3 [expr {$xt - 0.2}] $y0 [expr {$xt + 0.2}] [expr {$yt + 0.2}]
-        cut via2 $xt $yt 0.4 0.4
+        cut via2 $xt $yt 0.4 0.8
         drop n $capnet($net) $xt $yt
     }
 }
@@ -437,7 +439,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set xb [expr {$xbus + $k * 1.0}]
         set x0 [expr {$ax0 + $firstcol * $pitchx + $capx / 2.0 - 0.3}]
         rect m2 $x0 [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
-        cut via2 $xb $yb 0.4 0.4
+        cut via2 $xb $yb 0.4 0.8
     }
 }
 foreach net $bottoms {
@@ -446,7 +448,7 @@ foreach net $bottoms {
     set yt [tracky n $capnet($net)]
     set y0 [expr {$ay0 + $lowrow($net) * $pitchy - 1.6 - $k - 0.2}]
     rect m3 [expr {$xb - 0.2}] $y0 [expr {$xb + 0.2}] [expr {$yt + 0.2}]
-    cut via2 $xb $yt 0.4 0.4
+    cut via2 $xb $yt 0.4 0.8
     drop n $capnet($net) $xb $yt
 }
 
@@ -462,14 +464,14 @@ foreach pair $cmfbcaps {
     kitcell cmfb_c$k sky130_fd_pr__cap_mim_m3_1 $capparams $left $mbase
     set xt [expr {$left - 1.6}]
     rect m4 [expr {$cx - 5.8}] [expr {$cy - 0.3}] [expr {$xt - 0.2}] [expr {$cy + 0.3}]
-    cut via3 $xt $cy 0.4 0.6
+    cut via3 $xt $cy 0.4 0.8
     set yt [tracky p $top]
     rect m3 [expr {$xt - 0.2}] [expr {$cy + 0.3}] [expr {$xt + 0.2}] [expr {$yt - 0.2}]
-    cut via2 $xt $yt 0.4 0.4
+    cut via2 $xt $yt 0.4 0.8
     drop p $top $xt $yt
     set yt [tracky p $bottom]
     rect m3 [expr {$cx - 0.3}] [expr {$mbase + 0.2}] [expr {$cx + 0.3}] [expr {$yt - 0.2}]
-    cut via2 $cx $yt 0.6 0.4
+    cut via2 $cx $yt 0.8 0.4
     drop p $bottom $cx $yt
     incr k
 }
@@ -488,8 +490,8 @@ foreach net $norder {
         set y0 [tracky n $net]
         set y1 [tracky p $net]
         rect m3 [expr {$xjoin - 0.2}] [expr {$y0 - 0.2}] [expr {$xjoin + 0.2}] [expr {$y1 + 0.2}]
-        cut via2 $xjoin $y0 0.4 0.4
-        cut via2 $xjoin $y1 0.4 0.4
+        cut via2 $xjoin $y0 0.4 0.8
+        cut via2 $xjoin $y1 0.4 0.8
         drop n $net $xjoin $y0
         drop p $net $xjoin $y1
         set xjoin [expr {$xjoin - 1.0}]
@@ -503,7 +505,7 @@ foreach item $drops {
     set yt [tracky $channel $net]
     if {abs($yt - $y) > 0.01} {
         rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$yt + ($yt > $y ? 0.2 : -0.2)}]
-        cut via2 $x $yt 0.4 0.4
+        cut via2 $x $yt 0.4 0.8
     }
     lappend span($channel,$net) $x
 }
