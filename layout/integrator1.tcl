@@ -186,10 +186,13 @@ proc halfslot {name} {
 }
 
 # Draw one device, its straps and its gate bar
-# Side n has its channel above the diffusion edge at y, side p below.
-proc device {name cx edge side} {
+# Side n has its channel above the diffusion edge at y, side p below. A
+# flipped device is the mirror image of its twin: its straps leave on the
+# other side, or for one finger its stripes swap nets.
+proc device {name cx edge side {flip 0}} {
     global mos
     lassign $mos($name) device w l nf netA gate netB
+    if {$flip && $nf == 1} {lassign [list $netB $netA] netA netB}
     set pitch [expr {$l + 0.29}]
     set sign [expr {$side eq "n" ? 1 : -1}]
     set cy [expr {$edge - $sign * $w / 2.0}]
@@ -209,6 +212,9 @@ proc device {name cx edge side} {
         set reach [expr {max(1.0, $pitch / 2.0 + 0.6)}]
         set xA [expr {$cx - $reach}]
         set xB [expr {$cx + $reach}]
+    } elseif {$flip} {
+        set xA [expr {$xlast + 1.0}]
+        set xB [expr {$x0 - 1.0}]
     } else {
         set xA [expr {$x0 - 1.0}]
         set xB [expr {$xlast + 1.0}]
@@ -220,8 +226,11 @@ proc device {name cx edge side} {
         cut via1 $xs $ys 0.26 0.6
     }
     set xevenlast [expr {$x0 + 2 * ($nf / 2) * $pitch}]
-    rect m2 [expr {$xA - 0.2}] [expr {$yA - 0.33}] [expr {$xevenlast + 0.13}] [expr {$yA + 0.33}]
-    rect m2 [expr {$x0 + $pitch - 0.13}] [expr {$yB - 0.33}] [expr {$xB + 0.2}] [expr {$yB + 0.33}]
+    set xoddlast [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+    rect m2 [expr {min($xA - 0.2, $x0 - 0.13)}] [expr {$yA - 0.33}] \
+        [expr {max($xA + 0.2, $xevenlast + 0.13)}] [expr {$yA + 0.33}]
+    rect m2 [expr {min($xB - 0.2, $x0 + $pitch - 0.13)}] [expr {$yB - 0.33}] \
+        [expr {max($xB + 0.2, $xoddlast + 0.13)}] [expr {$yB + 0.33}]
     cut via2 $xA $yA 0.8 0.4
     cut via2 $xB $yB 0.8 0.4
     drop $side $netA $xA $yA
@@ -249,7 +258,7 @@ proc placerow {row edge side} {
         set half [expr {max([halfslot $left], [halfslot $right])}]
         set x [expr {$x + $half}]
         if {$left ne ""} {device $left [expr {-$x}] $edge $side}
-        if {$right ne ""} {device $right $x $edge $side}
+        if {$right ne ""} {device $right $x $edge $side 1}
         set x [expr {$x + $half}]
     }
     return $x
@@ -404,14 +413,19 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # Column tracks rise to the lower channel
 # A track starts at the lowest unit that it serves, and a row track ends at
-# the unit furthest from the buses, to keep the plates' wiring short.
+# the unit furthest from the buses, to keep the plates' wiring short. The
+# two sides' tracks of Cs or of Ci in one gap share that extent, so each
+# side's plates see the same wiring whatever the unit order.
+set twin [dict create cspt csnt csnt cspt cipt cint cint cipt \
+    cspb csnb csnb cspb cipb cinb cinb cipb vdum vdum]
 set xbus [expr {$ax1 + 1.6}]
 for {set c 0} {$c < $cols} {incr c} {
     set left [expr {$ax0 + $c * $pitchx}]
     foreach net $tops {
         set lowest ""
         for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
-            if {[lindex [dict get $units $r,$c] 0] eq $net} {set lowest $r}
+            set top [lindex [dict get $units $r,$c] 0]
+            if {$top eq $net || $top eq [dict get $twin $net]} {set lowest $r}
         }
         if {$lowest eq ""} continue
         set xt [expr {$left - 1.6 - [lsearch -exact $tops $net] * 1.0}]
@@ -430,7 +444,8 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach net $bottoms {
         set firstcol ""
         for {set c [expr {$cols - 1}]} {$c >= 0} {incr c -1} {
-            if {[lindex [dict get $units $r,$c] 1] eq $net} {set firstcol $c}
+            set bottom [lindex [dict get $units $r,$c] 1]
+            if {$bottom eq $net || $bottom eq [dict get $twin $net]} {set firstcol $c}
         }
         if {$firstcol eq ""} continue
         if {![info exists lowrow($net)]} {set lowrow($net) $r}
