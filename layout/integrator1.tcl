@@ -600,7 +600,8 @@ quit -noprompt
 # span x = -149.79 to 149.79. The capacitor arrays lie outside the outer
 # ring, over the substrate.
 #
-# Magic's extraction of this layout holds only capacitors between the three
-# well nets: vdnw to vsub 5.52 pF (the deep n-well's area at 120 aF/um2),
-# vdnw to vssq 2.50 pF (the p-well's area at about the same rate) and vssq
-# to vsub 0.43 pF of wiring. It has no diode and no resistor between them.
+# Magic's extraction at 4db8a67 (signoff extract) holds only capacitors between
+# the three well nets: vdnw to vsub 5.52 pF (the deep n-well's area at
+# 120 aF/um2), vdnw to vssq 2.50 pF (the p-well's area at about the same
+# rate) and vssq to vsub 0.38 pF of wiring. It has no diode and no resistor
+# between them.
