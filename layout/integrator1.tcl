@@ -73,7 +73,7 @@ proc kitcell {name device parameters x y} {
     select top cell
 }
 
-# Channel tracks and the vertical drops that reach them
+# Collect the vertical drops to the channel tracks
 # Every via2 and via3 that has room is drawn 0.8 um long for two cuts
 # (Chapter 4, Layout Hardening Techniques, section 4.4).
 set drops [list]
@@ -326,12 +326,15 @@ frame nwell [expr {$dx0 - 0.5}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.5}] [expr {$
 set ix0 [expr {-$nhalf - 3.5}]
 set ix1 [expr {$nhalf + 3.5}]
 tapring $ix0 $pbottom $ix1 2.2 psd psc
+
 tapring [expr {$dx0 - 0.3}] [expr {$dy0 - 0.3}] [expr {$dx1 + 0.3}] [expr {$dy1 + 0.3}] nsd nsc
+
 set ox0 [expr {$dx0 - 3.0}]
 set oy0 [expr {$dy0 - 3.0}]
 set ox1 [expr {$dx1 + 3.0}]
 set oy1 [expr {$dy1 + 3.0}]
 tapring $ox0 $oy0 $ox1 $oy1 psd psc
+
 # Tap the n-well beside the PMOS row
 # Every P+ diffusion must lie within 15 um of an N+ tap, which the deep
 # n-well's ring alone cannot give a 25 um tall row.
@@ -524,6 +527,7 @@ foreach item $drops {
     }
     lappend span($channel,$net) $x
 }
+
 # Give both tracks of a pair the extent of the longer one
 foreach channel {n p} {
     foreach {left right} $pairs {
