@@ -230,3 +230,9 @@ Unequal parasitics of the two halves
    about cmi with equal extents, and the dummy track sits between the two
    sides in every gap. The extraction of 173a041 gives 56.8 and 52.5 fF to
    vssq, 425.0 and 423.6 fF across Ci, and 5.2 fF from sp to sn (was 97 fF).
+   Since 4db8a67 the two sides' tracks of Cs or of Ci in each array gap also
+   start at the same unit, because the unit order of caps1 puts the Ci of
+   one side further from the buses in several rows. That extraction gives
+   429.3 fF across Ci on both sides, tp and tn 431.3 and 433.0 fF, bp and bn
+   450.2 and 450.7 fF, and outp and outn 928.5 and 910.4 fF in total (32 fF
+   apart at 173a041).
