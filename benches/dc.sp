@@ -1,6 +1,5 @@
 * dc: modulator at +0.3 V, one sinc2 word
 .include $ROOT/spice/loads.spice
-.include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/cactra.spice
 

@@ -34,7 +34,7 @@ let yrel = (y - ystart) / ystep
 meas tran ypeak max yrel from=20n to=150n
 meas tran yjump find yrel at=20.5n
 let step_mv = 1000 * ystep
-let overshoot_pct = 100 * (ypeak - 1)
+let overshoot_pct = 100 * (ypeak - 1) * (ypeak gt 1)
 let feedthrough_pct = 100 * yjump
 echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot_pct"

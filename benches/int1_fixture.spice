@@ -6,7 +6,6 @@
 * asub and tsub (substrate square wave and its rising-edge delay).
 .include $ROOT/spice/loads.spice
 .include $ROOT/spice/substrate.spice
-.include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
 .param period=488.28125n delay=10n
@@ -53,4 +52,5 @@ xint1 vinp vinn refp refn cm cmi cmo y1p y1n
 xint2 y1p y1n refp refn cm cmi cmo y2p y2n
 + p1 p1b p2 p2b p1e p1eb p2e p2eb rpen rpenb rnen rnenb
 + ib2 vdda 0 vsub integrator2
+xwell vssq vdnw vsub int1_wells
 xwclk p1 p1b p1e p1eb p2 p2b p2e p2eb d vsub clock_loads

@@ -4,7 +4,6 @@
 * same mismatch: tmode=1 with a live input, then tmode=0 with the outside short.
 * The tester's d_cosim cannot be reset, so each run is its own ngspice.
 .include $ROOT/spice/loads.spice
-.include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/cactra.spice
 .include $ROOT/spice/tester.spice

@@ -24,6 +24,9 @@ xint2 y1p y1n refp refn cm cmi cmo y2p y2n
 xcmp y2p y2n p1 cop con vddd vssd vsub comparator
 xlat cop con bitstream db vddd vssd vsub srlatch
 
+* well junctions of the drawn integrator1
+xwell vssq vdnw vsub int1_wells
+
 * estimated clock and logic routes
 xwclk p1 p1b p1e p1eb p2 p2b p2e p2eb bitstream vsub clock_loads
 .ends cactra

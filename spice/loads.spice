@@ -1,32 +1,41 @@
-* Estimated wire loads and well capacitances
+* Estimated wire loads and well junctions
 
-* These stand in for extraction until the cores are drawn. Wire values are
-* planned route lengths at about 0.1 fF/um on met1/met2 over field. The well
-* junctions use the kit's parasitic diode models, sized from the planned
-* floorplan of integrator1: a 70 um x 70 um isolated p-well inside a
-* 90 um x 90 um deep n-well (its n-well ring included).
+* Wire values stand in for extraction in the cores not drawn yet, at about
+* 0.1 fF/um of planned route on met1/met2 over field. The integrator1 loads
+* serve the OTA1 loop benches, which hold OTA1 alone on its schematic.
 
 * integrator1 OTA side
+* Taken from Magic's extraction of the drawn integrator1 (signoff extract of
+* commit 85063c9), rounded to one value a side, with the plate-to-plate
+* fringe that Magic adds to every MIM unit across Ci and Cs.
 .subckt int1_loads sp sn outp outn vsub
-cwsp sp vsub 20f
-cwsn sn vsub 20f
-cwop outp vsub 40f
-cwon outn vsub 40f
+cwsp sp vsub 97f
+cwsn sn vsub 97f
+cwop outp vsub 217f
+cwon outn vsub 217f
+cfip sp outn 429f
+cfin sn outp 429f
 .ends int1_loads
 
 * integrator1 capacitor plates
-* Bottom plates also carry the met3 plate of Cs1 over field (about 1000 um2).
 .subckt int1_plates tp tn bp bn vsub
-cwtp tp vsub 15f
-cwtn tn vsub 15f
-cwbp bp vsub 50f
-cwbn bn vsub 50f
+cwtp tp vsub 33f
+cwtn tn vsub 33f
+cwbp bp vsub 47f
+cwbn bn vsub 47f
+cfsp tp bp 135f
+cfsn tn bn 135f
 .ends int1_plates
 
 * integrator1 wells
+* Magic extracts the drawn wells as plain area capacitors only (vdnw to vsub
+* 5.52 pF, vdnw to vssq 2.50 pF), so every deck that holds integrator1 adds
+* the kit's junctions, sized from the drawn isolated p-well (332.18 x 62.10 um)
+* and deep n-well (335.38 x 133.80 um). The extracted capacitors stay, so the
+* junction capacitance is counted about twice, which overstates the coupling.
 .subckt int1_wells vssq vdnw vsub
-xpw vssq vdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=4900 perim=280
-xdnw vsub vdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=8100 perim=360
+xpw vssq vdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=20628.4 perim=788.6
+xdnw vsub vdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=44873.8 perim=938.4
 .ends int1_wells
 
 * integrator2 OTA side

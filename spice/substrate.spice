@@ -2,16 +2,19 @@
 
 * Written from the kit's sheet resistances (Magic's sky130A technology file:
 * p-well 3050 Ohm/sq for the isolated p-well, deep n-well 2200 Ohm/sq,
-* p-substrate surface 4400 Ohm/sq) and the planned floorplan: a 70 um square
-* isolated p-well with its P+ ring on vssq, inside a 90 um square deep n-well
-* with its n-well ring on vdnw, inside a P+ substrate ring on vsub at 110 um.
-* Each is a ring contact feeding a disc, R = Rs / (2 pi) * ln(r_outer / r_inner).
+* p-substrate surface 4400 Ohm/sq) and the drawn core, before the substrate
+* row was run on it. Each is a sheet of the drawn width between the point of
+* injection and its ring, R = Rs * length / width.
 
-* p-well, ring at 35 um to the 5 um device core
-.param r_pw = {3050 / (2 * 3.14159) * log(35 / 5)}
+* p-well, from the NMOS row's centre line to both long sides of the inner
+* ring (15.40 um apart inside, 325.38 um long)
+.param r_pw = {3050 * (15.40 / 2) / 325.38 / 2}
 
-* deep n-well, n-well ring at 45 um to the 10 um centre of the p-well
-.param r_dnw = {2200 / (2 * 3.14159) * log(45 / 10)}
+* deep n-well, from the isolated p-well's centre line (y = 13.45 um) down to
+* the n-well ring (y = -19.2 um) and up to the PMOS row's N+ tap (y = 83 um),
+* 332 um wide
+.param r_dnw = {1 / (332 / (2200 * 32.65) + 332 / (2200 * 69.55))}
 
-* substrate, outer ring at 55 um to the deep n-well edge at 45 um
-.param r_sub = {4400 / (2 * 3.14159) * log(55 / 45)}
+* substrate, across the 2 um from the outer P+ ring's inner edge to the deep
+* n-well's edge, 938.4 um around
+.param r_sub = {4400 * 2 / 938.4}
