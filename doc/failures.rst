@@ -197,6 +197,21 @@ Bias current at the hot crossings
    resistors), outside the startup bench's band of 10 uA plus or minus 30%,
    because its current follows 1/(mu R^2). It is not mended yet (pending row
    crossing_bias_current, doc/crossings.rst).
+Substrate bench on the extracted core
+   Each run of the substrate bench on the extracted integrator1, two
+   transients of 121 clocks at reltol 1e-4, took about 27 CPU minutes at
+   ss_cold (run of 25 December 2026 with ``signoff sim`` of the drawn-core
+   configuration), because the extracted core has every finger as a device
+   of its own (195 transistors against 66 in the schematic) and costs about
+   1.9 times the schematic per clock (66 s against 35 s for the 29 clocks of
+   the offset deck at ss_hot). KLU takes about a fifth off, and the fixture
+   now uses it. Tying cmfb to vbcm for the first 2 us was tried to start the
+   common mode settled, so that the drift could be taken earlier, but the
+   offset over clocks 40 to 60 still differed from that over clocks 100 to
+   120 by 0.046 mV at ss_hot with or without it (-0.020 against -0.066 mV),
+   so the common mode settles slowly in operation and not only from the
+   operating point. The windows stay at clocks 100 to 120.
+
 Schematic drawing
 -----------------
 

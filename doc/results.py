@@ -1,9 +1,10 @@
-"""Write the results table of README.md from a sign-off run.
+"""Write the results tables of README.md from a sign-off run.
 
-The table between the results markers of README.md is generated: it is the
-table.md that `signoff run` wrote for the run, with a line that names the run.
+The text between the results markers of README.md is generated: the
+table.md that `signoff run` wrote for each configuration of the run, with a
+line that names the run.
 
-    python3 doc/results.py build/signoff/cactra "the CI run of <date> on <commit>"
+    python3 doc/results.py "the CI run of <date> on <commit>" build/signoff/cactra build/signoff/integrator1
 """
 
 import sys
@@ -14,11 +15,17 @@ END = "<!-- results end -->"
 
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) < 2:
         print(__doc__, file=sys.stderr)
         return 2
-    run, name = Path(arguments[0]), arguments[1]
-    table = (run / "spec" / "table.md").read_text().strip()
+    name, runs = arguments[0], [Path(argument) for argument in arguments[1:]]
+
+    # Read every configuration's table first, so that a missing one changes nothing
+    tables = []
+    for run in runs:
+        path = run / "spec" / "table.md"
+        tables.append(f"Configuration {run.name} ({path}):\n\n{path.read_text().strip()}")
+
     readme = Path("README.md")
     text = readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
@@ -26,8 +33,9 @@ def main(arguments):
         return 1
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    body = f"{BEGIN}\nFigures of {name}, from its table of rows (build/signoff/cactra/spec/table.md).\n\n{table}\n{END}"
-    readme.write_text(head + body + tail)
+    body = "\n\n".join([f"Figures of {name}, from the tables of rows that it wrote."] + tables)
+    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+    print(f"results: wrote {len(tables)} tables into README.md")
     return 0
 
 
