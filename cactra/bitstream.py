@@ -74,17 +74,52 @@ def sample(time, value, instants, supply):
     return (np.interp(instants, time, value) > supply / 2).astype(int)
 
 
-def clocked_bits(path, supply):
-    """The bitstream of a wrdata file of v(clk) and v(bitstream), one bit per clock from clock 0."""
+def clock_and_bits(path):
+    """clk and the bitstream of a wrdata file of v(clk) and v(bitstream)."""
     signals = read_wrdata(path)
     if len(signals) != 2:
         raise ValueError(f"{path}: {len(signals)} signals, and v(clk) and v(bitstream) are expected")
-    (time, clock), (bit_time, bits) = signals
+    return signals
+
+
+def clocked_bits(path, supply):
+    """The bitstream of a wrdata file of v(clk) and v(bitstream), one bit per clock from clock 0."""
+    (time, clock), (bit_time, bits) = clock_and_bits(path)
     t0 = first_rising_edge(time, clock, supply)
     count = int(np.floor((min(time[-1], bit_time[-1]) - t0) * CLOCK_HZ - 0.5)) + 1
     if count < 1:
         raise ValueError(f"{path}: the run ends before the first falling edge of clk")
     return sample(bit_time, bits, sample_instants(t0, count), supply)
+
+
+def changes_before_mid_p2(path, supply):
+    """Clocks whose bitstream leaves its sampled level between the falling edge of clk and mid-p2.
+
+    The DAC of p2 takes D from the latch, while the decimator takes the bit
+    at the falling edge, so a clock listed here fed back a bit that the word
+    never saw. Every time point inside the interval counts, so a glitch that
+    returns before mid-p2 is listed too.
+    """
+    (time, clock), (bit_time, bits) = clock_and_bits(path)
+    t0 = first_rising_edge(time, clock, supply)
+    count = int(np.floor((min(time[-1], bit_time[-1]) - t0) * CLOCK_HZ - 0.75)) + 1
+    if count < 1:
+        raise ValueError(f"{path}: the run ends before mid-p2 of the first clock")
+    starts = sample_instants(t0, count)
+    ends = starts + 0.25 / CLOCK_HZ
+    sampled = sample(bit_time, bits, starts, supply)
+    held = sample(bit_time, bits, ends, supply)
+
+    # Look at every time point between the two instants
+    first = np.searchsorted(bit_time, starts, side="right")
+    last = np.searchsorted(bit_time, ends, side="left")
+    high = bits > supply / 2
+    changed = []
+    for clock_index in range(count):
+        inside = high[first[clock_index]:last[clock_index]]
+        if held[clock_index] != sampled[clock_index] or np.any(inside != bool(sampled[clock_index])):
+            changed.append(clock_index)
+    return np.array(changed, dtype=int)
 
 
 def first_difference(first, second):

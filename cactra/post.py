@@ -50,6 +50,15 @@ def tester_word(path, vdd):
     return unsigned - (1 << WORD_BITS) if bits[-1] else unsigned
 
 
+def changes_in_p2(name):
+    """Count the clocks whose D changes between the bit sample and mid-p2, and list them."""
+    path = run_folder() / name
+    clocks = bitstream.changes_before_mid_p2(path, supply())
+    if clocks.size:
+        print(f"{name}: D changes before mid-p2 in clocks {', '.join(str(clock) for clock in clocks)}")
+    return clocks.size
+
+
 def analysis_seconds(name):
     """CPU seconds of an ngspice run, from the output of its 'rusage all'."""
     path = run_folder() / name
@@ -62,6 +71,7 @@ def analysis_seconds(name):
 def dc():
     show("cpu_s", analysis_seconds("rusage.txt"))
     bits = read_bits("bits.txt")
+    show("d_changes_p2", changes_in_p2("bits.txt"))
     first, last = decimate.window()
     volts = decimate.decimated_volts(bits)
     show("decimated_v", volts)
@@ -82,6 +92,8 @@ def drift_millivolts(name):
 def testmode():
     test_bits = read_bits("bits_test.txt")
     short_bits = read_bits("bits_short.txt")
+    show("d_changes_p2_test", changes_in_p2("bits_test.txt"))
+    show("d_changes_p2_short", changes_in_p2("bits_short.txt"))
     word = tester_word(run_folder() / "word_test.txt", supply())
     print(f"word_test.txt: tester word {word}")
 

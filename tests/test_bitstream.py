@@ -102,3 +102,54 @@ def test_first_difference():
     assert bitstream.first_difference(first, second) == 5
     assert bitstream.first_difference(second, first) == 5
     assert bitstream.first_difference(first[:100], second[:4]) == 4
+
+
+def with_flips(time, data, flips):
+    """Invert a bitstream over the given (start, stop) intervals, with 0.5 ns edges."""
+    points = sorted({*time, *[t for start, stop in flips for t in (start, start + 0.5e-9, stop, stop + 0.5e-9)]})
+    points = np.array(points)
+    value = np.interp(points, time, data)
+    for start, stop in flips:
+        inverted = VDD - value
+        inside = (points >= start + 0.5e-9) & (points <= stop)
+        value = np.where(inside, inverted, value)
+    return points, value
+
+
+def test_changes_before_mid_p2(tmp_path):
+    rng = np.random.default_rng(11)
+    bits = rng.integers(0, 2, 287)
+    t0 = 20e-9
+    time, clock, data = clocked_waveforms(bits, t0=t0)
+    write_wrdata(tmp_path / "clean.txt", time, clock, data)
+    assert bitstream.changes_before_mid_p2(tmp_path / "clean.txt", VDD).size == 0
+
+    # Flip D just after the bit sample of clock 7, briefly in p2 of clock 100,
+    # in p1 of clock 200 and after mid-p2 of clock 250
+    flips = [(t0 + 7.5 * T + 5e-9, t0 + 8 * T + 10e-9),
+             (t0 + 100.6 * T, t0 + 100.62 * T),
+             (t0 + 200.2 * T, t0 + 200.3 * T),
+             (t0 + 250.8 * T, t0 + 250.9 * T)]
+    flipped_time, flipped = with_flips(time, data, flips)
+    clock = np.interp(flipped_time, time, clock)
+    write_wrdata(tmp_path / "flipped.txt", flipped_time, clock, flipped)
+    assert list(bitstream.changes_before_mid_p2(tmp_path / "flipped.txt", VDD)) == [7, 100]
+
+    # The decimator still reads the bits sampled at the falling edge
+    assert np.array_equal(bitstream.clocked_bits(tmp_path / "flipped.txt", VDD), bits)
+
+
+def test_changes_need_both_signals(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bitstream.changes_before_mid_p2(tmp_path / "absent.txt", VDD)
+    time, clock, data = clocked_waveforms(np.array([1, 0, 1]))
+    write_wrdata(tmp_path / "one.txt", time, clock)
+    with pytest.raises(ValueError, match="1 signals"):
+        bitstream.changes_before_mid_p2(tmp_path / "one.txt", VDD)
+    (tmp_path / "garbled.txt").write_text(" 0 0 0 1.8\n 1e-9 0 1e-9 1.8\n 2e-9 0 2e-9 high\n")
+    with pytest.raises(ValueError, match="not a number"):
+        bitstream.changes_before_mid_p2(tmp_path / "garbled.txt", VDD)
+    short = time < 20e-9 + 0.7 * T
+    write_wrdata(tmp_path / "short.txt", time[short], clock[short], data[short])
+    with pytest.raises(ValueError, match="mid-p2"):
+        bitstream.changes_before_mid_p2(tmp_path / "short.txt", VDD)

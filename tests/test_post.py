@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from cactra import post
-from test_bitstream import VDD, clocked_waveforms, write_wrdata
+from test_bitstream import T, VDD, clocked_waveforms, with_flips, write_wrdata
 
 ROOT = Path(__file__).parent.parent
 WEIGHTS = [k + 1 if k < 128 else 255 - k for k in range(255)]
@@ -81,6 +81,19 @@ def test_dc(tmp_path, capsys, monkeypatch):
     assert found["decimated_v"] == pytest.approx(volts, abs=1e-7)
     assert found["error_pct"] == pytest.approx(100 * abs(volts - 0.3) / 0.3, rel=1e-5)
     assert (found["first_clock"], found["last_clock"]) == (32, 286)
+    assert found["d_changes_p2"] == 0
+
+
+def test_dc_counts_changes_in_p2(tmp_path, capsys, monkeypatch):
+    bits = first_order(1 / 3)
+    time, clock, data = clocked_waveforms(bits)
+    flipped_time, flipped = with_flips(time, data, [(20e-9 + 40.5 * T + 4e-9, 20e-9 + 41 * T + 10e-9)])
+    write_wrdata(tmp_path / "bits.txt", flipped_time, np.interp(flipped_time, time, clock), flipped)
+    write_rusage(tmp_path / "rusage.txt", 61.5)
+    code, found = run(tmp_path, "dc", capsys, monkeypatch)
+    assert code == 0
+    assert found["d_changes_p2"] == 1
+    assert found["decimated_v"] == pytest.approx(by_hand(bits) * 0.9 / 16384, abs=1e-7)
 
 
 def test_testmode(testmode_folder, capsys, monkeypatch):
@@ -95,6 +108,7 @@ def test_testmode(testmode_folder, capsys, monkeypatch):
     assert found["short_difference_mv"] == pytest.approx(-0.075)
     assert found["word_error_mv"] == pytest.approx(0.075 + 0.45)
     assert found["first_diff_clock"] == 40
+    assert (found["d_changes_p2_test"], found["d_changes_p2_short"]) == (0, 0)
 
 
 def test_testmode_negative_word_and_equal_runs(testmode_folder, capsys, monkeypatch):
