@@ -3,6 +3,7 @@
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/cactra.spice
+.include $ROOT/spice/timepoints.spice
 
 .param period=488.28125n delay=10n
 .param vin=0.3
@@ -36,13 +37,42 @@ xdut vinp vinn refp refn clk 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
 * bitstream load
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
-* Tighten the tolerance to 1e-4. At the default, the StrongARM's
-* regeneration falls between time points and takes the wrong side for
-* inputs of up to 0.16 V. KLU saves about 8% of the CPU time.
-.option reltol=1e-4 klu
+* Start the SR latch in a defined state. The operating point leaves it
+* metastable, with state and stateb at 0.84 V, and the transient then resolves
+* it by numerical noise, so the tolerance would choose the first bits.
+.ic v(xdut.xlat.state)=0 v(xdut.xlat.stateb)={vdd}
+
+* Keep the default tolerance and force time points through the comparator's
+* decision and the end of p1 instead. At the default alone, a long time step
+* can carry the StrongARM across its regeneration to the wrong side, or flip
+* the held decision before p1 falls, so that the DAC takes the other D. KLU
+* saves about 8% of the CPU time.
+.option klu
+.csparam supply={vdd}
+.csparam clock_start={delay + period}
+.csparam half_period={period/2}
 
 .control
 set num_threads=1
+
+* Find this corner's clock edges in the second clock of a short run
+save xdut.p1 xdut.p1e
+tran 1n 1.2u
+let rising = 0.1 * supply
+let falling = 0.9 * supply
+meas tran p1_on when v(xdut.p1)=$&rising rise=1 td=$&clock_start
+meas tran p1e_off when v(xdut.p1e)=$&falling fall=1 td=$&clock_start
+meas tran p1_off when v(xdut.p1)=$&rising fall=1 td=$&clock_start
+
+* Move the forced time points to those edges
+let decide_from = p1_on - clock_start - 0.5e-9
+let settle_from = p1e_off - clock_start - half_period - 0.5e-9
+let settle_step = (p1_off - p1e_off + 1e-9) / (settle_points - 1)
+alterparam decide_from = $&decide_from
+alterparam settle_from = $&settle_from
+alterparam settle_step = $&settle_step
+reset
+
 save clk bitstream vdda vdda#branch vddd#branch vdnw#branch
 tran 5n 140.14672u
 rusage all > rusage.txt

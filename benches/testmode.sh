@@ -20,19 +20,22 @@ expand() {
 
 # Write one deck from a bench body, with its parameters and any options
 # Decks of one body differ only in their parameter and option lines, so the
-# sample's mismatch draws are the same in each.
+# sample's mismatch draws are the same in each. Parameters given here replace
+# the body's own lines for them, because a later .param wins in ngspice.
 compose() {
   local name=$1 body=$2 parameters=$3 options=${4:-}
   local folder=$SIGNOFF_DIR/$name
+  local drop='^\.param vlive='
+  [[ $parameters != *decide_from* ]] || drop+='|^\.param (decide|settle)_'
   mkdir -p "$folder"
   {
     echo "* testmode $name run, $SIGNOFF_CORNER sample seed ${SIGNOFF_SEED:-none}"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $stdcells"
-    echo ".param $parameters"
+    [[ -z $parameters ]] || echo ".param $parameters"
     [[ -z $options ]] || echo ".option $options"
-    expand "$root/benches/$body" | sed '/^\.param vlive=/d'
+    expand "$root/benches/$body" | sed -E "/$drop/d"
   } > "$folder/run.sp"
 
   # Start ngspice as the other benches do
@@ -55,12 +58,22 @@ run() {
   fi
 }
 
+# Place the forced time points at this corner's clock edges
+compose edges edges.sp ""
+run edges
+windows=$(awk '/^(decide_from|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
+if [[ $(wc -w <<< "$windows") -ne 3 ]]; then
+  echo "testmode: the edges run did not print its three window parameters, see $SIGNOFF_DIR/edges/run.log"
+  exit 1
+fi
+echo "testmode: forced time points at $windows"
+
 # Run the modulator with the tester, then with the outside short
-compose test testmode.sp "tmode=1 vlive=0.7"
+compose test testmode.sp "tmode=1 vlive=0.7 $windows"
 run test
-compose short testmode.sp "tmode=0 vlive=0"
+compose short testmode.sp "tmode=0 vlive=0 $windows"
 run short
-for name in test short; do
+for name in edges test short; do
   awk -v run="$name" '/Total analysis time/ { print "cpu_" run "_s = " $NF }' "$SIGNOFF_DIR/$name/rusage.txt"
 done
 

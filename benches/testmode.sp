@@ -8,6 +8,7 @@
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/cactra.spice
 .include $ROOT/spice/tester.spice
+.include $ROOT/spice/timepoints.spice
 
 .param period=488.28125n delay=10n
 .param tlive=2.3u
@@ -52,10 +53,13 @@ xtester clk test rst_n bitstream short w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12
 * bitstream load
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
-* Tighten the tolerance to 1e-4. At the default, the StrongARM's
-* regeneration falls between time points and takes the wrong side for
-* inputs of up to 0.16 V. KLU saves about 8% of the CPU time.
-.option reltol=1e-4 klu
+* Start the SR latch in a defined state, as the dc bench does
+.ic v(xdut.xlat.state)=0 v(xdut.xlat.stateb)={vdd}
+
+* Keep the default tolerance with the forced time points of the dc bench.
+* testmode.sh takes their windows from a run of edges.sp, because the tester's
+* co-simulation cannot be reset after a short run in this deck.
+.option klu
 
 .control
 set num_threads=1
