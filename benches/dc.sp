@@ -74,7 +74,11 @@ alterparam settle_step = $&settle_step
 reset
 
 save clk bitstream vdda vdda#branch vddd#branch vdnw#branch
-tran 5n 140.14672u
+
+* Let the step grow to 20 ns outside the forced windows, because the settled
+* integrators need no more points there, and a 5 ns cap costs about 14% more
+* CPU time at ff_cold.
+tran 5n 140.14672u 0 20n
 rusage all > rusage.txt
 
 * supply power over the decimated clocks

@@ -8,19 +8,14 @@
 * settle breakpoints evenly over the end of p1.
 .param decide_from=10.5n decide_step=0.5n
 .param settle_from=0.5n settle_step=0.25n
-.csparam settle_points=24
+.csparam settle_points=12
 
 * decision
 vdecide0 decide0 0 pulse(0 1 {delay + decide_from} {decide_step} {decide_step} {decide_step} {period})
 vdecide1 decide1 0 pulse(0 1 {delay + decide_from + 4*decide_step} {decide_step} {decide_step} {decide_step} {period})
 vdecide2 decide2 0 pulse(0 1 {delay + decide_from + 8*decide_step} {decide_step} {decide_step} {decide_step} {period})
-vdecide3 decide3 0 pulse(0 1 {delay + decide_from + 12*decide_step} {decide_step} {decide_step} {decide_step} {period})
-vdecide4 decide4 0 pulse(0 1 {delay + decide_from + 16*decide_step} {decide_step} {decide_step} {decide_step} {period})
 
 * end of p1
 vsettle0 settle0 0 pulse(0 1 {delay + period/2 + settle_from} {settle_step} {settle_step} {settle_step} {period})
 vsettle1 settle1 0 pulse(0 1 {delay + period/2 + settle_from + 4*settle_step} {settle_step} {settle_step} {settle_step} {period})
 vsettle2 settle2 0 pulse(0 1 {delay + period/2 + settle_from + 8*settle_step} {settle_step} {settle_step} {settle_step} {period})
-vsettle3 settle3 0 pulse(0 1 {delay + period/2 + settle_from + 12*settle_step} {settle_step} {settle_step} {settle_step} {period})
-vsettle4 settle4 0 pulse(0 1 {delay + period/2 + settle_from + 16*settle_step} {settle_step} {settle_step} {settle_step} {period})
-vsettle5 settle5 0 pulse(0 1 {delay + period/2 + settle_from + 20*settle_step} {settle_step} {settle_step} {settle_step} {period})
