@@ -26,7 +26,7 @@ compose() {
   local name=$1 body=$2 parameters=$3 options=${4:-}
   local folder=$SIGNOFF_DIR/$name
   local drop='^\.param vlive='
-  [[ $parameters != *decide_from* ]] || drop+='|^\.param (decide|settle)_'
+  [[ $parameters != *decide_from* ]] || drop+='|^\.param decide_from='
   mkdir -p "$folder"
   {
     echo "* testmode $name run, $SIGNOFF_CORNER sample seed ${SIGNOFF_SEED:-none}"

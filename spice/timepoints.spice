@@ -6,8 +6,8 @@
 * to the fall of p1. The benches move both windows to the clock generator's
 * own edges at each corner before the run, and spread the settle_points
 * settle breakpoints evenly over the end of p1.
-.param decide_from=10.5n decide_step=0.5n
-.param settle_from=0.5n settle_step=0.25n
+.param decide_step=0.5n
+.param decide_from=10.5n settle_from=0.5n settle_step=0.25n
 .csparam settle_points=12
 
 * decision
