@@ -42,11 +42,12 @@ xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 * it by numerical noise, so the tolerance would choose the first bits.
 .ic v(xdut.xlat.state)=0 v(xdut.xlat.stateb)={vdd}
 
-* Keep the default tolerance and force time points through the comparator's
-* decision and the end of p1 instead. At the default alone, a long time step
-* can carry the StrongARM across its regeneration to the wrong side, or flip
-* the held decision before p1 falls, so that the DAC takes the other D. KLU
-* saves about 8% of the CPU time.
+* Keep the default tolerance and force time points through the clock
+* generator's delay, the comparator's decision and the end of p1 instead. At
+* the default alone, steps of about 2 ns through the delay move p1 by up to
+* 1.5 ns, and a long step can carry the StrongARM across its regeneration to
+* the wrong side, or flip the held decision before p1 falls, so that the DAC
+* takes the other D. KLU saves about 8% of the CPU time.
 .option klu
 .csparam supply={vdd}
 .csparam clock_start={delay + period}
@@ -67,8 +68,10 @@ meas tran p1_off when v(xdut.p1)=$&rising fall=1 td=$&clock_start
 * Move the forced time points to those edges
 let decide_from = p1_on - clock_start - 0.5e-9
 let settle_from = p1e_off - clock_start - half_period - 0.5e-9
+let rise_step = (decide_from - 1e-9) / rise_points
 let settle_step = (p1_off - p1e_off + 1e-9) / (settle_points - 1)
 alterparam decide_from = $&decide_from
+alterparam rise_step = $&rise_step
 alterparam settle_from = $&settle_from
 alterparam settle_step = $&settle_step
 reset

@@ -54,8 +54,10 @@ meas tran p1_off when v(xdut.p1)=$&rising fall=1 td=$&clock_start
 * Print the windows of the forced time points as the dc bench places them
 let decide_from = p1_on - clock_start - 0.5e-9
 let settle_from = p1e_off - clock_start - half_period - 0.5e-9
+let rise_step = (decide_from - 1e-9) / rise_points
 let settle_step = (p1_off - p1e_off + 1e-9) / (settle_points - 1)
 echo "decide_from = $&decide_from"
+echo "rise_step = $&rise_step"
 echo "settle_from = $&settle_from"
 echo "settle_step = $&settle_step"
 rusage all > rusage.txt

@@ -61,9 +61,9 @@ run() {
 # Place the forced time points at this corner's clock edges
 compose edges edges.sp ""
 run edges
-windows=$(awk '/^(decide_from|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
-if [[ $(wc -w <<< "$windows") -ne 3 ]]; then
-  echo "testmode: the edges run did not print its three window parameters, see $SIGNOFF_DIR/edges/run.log"
+windows=$(awk '/^(decide_from|rise_step|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
+if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
+  echo "testmode: the edges run did not print its four window parameters, see $SIGNOFF_DIR/edges/run.log"
   exit 1
 fi
 echo "testmode: forced time points at $windows"
