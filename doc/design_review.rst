@@ -64,8 +64,11 @@ in ``signoff/pending``.
      - ``cpu_s`` of the dc bench and ``cpu_test_s`` and ``cpu_short_s`` of the
        testmode bench (CI), and the timed runs in the README (recorded):
        43 minutes on 8 cores, and 157 minutes pinned to 2 cores, which is
-       over the 120-minute limit. The finding is still open (pending), as
-       every whole-modulator run is still over its 4 CPU minutes.
+       over the 120-minute limit. The finding is still open (pending). With
+       the forced time points of the dc and testmode decks, a dc run takes
+       113 to 128 CPU seconds at tt, ss_hot and ss_cold and 222 s at
+       ff_cold (design failures, Whole-modulator CPU time), and CI has not
+       been timed again since.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side

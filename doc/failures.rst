@@ -18,32 +18,318 @@ Integrator sign
 
 Comparator decisions between time points
    With the default tolerance (reltol 1e-3) the corrected loop decimated to
-   0.283 V, 5.6% low, with long runs of equal bits. The StrongARM regenerates
-   in about 0.4 ns, and ngspice stepped across it and settled on the wrong
-   side for y2 of up to 0.16 V (7 wrong decisions in 53 clocks, and the same
-   cell alone with ideal inputs was wrong for 0.156 V at a 5 ns step). The
-   whole-modulator decks now run at reltol 1e-4, which made no wrong decision
-   in 53 clocks (2e-4 left errors at up to 16 mV, 4e-4 at up to 0.27 V). The
-   price is about twice the CPU time of each run.
+   0.283 V, 5.6% low, with long runs of equal bits. Two numerical faults of
+   the comparator lay behind it, both from long time steps. The StrongARM
+   regenerates in about 0.4 ns, and ngspice stepped across the regeneration
+   and settled on the wrong side for y2 of up to 0.16 V (the same cell alone
+   with ideal inputs was wrong for 0.156 V at a 5 ns step). The earlier
+   trials on the comparator alone looked only at this decision. In the whole
+   loop, a single step can also flip the regenerated latch near the end of
+   p1. In clock 7 of a 287-clock run at tt, one step of about 1.2 ns, ending
+   4.8 ns after the clock began to fall and about 1 ns before p1 fell, took
+   cop from 0 to 1.74 V and con from 1.8 to 0.03 V. The SR latch followed,
+   so the DAC of p2 took the other D although the bit sampled at the falling
+   clock edge was right, and such runs had 33 to 36 clocks whose D changed
+   between the bit sample and mid-p2.
+
+   The flip is numerical. Runs of 60 clocks at reltol 1e-4 with time points
+   forced every 0.2 ns from 2 ns before to 22 ns after each falling clock
+   edge were made at tt, ss_hot, ss_cold and ff_cold (runs of 25 December
+   2026, not kept). Once the decision has settled, the high latch node dips
+   by at most 0.36 mV before p1 begins to fall, across the fall of p1e
+   included, and by at most 1.7 mV at the 90% point of the fall of p1, which
+   reaches it through the comparator's own precharge and tail devices. The
+   buffered outputs move by at most 13 mV. A tenth of the supply is 0.16 to
+   0.2 V, so the circuit needs no change. No D changed in p2 in those runs.
+
+   The whole-modulator decks first ran at reltol 1e-4, at about twice the
+   CPU time, and now keep the default tolerance with time points forced
+   through the clock generator's delay, the decision and the end of p1
+   (Whole-modulator CPU time).
 
 Whole-modulator CPU time
-   A 287-clock run takes 8 to 12 CPU minutes against the plan's 4 (dc bench
-   of the corner runs, 497 s at tt and 725 s at ff_cold), because of the
-   tolerance above. Three ways round the tolerance were tried, each on the
-   clock generator, comparator and latch alone, deciding 44 inputs from
-   plus and minus 0.3 V down to 1 mV (runs of 25 December 2026, not kept):
+   A 287-clock run at reltol 1e-4 took 8 to 12 CPU minutes against the
+   plan's 4 (dc bench of the corner runs of 24 December, 497 s at tt and
+   725 s at ff_cold). KLU, kept in every deck, saves about 8%. Three ways
+   round the tolerance were first tried on the clock generator, comparator
+   and latch alone, deciding 44 inputs from plus and minus 0.3 V down to
+   1 mV (runs of 25 December 2026, not kept):
 
-   - KLU, kept in every deck, saves about 8%.
    - Tightening only the truncation error at the default reltol: trtol 3
      decided all 44 at tt, ss_hot and ff_cold in 13 to 16 s against 20 to
      28 s at reltol 1e-4, but 15 wrong at ss_cold. trtol 1 decided all 44 at
      ss_cold in 22 s against 28 s, too little to count.
    - Gear integration at the default tolerance made 10 wrong decisions at
-     5 mV and below, and time points forced every 0.25 ns through the
-     decision window made none but took 18.5 s against 20.2 s.
+     5 mV and below.
+   - Time points forced every 0.25 ns through the decision window made no
+     wrong decision but took 18.5 s against 20.2 s.
 
-   None of them comes near 4 CPU minutes, so the limit stays pending with
-   its figure.
+   Those trials missed the flip at the end of p1 (previous entry). Trials of
+   the dc deck at tt on commit 477ac34 (not kept) then gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - CPU s
+        - Decimated
+        - D changes in p2
+      * - reltol 1e-4
+        - 428
+        - 0.30004 V
+        - 0
+      * - reltol 1e-4, Gear
+        - 594
+        - 0.30004 V
+        - 0
+      * - default reltol, two runs
+        - 192, 224
+        - 0.42957, 0.41276 V
+        - 36, 33
+      * - default, points every 1 or 0.25 ns from 11 to 25 ns after the rising edge
+        - 194, 273
+        - 0.31520, 0.33530 V
+        - 30
+      * - default, points every 0.25 ns from 4 to 9 ns after the clock begins to fall
+        - 214
+        - 0.33333 V
+        - 6
+      * - default, both windows
+        - 265
+        - 0.30004 V
+        - 0
+
+   The decks now keep the default tolerance and force time points through
+   the decision and the end of p1, and from attempt 5 on through the clock
+   generator's delay to p1 as well. The windows are placed from each
+   corner's own clock edges, those of p1 and p1e in the second clock of a
+   short run before the main one (``edges.sp`` for the testmode bench, whose
+   co-simulated tester cannot run twice in one ngspice).
+   The attempts on the whole modulator are listed below, with the reltol
+   1e-4 runs that they are compared with. The CPU time moves with the load
+   of the machine: the reltol 1e-4 deck took 417 s at tt under a load of
+   about 37, and the same deck with the ``.ic`` of the SR latch took 332 s
+   for nearly the same time points under a load of about 5.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Corner
+        - CPU s
+        - Accepted
+        - Rejected
+        - Decimated (V)
+        - D changes in p2
+      * - reltol 1e-4 as at 63dd69d
+        - tt
+        - 417
+        - 125678
+        - 44771
+        - 0.30004
+        - 0
+      * -
+        - ss_cold
+        - 415
+        - 130972
+        - 47653
+        - 0.29993
+        - 0
+      * -
+        - ff_cold
+        - 572
+        - 134877
+        - 47317
+        - 0.30015
+        - 0
+      * - reltol 1e-4 with the ``.ic`` (reference)
+        - tt
+        - 332
+        - 125574
+        - 44620
+        - 0.30004
+        - 0
+      * -
+        - ss_hot
+        - 296
+        - 119213
+        - 40432
+        - 0.30004
+        - 0
+      * -
+        - ss_cold
+        - 336
+        - 130927
+        - 47535
+        - 0.30015
+        - 0
+      * -
+        - ff_cold
+        - 479
+        - 134613
+        - 47534
+        - 0.29993
+        - 0
+      * - 1: 20 decide and 24 settle points, no ``.ic``
+        - tt
+        - 201
+        - 105006
+        - 7753
+        - 0.29993
+        - 0
+      * - 2: as 1, with the ``.ic`` (98f1792)
+        - tt
+        - 163
+        - 105047
+        - 7646
+        - 0.30004
+        - 0
+      * -
+        - ss_hot
+        - 160
+        - 101666
+        - 6888
+        - 0.29949
+        - 0
+      * -
+        - ss_cold
+        - 167
+        - 103460
+        - 7090
+        - 0.29982
+        - 0
+      * -
+        - ff_cold
+        - 318
+        - 115734
+        - 11532
+        - 0.30004
+        - 0
+      * - 3: 12 decide and 12 settle points
+        - tt
+        - 138
+        - 80738
+        - 9374
+        - 0.30004
+        - 0
+      * -
+        - ss_hot
+        - 128
+        - 76732
+        - 8097
+        - 0.30037
+        - 0
+      * -
+        - ss_cold
+        - 143
+        - 81256
+        - 7522
+        - 0.29993
+        - 0
+      * -
+        - ff_cold
+        - 295
+        - 92425
+        - 13214
+        - 0.30004
+        - 0
+      * - 4: as 3, with a 20 ns step cap (5bd9a99)
+        - tt
+        - 120
+        - 64364
+        - 10025
+        - 0.29993
+        - 0
+      * -
+        - ss_hot
+        - 105
+        - 59963
+        - 8424
+        - 0.29993
+        - 0
+      * -
+        - ss_cold
+        - 108
+        - 63064
+        - 7234
+        - 0.29971
+        - 0
+      * -
+        - ff_cold
+        - 264
+        - 75059
+        - 13471
+        - 0.30004
+        - 0
+      * - 5: 8 rise, 8 decide and 12 settle points, 20 ns cap (3d49600)
+        - tt
+        - 128
+        - 70089
+        - 10741
+        - 0.29993
+        - 0
+      * -
+        - ss_hot
+        - 113
+        - 65015
+        - 7729
+        - 0.30015
+        - 0
+      * -
+        - ss_cold
+        - 125
+        - 70401
+        - 8925
+        - 0.30015
+        - 0
+      * -
+        - ff_cold
+        - 222
+        - 76675
+        - 11610
+        - 0.30004
+        - 0
+
+   The 63dd69d row at tt and attempts 2, 4 and 5 ran as ``signoff sim
+   signoff/cactra.toml dc --corner C`` on the commit named, on 25 December
+   2026. The other rows ran as ``ngspice -b run.sp`` on trial copies of the
+   dc deck with the same netlists and corner headers (not kept).
+
+   Attempt 4 took 105 to 120 s at tt, ss_hot and ss_cold and 264 s at
+   ff_cold, where every time point needs about twice the Newton iterations
+   of the other corners (vntol 1e-5 or abstol 1e-11 changed nothing in
+   12-clock trials). Its decimated value was 8 LSB (0.44 mV) below the
+   reference at ss_cold. A 20-clock copy of it at ss_cold, with y2 and the
+   comparator outputs saved, decided clock 16 low with y2 at +5.7 mV, where
+   the reference decided high at +5.0 mV. Its steps through the clock
+   generator's delay were about 2 ns long, which brought p1 up 1.5 ns
+   earlier than in the reference and in the short run that placed the
+   windows, so that the decision window began after p1 had risen halfway.
+   Attempt 5, the committed deck, forces 8 points through that delay, from
+   the end of the clock edge to the decision window, and keeps 8 in the
+   decision window. In 20-clock copies at ss_cold and ff_cold, p1 then rose
+   and fell within 0.25 ns of the reference, against up to 1.5 ns early in
+   attempt 4. Attempt 5 takes 113 to 128 s at tt, ss_hot and ss_cold and
+   222 s at ff_cold, within the plan's 240 s a run at every corner, and no
+   clock changes D in p2. Its decimated value is within 2 LSB (0.11 mV) of
+   the reference at every corner.
+
+   That agreement is partly chance. Every fast run follows the bitstream of
+   its reference for a while and then departs from it, in attempt 5 at clock
+   0 (ss_hot), 20 (ff_cold), 93 (tt) and 129 (ss_cold), after which the two
+   words differ by quantization alone, up to 0.45 mV. Copies of attempt 5
+   over the first 20 clocks at ss_cold and 22 at ff_cold, with y2 saved,
+   decided every clock on the side of their own y2. At ss_cold, y2 stayed
+   within 0.7 mV of the reference and clock 16 went high. At ff_cold, y2
+   drifted up to 1.4 mV from the reference by clock 18, and clock 20, with y2
+   at +1.2 mV in the reference and -0.2 mV in the copy, is where the
+   bitstreams part. At ss_hot, y2 stays within 0.1 mV of zero for the first
+   four clocks, while its common mode comes down from the supply, so those
+   decisions fall to numerical noise. The reference is not reproducible to 2
+   LSB either: the two reltol 1e-4 runs at ss_cold, which differ only in the
+   starting voltages of the SR latch, part at clock 154 and decimate 4 LSB
+   apart. At ff_cold, where the latch of the run without the ``.ic`` fell the
+   other way, they differ by 4 LSB as well.
 
 Amplifiers
 ----------
@@ -149,6 +435,19 @@ Drift difference of the two shorts
 Transient step of the drift benches
    The offset deck at a 0.5 ns step took 67 s of CPU for 29 clocks. At 5 ns it
    took 18 s and the offset moved by 3.5 uV, so the drift decks use 5 ns.
+
+Start-up state of the SR latch
+   A trial of the dc deck with forced time points at the default tolerance
+   decimated to 0.29993 V at tt against 0.30004 V at reltol 1e-4, with its
+   bitstream different from clock 0 on. The operating point left the SR
+   latch metastable (state and stateb at 0.84 V), and in the first three
+   clocks the comparator does not decide, because the common mode of y2 is
+   still far below the input pair's threshold. The transient resolved the
+   latch by numerical noise, so the tolerance chose the first bits, and the
+   two runs decimated from unrelated states. The dc and testmode decks now
+   set the latch with ``.ic`` (state at 0, stateb at vdd), and the same
+   trial then decimated to 0.30004 V with the bitstream of the reltol 1e-4
+   run.
 
 Second analysis after reset
    The substrate deck lost the quiet run's offset, because ngspice keeps the
