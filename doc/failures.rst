@@ -331,6 +331,25 @@ Whole-modulator CPU time
    apart. At ff_cold, where the latch of the run without the ``.ic`` fell the
    other way, they differ by 4 LSB as well.
 
+   The testmode bench is still over 240 s a run. With the decks of attempt 5
+   at tt, ``signoff sim signoff/cactra.toml testmode --corner tt`` printed
+   cpu_test_s of 373 and 389 s and cpu_short_s of 419 and 421 s for the two
+   mismatch samples (about 120,000 accepted and 31,000 to 34,000 rejected
+   time points a run), with no clock changing D in p2, against 591 to 675 s
+   for cpu_test_s in the corner runs at reltol 1e-4. The co-simulated tester
+   nearly doubles the time points in every forced window and at the clock
+   edges. Over the first 30 clocks of the test deck of sample 1, ngspice
+   took 7096 accepted time points with the tester replaced by a grounded
+   short, 12264 with the tester in normal mode and 12401 in test mode.
+   Removing the tester's word bridges, 1 ps bridge and co-simulation delays
+   in place of 100 ps, and constant levels in place of clk and the
+   bitstream at the tester's inputs each changed the count by less than
+   0.1%, and the kit buffers on short driven without the tester gave 7092.
+   The extra time points therefore come with ngspice's event-driven
+   instances themselves, and not with any edge that they see. Their cause
+   is not found yet, so the pending row modulator_cpu_time stands for the
+   testmode bench.
+
 Amplifiers
 ----------
 
