@@ -342,13 +342,15 @@ Whole-modulator CPU time
    took 7096 accepted time points with the tester replaced by a grounded
    short, 12264 with the tester in normal mode and 12401 in test mode.
    Removing the tester's word bridges, 1 ps bridge and co-simulation delays
-   in place of 100 ps, and constant levels in place of clk and the
-   bitstream at the tester's inputs each changed the count by less than
-   0.1%, and the kit buffers on short driven without the tester gave 7092.
-   The extra time points therefore come with ngspice's event-driven
-   instances themselves, and not with any edge that they see. Their cause
-   is not found yet, so the pending row modulator_cpu_time stands for the
-   testmode bench.
+   in place of 100 ps, constant levels in place of clk and the bitstream at
+   the tester's inputs, and irreversible=0 on the co-simulation each changed
+   the count by less than 0.1%. The input adc_bridge alone, with the
+   co-simulation and the output bridges removed and short held low, gave
+   12264 again, while the kit buffers on short without any XSPICE instance
+   gave 7092. The extra time points therefore come with the presence of an
+   event-driven instance in ngspice's transient, and not with any edge that
+   it sees. The way round it is not found yet, so the pending row
+   modulator_cpu_time stands for the testmode bench.
 
 Amplifiers
 ----------
