@@ -336,7 +336,9 @@ Whole-modulator CPU time
    cpu_test_s of 373 and 389 s and cpu_short_s of 419 and 421 s for the two
    mismatch samples (about 120,000 accepted and 31,000 to 34,000 rejected
    time points a run), with no clock changing D in p2, against 591 to 675 s
-   for cpu_test_s in the corner runs at reltol 1e-4. The co-simulated tester
+   for cpu_test_s in the corner runs at reltol 1e-4. At ff_cold the same
+   command printed cpu_test_s of 349 and 362 s and cpu_short_s of 331 and
+   361 s, again with no clock changing D in p2. The co-simulated tester
    nearly doubles the time points in every forced window and at the clock
    edges. Over the first 30 clocks of the test deck of sample 1, ngspice
    took 7096 accepted time points with the tester replaced by a grounded
