@@ -1,6 +1,5 @@
 * edges: clock generator edges for the forced time points
 .include $ROOT/spice/loads.spice
-.include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/cactra.spice
 .include $ROOT/spice/timepoints.spice

@@ -3,12 +3,13 @@ Design review
 
 The plan of the modulator was reviewed before design work by reading and
 desk calculation, with small numeric models of the ideal loop and no circuit
-simulation. A second reading of the plan added the cases R1 to R6. Each
-finding below gives the failing case, its severity, the fix, and the test or
-run that covers it. "CI" means the check runs in ``signoff run`` on every
-landing, "recorded" means a run made outside CI whose result is kept in this
-repository, and "pending" means the covering test is not built yet and stands
-in ``signoff/pending``.
+simulation. A second reading of the plan added the cases R1 to R6, and a
+reading of the first circuit, its netlists and a repeated run added CR1 to
+CR4. Each finding below gives the failing case, its severity, the fix, and
+the test or run that covers it. "CI" means the check runs in ``signoff run``
+on every landing, "recorded" means a run made outside CI whose result is
+kept in this repository, and "pending" means the covering test is not built
+yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,14 @@ in ``signoff/pending``.
        lower margin as ``pm_deg``. The common-mode margin is printed as
        ``cm_pm_deg`` and held to 45 degrees by project rows.
      - Rows ota1_phase_margin, ota2_phase_margin, ota1_cm_phase_margin and
-       ota2_cm_phase_margin at every corner (CI). The hold-phase step at
-       ff_cold is pending.
+       ota2_cm_phase_margin at every corner (CI). The hold-phase step of
+       OTA1 in its p1 network at ff_cold, row ota1_hold_step_overshoot (CI):
+       with the extracted loads it overshoots by 0.15%, which a two-pole
+       loop gives at 73.5 degrees, against 69.2 degrees from the AC probe
+       (runs of 25 December 2026 with ``signoff sim``). 37% of the step
+       passes through the floating summing node at once, so the response is
+       not exactly that of a two-pole loop, and both figures show a loop
+       damped beyond 60 degrees.
    * - DR2
      - Without mismatch the circuit is symmetric, so the offset word and the
        substrate shift read near zero whatever the design, and a tester that
@@ -43,8 +50,8 @@ in ``signoff/pending``.
        carried the square wave through the whole integration phase.
      - serious
      - Every NMOS of integrator1 has its body on vssq and every PMOS on vdnw.
-     - Row substrate_shift on the schematic with estimated well junctions
-       (CI). The extracted core is pending.
+     - Rows substrate_shift and substrate_shift_extracted on the extracted
+       core, with the kit's well junctions sized from the drawn wells (CI).
    * - DR4
      - An outside short and test mode in one transient compare words from
        different loop states, which differ by up to 0.44 mV from
@@ -123,9 +130,13 @@ in ``signoff/pending``.
      - The only configuration judges the schematic, so a drawn core with a
        shorted ring or unequal substrate coupling would pass.
      - serious
-     - A configuration of kind analog for integrator1 is planned with its
-       layout, and the substrate row runs on its extracted netlist.
-     - Pending, with the layout.
+     - integrator1 is drawn, and a configuration of kind analog holds its
+       DRC, its LVS, with every ring and well a pin, and the substrate row
+       on its extracted netlist, which also replaces the schematic in every
+       deck of the models configuration.
+     - Configuration integrator1 (CI), with the planted fault
+       integrator1_rings_shorted, which ties the inner ring's track to the
+       outer ring and must fail LVS.
    * - R5
      - The common-mode margin was printed but judged by no row.
      - serious
@@ -144,3 +155,43 @@ in ``signoff/pending``.
        The two same-state runs still print both words and
        ``word_difference_mv``.
      - Row offset_word (CI).
+   * - CR1
+     - The cost of a whole-modulator run was diagnosed on the comparator
+       alone. At the default tolerance a time step of about 1.2 ns near the
+       end of p1 flipped the comparator's latch in 30 to 36 of 286 clocks,
+       and the DAC of p2 took the wrong D.
+     - serious
+     - Fine-step runs at every corner showed the comparator's high node
+       dipping by at most 1.7 mV near the end of p1, so the flip is
+       numerical and the circuit stays. The whole-modulator decks keep the
+       default tolerance and force time points through the clock
+       generator's delay, the decision and the end of p1, placed from each
+       corner's own clock edges, and start the SR latch in a defined state.
+     - Row dc_bit_held_in_p2 at every corner, and ``cpu_s`` and
+       ``d_changes_p2`` of the dc and testmode benches (CI). The dc run
+       meets its CPU target on the schematic, and the testmode transients do
+       not (pending row modulator_cpu_time).
+   * - CR2
+     - Every leaf schematic was a grid of devices joined by net labels, and
+       five were typed out by scripts although they are not regular.
+     - serious for the field
+     - The leaf cells other than the capacitor arrays are drawn with wires,
+       supplies at the top and bottom and differential halves mirrored, and
+       their generator scripts are removed.
+     - Each cell's netlist, rebuilt with ``make``, compared device for
+       device with the netlist of the cell before it was redrawn: all 13
+       equal (recorded, 25 December 2026, on commit 85063c9).
+   * - CR3
+     - The README named ``make sim`` and ``make check`` but not the Python
+       packages that they need.
+     - minor
+     - The README gives the install command ahead of the make targets.
+     - A clean clone set up with the README's commands alone (recorded).
+   * - CR4
+     - The offset-word row kept 0.03 mV of margin, so a drift difference
+       that grows on the extracted core fails it.
+     - note
+     - None needed before the layout. The drawn core mirrors the tracks of
+       each differential pair, and both shorts reach the plates through
+       equal switches.
+     - Row offset_word on the extracted core (CI).

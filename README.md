@@ -68,6 +68,31 @@ taken over clocks 40 to 60; re-runs of the worst sample's deck over clocks
 (pending row substrate_shift_stretch). Rows that print no figure are those
 of parts not built yet, each listed in signoff/pending.
 
+## Layout
+
+The first integrator is drawn by layout/integrator1.tcl, which places the
+kit's own devices in Magic and writes build/integrator1.gds. Every NMOS of
+the integrator (switches, OTA1 and its common-mode feedback) sits in one
+isolated p-well inside a deep n-well. A P+ ring ties the p-well to vssq, an
+n-well ring ties the deep n-well to vdnw, and a P+ ring on vsub surrounds
+both, with no metal shared between vssq and vsub. The PMOS sit in the n-well
+on vdnw. The input pair and the tail are split into halves placed A B B A,
+and the tracks of each differential pair are mirrored. Cs1 and Ci1 of both
+sides form one common-centroid array of 11 um MIM units inside a ring of
+dummies, placed outside the rings over the substrate.
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+The plot is written by doc/plot_layout.py from the GDS. The configuration
+signoff/integrator1.toml holds the core to zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, to an LVS match in which vssq, vdnw
+and vsub are pins, and to the substrate row on its extracted netlist. Its
+planted fault ties the inner ring's track to the outer ring, which LVS must
+catch. Magic extracts the wells only as plain capacitors, so every deck that
+holds integrator1 adds the kit's well junctions, sized from the drawn wells
+(spice/loads.spice), and the ring and well resistances come from the drawn
+geometry (spice/substrate.spice).
+
 ## Using the design
 
 You need the tools of the machine image on your PATH: xschem, ngspice 45
@@ -84,7 +109,7 @@ make check
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic into build/ and compiles the tester for ngspice's d_cosim |
+| `make` | netlists every leaf schematic into build/, draws integrator1 into build/integrator1.gds with its LVS netlist, and compiles the tester for ngspice's d_cosim |
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
 | `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
@@ -121,13 +146,15 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf schematics in xschem, drawn with wires, except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
-| spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads and well junctions, and the substrate resistances |
+| spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads, the well junctions of the drawn core, the substrate resistances and the forced time points of the whole-modulator decks |
+| layout/ | the Magic script that draws integrator1 |
 | rtl/ | the tester logic in SystemVerilog |
 | benches/ | ngspice decks and the testmode script |
 | cactra/ | decimation and measurement code in Python |
 | tests/ | unit tests of that code, and planted faults under tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design-failure notes |
+| signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
+| crossings/ | the crossing corners, run by `make crossings` outside CI |
+| doc/ | the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
 ## Sign-off time
 
