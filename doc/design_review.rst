@@ -186,7 +186,10 @@ yet and stands in ``signoff/pending``.
        packages that they need.
      - minor
      - The README gives the install command ahead of the make targets.
-     - A clean clone set up with the README's commands alone (recorded).
+     - A clean clone of commit 29f5f50, set up with the README's commands
+       alone and an empty HOME (``python3 -m pip install``, ``make``,
+       ``make sim``), built every view and decimated 0.29993 V at tt
+       (recorded, 26 December 2026).
    * - CR4
      - The offset-word row kept 0.03 mV of margin, so a drift difference
        that grows on the extracted core fails it.

@@ -59,14 +59,16 @@ Figures of the CI run of 25 December 2026 on commit d563d03 (.ci/run on a clean 
 | lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
 <!-- results end -->
 
-Every figure above comes from the schematic netlists, with estimated wire
-loads and well junctions; nothing is drawn or extracted yet. The substrate
-rows therefore judge the schematic of integrator1, not its extracted core,
-until the layout stands (pending row integrator1_layout). Their figures are
-taken over clocks 40 to 60; re-runs of the worst sample's deck over clocks
-100 to 120 read 0.13 mV at reltol 1e-4, still under the 0.2 mV limit
-(pending row substrate_shift_stretch). Rows that print no figure are those
-of parts not built yet, each listed in signoff/pending.
+Every row whose bench holds integrator1 simulates its extracted layout:
+the offset and test-mode rows, the substrate rows of both configurations,
+and the whole-modulator rows (dc accuracy, power, the bit held in p2). The
+other blocks in those benches are schematics with estimated wire loads, so
+signoff marks such a row "on the schematic". The OTA loop rows and the
+hold step hold their amplifiers alone on the schematic, OTA1 with the
+integrator1 loads taken from its extraction, and the start-up row holds the
+bias alone. The substrate rows take clocks 100 to 120 at reltol 1e-4
+(pending row substrate_shift_stretch for the stretch goal). Rows that print
+no figure are those of parts not built yet, each listed in signoff/pending.
 
 ## Layout
 
