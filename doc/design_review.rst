@@ -51,7 +51,9 @@ yet and stands in ``signoff/pending``.
      - serious
      - Every NMOS of integrator1 has its body on vssq and every PMOS on vdnw.
      - Rows substrate_shift and substrate_shift_extracted on the extracted
-       core, with the kit's well junctions sized from the drawn wells (CI).
+       core, with the kit's well junctions sized from the drawn wells (CI):
+       0.082 to 0.166 mV in the CI run of 26 December 2026 on commit
+       29f5f50, under the 0.2 mV limit and over the 0.05 mV stretch goal.
    * - DR4
      - An outside short and test mode in one transient compare words from
        different loop states, which differ by up to 0.44 mV from
@@ -74,8 +76,11 @@ yet and stands in ``signoff/pending``.
        over the 120-minute limit. The finding is still open (pending). With
        the forced time points of the dc and testmode decks, a dc run takes
        113 to 128 CPU seconds at tt, ss_hot and ss_cold and 222 s at
-       ff_cold (design failures, Whole-modulator CPU time), and CI has not
-       been timed again since.
+       ff_cold on the schematic (design failures, Whole-modulator CPU
+       time). With the extracted integrator1 and the substrate bench on
+       settled clocks, the CI run of 26 December 2026 on commit 29f5f50
+       spent 4011 s (67 minutes) on the models configuration on 8 cores,
+       and the pinned run has not been timed again.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side
@@ -197,4 +202,6 @@ yet and stands in ``signoff/pending``.
      - None needed before the layout. The drawn core mirrors the tracks of
        each differential pair, and both shorts reach the plates through
        equal switches.
-     - Row offset_word on the extracted core (CI).
+     - Row offset_word on the extracted core (CI): 0.476 mV at ff_cold
+       sample 1 in the CI run of 26 December 2026 on commit 29f5f50, against
+       0.471 mV on the schematic, so 0.024 mV of margin is left.

@@ -33,7 +33,7 @@ def main(arguments):
         return 1
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    body = "\n\n".join([f"Figures of {name}, from the tables of rows that it wrote."] + tables)
+    body = "\n\n".join([f"Figures of {name}, from the tables of rows that they wrote."] + tables)
     readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
     print(f"results: wrote {len(tables)} tables into README.md")
     return 0

@@ -31,21 +31,23 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 25 December 2026 on commit d563d03 (.ci/run on a clean clone, 8 cores), from its table of rows (build/signoff/cactra/spec/table.md).
+Figures of the CI run of 26 December 2026 on commit 29f5f50 (configuration cactra, .ci/run on a clean clone, 8 cores) and of `signoff run signoff/integrator1.toml` on a clean clone of commit 535ab8e (configuration integrator1), from the tables of rows that they wrote.
+
+Configuration cactra (build/signoff/cactra/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.0729 | mV | tt, sigma of 40 samples | 1.0729 | 1.0729 | met on the schematic |
-| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47082 | mV | ss_cold sample 2 | 0.45058 | 0.47082 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.012207 | % | tt | 0.012207 | 0.012207 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.048828 | % | ff_cold | 0.012207 | 0.048828 | met on the schematic |
-| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.11156 | mV | ss_cold sample 2 | 0.00222 | 0.11156 | met on the schematic |
-| stretch goal of the substrate offset shift | at most 0.05 | 0.11156 | mV | ss_cold sample 2 | 0.00222 | 0.11156 | missed on the schematic (stretch) |
+| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.045 | mV | tt, sigma of 40 samples | 1.045 | 1.045 | met on the schematic |
+| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47588 | mV | ff_cold sample 1 | 0.4533 | 0.47588 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.024414 | % | tt | 0.024414 | 0.024414 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ff_cold | 0.024414 | 0.061035 | met on the schematic |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | met on the schematic |
+| stretch goal of the substrate offset shift | at most 0.05 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | missed on the schematic (stretch) |
 | model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 |  | dB |  |  |  | not measured |
 | stretch goal of the model SNDR | at least 86 |  | dB |  |  |  | not measured (stretch) |
-| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45036 | mW | tt | 0.45036 | 0.45036 | met on the schematic |
+| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45417 | mW | tt | 0.45417 | 0.45417 | met on the schematic |
 | model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 |  | % of full scale |  |  |  | not measured |
-| first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 66.154 | deg | ff_cold | 66.154 | 75.598 | met on the schematic |
+| first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 69.18 | deg | ff_cold | 69.18 | 77.177 | met on the schematic |
 | second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
 | supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
 | self-checking bench of the tester logic around the modulator model | at most 0 |  |  |  |  |  | not measured |
@@ -53,10 +55,19 @@ Figures of the CI run of 25 December 2026 on commit d563d03 (.ci/run on a clean 
 | worst setup slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations left by detailed routing of the tester logic | at most 0 |  |  |  |  |  | not measured |
-| first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 79.822 | deg | ff_cold | 79.822 | 81.801 | met on the schematic |
-| second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.666 | deg | ss_cold | 73.666 | 76.571 | met on the schematic |
+| first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 82.103 | deg | ff_cold | 82.103 | 83.74 | met on the schematic |
+| second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.668 | deg | ss_cold | 73.668 | 76.571 | met on the schematic |
+| overshoot of a hold-phase step of OTA1 in its p1 network, against the 8.76% of a two-pole loop with a 60-degree margin | at most 8.76 | 0.1504 | % | ff_cold | 0.1504 | 0.1504 | met on the schematic |
 | lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.163 | dB | ss_hot | 69.163 | 71.942 | met on the schematic |
 | lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
+| clocks of the +0.3 V run whose D changes between the bit sample at the falling clock edge and mid-p2, so that the DAC fed back a bit that the decimator never read | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
+
+Configuration integrator1 (build/signoff/integrator1/spec/table.md):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.16798 | mV | tt sample 1 | 0.08808 | 0.16798 | met |
+| stretch goal of the substrate offset shift of the extracted first integrator | at most 0.05 | 0.16798 | mV | tt sample 1 | 0.08808 | 0.16798 | missed (stretch) |
 <!-- results end -->
 
 Every row whose bench holds integrator1 simulates its extracted layout:
@@ -160,16 +171,26 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-`signoff run signoff/cactra.toml` took 2568 s (43 minutes) on 8 cores in
-the CI run of 25 December 2026 on commit d563d03: 2566 s for the rows and
-2 s for the planted fault, as that run printed. The whole of `.ci/run`, with
-its installs, the netlists and the unit tests, took 2582 s.
+`.ci/run` on a clean clone of commit 29f5f50 with an empty HOME on 8 cores
+(26 December 2026) ran for 4016 s (67 minutes) and failed. Its `signoff run
+signoff/cactra.toml` judged every row in 4011 s, with the figures above, and
+then failed on the planted start-up fault, whose patch no longer applied to
+the redrawn bias schematic, so `make check` stopped before the integrator1
+configuration. The patch was remade in commit 535ab8e. On a patched copy the
+startup bench misses at ss_cold (60 us) and meets at the other corners, and
+`signoff run signoff/integrator1.toml` on a clean clone of 535ab8e passed in
+843 s (SIGNOFF PASS). The whole of `.ci/run` was not run again on 535ab8e,
+because it takes about 85 minutes, so the planted start-up fault has not yet
+been judged by `signoff run` itself.
+
+In that CI run, on the extracted integrator1 and under a load of eight, a
+dc run took 297 to 436 CPU s and a testmode transient 678 to 893 s, and no
+clock changed D in p2. The same decks took 113 to 222 s and 330 to 420 s on
+the schematic, run alone (design failures, Whole-modulator CPU time).
 
 Pinned with `taskset -c 0,1` to 2 cores, `signoff run signoff/cactra.toml`
 took 9429 s (157 minutes) on a clean clone of commit 922d413 on 25 December
-2026, with the same figures and the same verdict as the 8-core run. That is
-over the 120 minutes that CI allows, so the failing case of finding DR5
-still stands (pending row signoff_time_two_cores): the ngspice runs add up
-to about 320 CPU minutes, against the plan's budget of 130, because every
-whole-modulator run takes 8 to 12 CPU minutes instead of 4 (pending row
-modulator_cpu_time).
+2026, before the drawn core and the forced time points. That is over the
+120 minutes that CI allows, so the failing case of finding DR5 still stands
+(pending row signoff_time_two_cores). The pinned run has not been timed
+again since, because it would take several hours.
