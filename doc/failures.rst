@@ -572,6 +572,14 @@ Label on the pin of another device
    landed on the vddd gate pin of the pass gate beside it. The pass gate now
    stands 120 units further right, so that no label sits on a pin of another
    device.
+Planted fault after the redraw
+   The CI run of 26 December 2026 on commit 29f5f50 failed on the planted
+   fault bias_startup_sense_on_vp, because its patch still named the lines
+   of the generated bias schematic, and the drawn one no longer held them.
+   The patch now moves the label at MS2's gate from vn to vp in the drawn
+   schematic, and a patched copy misses the startup row at ss_cold (60 us).
+   A redrawn cell needs its planted patches remade with it.
+
 Layout
 ------
 
