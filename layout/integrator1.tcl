@@ -421,15 +421,25 @@ for {set r 0} {$r < $rows} {incr r} {
 # side's plates see the same wiring whatever the unit order.
 set twin [dict create cspt csnt csnt cspt cipt cint cint cipt \
     cspb csnb csnb cspb cipb cinb cinb cipb vdum vdum]
+
+# Find the first unit of a line whose plate is on a net or its twin
+proc firstunit {keys plate net} {
+    global units twin
+    set index 0
+    foreach key $keys {
+        if {[lindex [dict get $units $key] $plate] in [list $net [dict get $twin $net]]} {return $index}
+        incr index
+    }
+    return ""
+}
+
 set xbus [expr {$ax1 + 1.6}]
 for {set c 0} {$c < $cols} {incr c} {
     set left [expr {$ax0 + $c * $pitchx}]
+    set column {}
+    for {set r 0} {$r < $rows} {incr r} {lappend column $r,$c}
     foreach net $tops {
-        set lowest ""
-        for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
-            set top [lindex [dict get $units $r,$c] 0]
-            if {$top eq $net || $top eq [dict get $twin $net]} {set lowest $r}
-        }
+        set lowest [firstunit $column 0 $net]
         if {$lowest eq ""} continue
         set xt [expr {$left - 1.6 - [lsearch -exact $tops $net] * 1.0}]
         set yt [tracky n $capnet($net)]
@@ -444,12 +454,10 @@ for {set c 0} {$c < $cols} {incr c} {
 array set lowrow {}
 for {set r 0} {$r < $rows} {incr r} {
     set base [expr {$ay0 + $r * $pitchy}]
+    set row {}
+    for {set c 0} {$c < $cols} {incr c} {lappend row $r,$c}
     foreach net $bottoms {
-        set firstcol ""
-        for {set c [expr {$cols - 1}]} {$c >= 0} {incr c -1} {
-            set bottom [lindex [dict get $units $r,$c] 1]
-            if {$bottom eq $net || $bottom eq [dict get $twin $net]} {set firstcol $c}
-        }
+        set firstcol [firstunit $row 1 $net]
         if {$firstcol eq ""} continue
         if {![info exists lowrow($net)]} {set lowrow($net) $r}
         set k [lsearch -exact $bottoms $net]
