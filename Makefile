@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim check test signoff crossings clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -52,6 +52,10 @@ build:
 # Run the +0.3 V modulator at tt
 sim: all
 	signoff sim signoff/cactra.toml dc --corner tt
+
+# Run the tester's self-checking bench and reset test in Icarus
+tester: | build
+	bash benches/tester.sh build/tester
 
 # Run unit tests and every sign-off configuration
 test:
