@@ -534,6 +534,29 @@ Substrate bench on the extracted core
    so the common mode settles slowly in operation and not only from the
    operating point. The windows stay at clocks 100 to 120.
 
+Tester logic
+------------
+
+The entries of this section are from runs of the tester benches in Icarus
+on drafts of the benches before commit 2d234ef (26 December 2026, not kept).
+No failure was found in rtl/tester.sv itself.
+
+Outputs compared before the first reset
+   The first draft of benches/tester_tb.sv checked the outputs at the first
+   falling edge of clk, before rst_n had been asserted, and counted the
+   unknown flops as three failures (short, word and word_valid) plus one for
+   the bitstream of a case not yet loaded. The flops have no defined state
+   before reset, which the reset test covers, so the bench now checks from
+   the first assertion of rst_n on and drives the bitstream low until a case
+   is loaded.
+
+Reset groups counted together
+   The first reset test printed 9, 18, 27 and up to 108 cases for its nine
+   groups of 9, because the group tallies were declared with initial values
+   inside the summary loop, which makes them static in SystemVerilog, so
+   they were set once and kept adding up. Icarus warned of the static
+   initialization. The tallies are now assigned at the top of each group.
+
 Schematic drawing
 -----------------
 

@@ -125,12 +125,93 @@ make check
 | `make` | netlists every leaf schematic into build/, draws integrator1 into build/integrator1.gds with its LVS netlist, and compiles the tester for ngspice's d_cosim |
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
 | `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make tester` | runs the tester's self-checking bench and reset test in Icarus into build/tester/ |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending, which CI prints.
+
+## Tester bench
+
+The tester logic (rtl/tester.sv) is verified in Icarus by the bench tester of
+signoff/cactra.toml, a command bench without corners that runs
+benches/tester.sh. You can run it alone with either of these commands:
+
+```
+signoff sim signoff/cactra.toml tester --corner tt
+make tester
+```
+
+The script reads the bitstreams of tests/cases/tester_*.txt, computes with
+cactra.decimate the sinc2 word of every window that each one holds, compiles
+the tester with each bench using `iverilog -g2012`, and runs both. It prints
+every failure as it is found, then `failures = N` from the self-checking
+bench and `unknown_outputs = N` from the reset test. A case file that cannot
+be read, a compile or a run that fails, or a figure that is missing stops it
+with a non-zero exit and no figure.
+
+The self-checking bench (benches/tester_tb.sv) clocks the tester at
+2.048 MHz and changes each bit 15 ns after the rising edge of clk, where the
+SR latch sets D after the comparator decides at the start of p1, so the
+falling edge samples the middle of the bit. At every falling edge it compares
+short, word_valid and word with a reference of the timing: clock 0 is the
+first falling edge that sees test, short is asserted from clock 1 until the
+falling edge after the first one that sees test low, word_valid and word
+change together at clock 286 and clear one clock after short drops, and word
+is 0 whenever word_valid is low. Any output change between falling edges,
+other than an asynchronous reset, also counts as a failure. Each of the nine
+cases plays these sequences:
+
+| Sequence | Checked |
+|---|---|
+| full word held for ten clocks | word against the sinc2 of clocks 32 to 286 of the same bits, and held while valid |
+| test asserted again after a run | a fresh word from a fresh window |
+| test falling before the word | test first seen low at clock 1, 2, 31, 32, 100, 159, 254, 284 or 285 by case, so that word_valid never rises except at 285, where short is still high at clock 286 |
+| a fresh run after that | word and timing |
+| rst_n asserted during a run | at clock 1, 2, 32, 150, 285, 286, 287, 290 or 300 by case, outputs 0 from 1 ns after rst_n falls, and the run that follows with test held high |
+| test low at one falling edge | the word in progress, and a fresh run from the next edge |
+
+The inputs change 1.5 to 480 ns after a falling edge, a different lag for
+each case. The bitstreams come from the ideal loop of cactra.model and are
+written by tests/cases/make_tester_cases.sh, whose command heads each file.
+
+| Case | DC input | Noise seed | Word of clocks 32 to 286 |
+|---|---|---|---|
+| tester_zero | 0 | 1 | 0 |
+| tester_pos_0p3mv, tester_neg_0p3mv | ±0.3 mV | 2, 3 | +6, -6 |
+| tester_pos_1mv, tester_neg_1mv | ±1 mV | 4, 5 | +18, -18 |
+| tester_pos_3mv, tester_neg_3mv | ±3 mV | none | +54, -54 |
+| tester_pos_800mv, tester_neg_800mv | ±0.8 V | 8, 9 | +14,568, -14,576 |
+
+The reset test (benches/tester_reset.sv) starts the tester with every flop
+unknown in 81 cases: the clock held low, held high, unknown or running while
+rst_n falls from high or from unknown, and a running clock with rst_n low from
+time 0, each with test and bitstream at 0, 1 or unknown. It counts the output
+bits (short, word[15:0] and word_valid) that are X or Z three clocks into the
+reset, and at every falling edge of the 300 clocks after rst_n is released
+with known inputs. A reset already low at time 0 with the clock stopped gives
+the flops no edge in an event-driven simulator, so that case is not run.
+
+`signoff sim signoff/cactra.toml tester --corner tt` on commit abfcb8e
+printed the figures below, from logic simulation in Icarus 13.
+
+| Figure | Value | Run |
+|---|---|---|
+| tester.failures | 0 | 58 words and 18,901 falling edges checked in 9 cases |
+| tester.unknown_outputs | 0 | 81 reset cases |
+
+The planted fault tests/faults/tester_window_early.patch starts the clock
+count at 3 in place of 2, so the window opens one clock early. On a patched
+copy of the same commit, `signoff sim` printed failures = 323 and missed the
+row tester_bench. Nine other changes to copies of rtl/tester.sv were run
+through benches/tester.sh on the same commit. Eight of them (a synchronizer
+of one stage, a swapped sign, word, sum or the clock count kept when short
+drops, word left out of the reset, the last clock at 285, and word written
+every clock) gave 10 to 17,450 failures, and the one that leaves word out of
+the reset also gave unknown_outputs = 1296. The ninth, the peak at clock 158
+in place of 159, gives the same weights, so it is no fault.
 
 ## Ports
 
@@ -162,9 +243,9 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads, the well junctions of the drawn core, the substrate resistances and the forced time points of the whole-modulator decks |
 | layout/ | the Magic script that draws integrator1 |
 | rtl/ | the tester logic in SystemVerilog |
-| benches/ | ngspice decks and the testmode script |
+| benches/ | ngspice decks, the testmode script, and the tester's SystemVerilog bench, reset test and script |
 | cactra/ | decimation and measurement code in Python |
-| tests/ | unit tests of that code, and planted faults under tests/faults/ |
+| tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` outside CI |
 | doc/ | the design review, the design-failure notes, the crossing results, and the layout plot with its script |
