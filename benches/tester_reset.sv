@@ -95,10 +95,11 @@ endmodule
 
 module tester_reset;
 
-    // Clock held low, high or unknown through the reset, or running, and rst_n
-    // falling from high or unknown. A reset already low at time 0 gives the
-    // flops no edge in simulation, so it is taken with a running clock alone,
-    // where the first falling edge resets them.
+    // Hold the clock low, high or unknown through the reset, or run it, with
+    // rst_n falling from high or unknown. A reset already low at time 0 gives
+    // the flops no edge in simulation, so it is taken with a running clock
+    // alone, where the first falling edge resets them.
+    localparam real PERIOD = 488.28125;
     localparam int CLOCK_MODES = 4;
     localparam int RESET_FROMS = 3;
     localparam int LEVELS = 3;
@@ -134,7 +135,7 @@ module tester_reset;
         cases = 0;
 
         // Wait out the three clocks of reset and the clocks after it
-        #(100 + 310 * 488.28125);
+        #(100 + 310 * PERIOD);
         for (int index = 0; index < TOTAL; index++)
             if (used[index]) begin
                 if (!done[index])

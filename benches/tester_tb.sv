@@ -35,7 +35,7 @@ module tester_tb;
         .word_valid(word_valid)
     );
 
-    // Case data
+    // Hold one case's bits and words
     string folder;
     string case_name = "none";
     int case_index = 0;
@@ -45,15 +45,14 @@ module tester_tb;
     int next_position = 0;
     int bit_position = -1;
 
-    // Tallies
+    // Count checks and failures
     int failures = 0;
     int words_checked = 0;
     int edges_checked = 0;
     int edges = 0;
 
-    // Stimulus timing
-    // Inputs change a lag after a falling edge and never on it. The lags run up
-    // to 8 ns before the next falling edge, so that an asynchronous reset can be
+    // Change inputs a lag after a falling edge and never on it. The lags stop
+    // 8 ns short of the next falling edge, so that an asynchronous reset can be
     // checked 1 ns after it is asserted.
     real lags [0:8] = '{1.5, 60.0, 120.0, 200.0, 243.0, 250.0, 300.0, 400.0, 480.0};
     real lag = 1.5;
@@ -61,9 +60,9 @@ module tester_tb;
     real reset_time = -1.0;
     bit reset_seen = 1'b0;
 
-    // Reference runs
-    // Slot 0 is the run that test started last, and slot 1 a run still in the
-    // two clocks that clear it after test fell.
+    // Track the reference runs
+    // Slot 0 holds the run that test started last, and slot 1 a run still in
+    // the two clocks that clear it after test fell.
     bit run_active [0:1] = '{1'b0, 1'b0};
     int run_clock [0:1];
     int run_fall [0:1];
@@ -178,7 +177,7 @@ module tester_tb;
                            $signed(want_word), want_word));
     endtask
 
-    // Sequence steps
+    // Wait with the inputs held
     task automatic idle(input int clocks);
         repeat (clocks) @(negedge clk);
     endtask
@@ -239,33 +238,33 @@ module tester_tb;
         lag = lags[index % 9];
         idle(3);
 
-        // Full word held for ten clocks
+        // Hold a full word for ten clocks
         assert_test();
         drop_test(WORD_CLOCK + 11);
         idle(4);
 
-        // Fresh window after a finished run
+        // Assert test again after a finished run
         assert_test();
         drop_test(WORD_CLOCK + 1 + index % 9);
         idle(4);
 
-        // Test falling in the middle of a word
+        // Drop test before the word
         assert_test();
         drop_test(abort_clocks[index % 9]);
         idle(4);
 
-        // Fresh window after the aborted run
+        // Run a fresh window after the aborted run
         assert_test();
         drop_test(WORD_CLOCK + 4);
         idle(3);
 
-        // Reset during a run, then the run that follows with test held high
+        // Reset during a run, then run on with test held high
         assert_test();
         reset_run(reset_clocks[index % 9], 3);
         drop_test(WORD_CLOCK + 9);
         idle(4);
 
-        // Test low for one falling edge, which starts a fresh run
+        // Hold test low for one falling edge, which starts a fresh run
         assert_test();
         drop_test(WORD_CLOCK + 6);
         @(negedge clk);
