@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim check test signoff crossings clean
+.PHONY: all netlists logic layout sim check test signoff crossings flow clean
 
 all: netlists logic layout
 
@@ -81,6 +81,10 @@ build/crossings/%.log: all | build
 		signoff sim crossings/cactra.toml $$bench --corner $* --samples 0 -D corner=$* >> $@ 2>&1 \
 			|| echo "crossings: $$bench at $* exited with status $$?" >> $@; \
 	done
+
+# Take the tester through the stock OpenROAD flow, outside CI
+flow: | build
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

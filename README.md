@@ -106,6 +106,36 @@ holds integrator1 adds the kit's well junctions, sized from the drawn wells
 (spice/loads.spice), and the ring and well resistances come from the drawn
 geometry (spice/substrate.spice).
 
+## Tester flow
+
+The tester logic is taken through the stock OpenROAD flow on sky130hd by
+flow/run.sh, with the settings in flow/config.mk and the constraints in
+flow/tester.sdc. Synthesis reads rtl/tester.sv with the slang front end. The
+flow repairs and times two corners, the kit's ss_100C_1v60 and ff_n40C_1v95
+Liberty, with a 5% derate (set_timing_derate -early 0.95 -late 1.05 in the
+SDC), and stops after the final report of the routed block. OR_SEED is fixed
+and the flow uses 2 threads. The SDC counts the bitstream input and the
+short and word outputs from the rising edge of clk, which starts p1 in the
+modulator, while every flop of the tester takes the falling edge.
+
+You run it with `make flow`, which works in build/flow, or with
+`bash flow/run.sh FOLDER`. Under signoff it is the command bench flow and
+works in $SIGNOFF_DIR. The script prints each stage as it starts, keeps the
+flow's own output in flow.log in its folder, and ends with three figures:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup slack over the slow and fast corners, in ns |
+| hold_slack_ns | worst hold slack over the slow and fast corners, in ns |
+| route_violations | violations left by detailed routing |
+
+It exits non-zero when a stage fails or a figure cannot be read. `signoff
+sim signoff/cactra.toml flow --corner tt` on commit 8c25824 (26 December
+2026) printed a setup slack of 206.681 ns (bitstream into sum[15] at the
+slow corner), a hold slack of 0.1219 ns (clock_index[1] at the fast corner)
+and 0 violations, in about 90 s. The block holds 44 flip-flops among 449
+placed cells (taps included) in a die of 7,410 um².
+
 ## Using the design
 
 You need the tools of the machine image on your PATH: xschem, ngspice 45
@@ -125,6 +155,7 @@ make check
 | `make` | netlists every leaf schematic into build/, draws integrator1 into build/integrator1.gds with its LVS netlist, and compiles the tester for ngspice's d_cosim |
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
 | `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make flow` | takes the tester through the stock OpenROAD flow into build/flow, outside CI, and prints its slack and routing violations |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
@@ -162,6 +193,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads, the well junctions of the drawn core, the substrate resistances and the forced time points of the whole-modulator decks |
 | layout/ | the Magic script that draws integrator1 |
 | rtl/ | the tester logic in SystemVerilog |
+| flow/ | the tester's OpenROAD flow settings, its constraints and the script that runs it |
 | benches/ | ngspice decks and the testmode script |
 | cactra/ | decimation and measurement code in Python |
 | tests/ | unit tests of that code, and planted faults under tests/faults/ |
