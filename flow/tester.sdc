@@ -1,8 +1,8 @@
 # Tester constraints
 
 # Clock
-# Every flop takes the falling edge of clk, so the budgets below count from
-# the rising edge that the modulator's clock generator starts p1 from.
+# Every flop takes the falling edge. The port budgets below count from the
+# rising edge, from which the clock generator starts p1.
 create_clock -name clk -period 488.28125 [get_ports clk]
 # Clock source has 1 ns edges
 set_clock_transition 1.0 [get_clocks clk]
@@ -23,20 +23,21 @@ set_load 0.05 [get_ports short]
 set_load 0.02 [get_ports {word[*] word_valid}]
 
 # Bitstream
-# The comparator decides and the SR latch settles by 25 ns after the rising
-# edge at the slow corner, so 30 ns bounds it.
+# D is valid 10 ns after p1 rises, and 30 ns covers the clock generator's
+# delay from clk to p1 as well.
 set_input_delay -clock clk -max 30 [get_ports bitstream]
-# D changes no earlier than p1 rises, a few ns after the rising edge
-set_input_delay -clock clk -min 2 [get_ports bitstream]
+# D holds until the comparator decides, after the rising edge
+set_input_delay -clock clk -min 0 [get_ports bitstream]
 
 # Control inputs
-# test is synchronized and rst_n is released while every flop holds its reset
-# value, so only the wire from the pin to the first flop is timed.
+# test is synchronized, and when rst_n is released every flop but the
+# synchronizer's first stage already has its reset value at D, so their
+# paths need only reach the flops within half a period.
 set_input_delay -clock clk 0 [get_ports {test rst_n}]
 
 # Short
-# The DAC select gates short with p1, so short must settle before p1 rises
-# after the rising edge, and 20 ns covers the drivers and their gates.
+# short must reach the DAC select, which gates it with p1, before p1 rises.
+# Settling 20 ns ahead of the rising edge covers its drivers and gates.
 set_output_delay -clock clk -max 20 [get_ports short]
 # A change of short inside the tail of p1 moves only the sample of clock 1,
 # which lies in the 32 settling clocks.
