@@ -130,10 +130,10 @@ flow's own output in flow.log in its folder, and ends with three figures:
 | route_violations | violations left by detailed routing |
 
 It exits non-zero when a stage fails or a figure cannot be read. `signoff
-sim signoff/cactra.toml flow --corner tt` on commit 8c25824 (26 December
+sim signoff/cactra.toml flow --corner tt` on commit 22f57bc (26 December
 2026) printed a setup slack of 206.681 ns (bitstream into sum[15] at the
 slow corner), a hold slack of 0.1219 ns (clock_index[1] at the fast corner)
-and 0 violations, in about 90 s. The block holds 44 flip-flops among 449
+and 0 violations, in 80 s. The block holds 44 flip-flops among 449
 placed cells (taps included) in a die of 7,410 um².
 
 ## Using the design
