@@ -15,12 +15,13 @@ module tester (
     // Every flop is clocked on the falling edge of clk, in the middle of the
     // time D is valid. Clock 0 is the first clock whose falling edge sees
     // test high with rst_n released. The synchronizer takes clocks 0 and 1,
-    // so short changes at the falling edge of clock 1 (the start of p2, with
-    // the input gates already off) and the window holds the bits of clocks
-    // 32 to 286. word and word_valid change together at the falling edge of
-    // clock 286, so the word pins switch once a word and not every clock
-    // beside the modulator. After test falls, short drops at the second
-    // falling edge and word_valid and word clear one clock later.
+    // so short changes a few nanoseconds after the falling edge of clock 1,
+    // while p1 is still high. The sample of clock 1 can therefore take the
+    // input half switched, which no word reads, because the window holds the
+    // bits of clocks 32 to 286. word and word_valid change together at the
+    // falling edge of clock 286, so the word pins switch once a word and not
+    // every clock beside the modulator. After test falls, short drops at the
+    // second falling edge and word_valid and word clear one clock later.
     localparam logic [8:0] FIRST_SEEN = 9'd2;
     localparam logic [8:0] FIRST = 9'd32;
     localparam logic [8:0] PEAK = 9'd159;
