@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records clean
 
 all: netlists logic layout
 
@@ -89,6 +89,17 @@ build/crossings/%.log: all | build
 # Take the tester through the stock OpenROAD flow, outside CI
 flow: | build
 	bash flow/run.sh build/flow
+
+# Fit the model at every corner and record its SNDR, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-records: $(MODEL_CORNERS:%=build/records/model/%.done)
+	$(PYTHON) doc/model_records.py "the model runs of $$(date -u +%Y-%m-%d) on $$(git rev-parse --short HEAD)" build/records/model
+
+build/records/model/%.done: all
+	@mkdir -p build/records/model
+	signoff sim signoff/cactra.toml model --corner $* --out build/records/model/$*
+	@touch $@
 
 clean:
 	rm -rf build
