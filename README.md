@@ -164,6 +164,54 @@ project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending, which CI prints.
 
+## Loop model
+
+cactra/model.py is the loop written as its difference equations. In clock n
+the comparator gives v = sgn(y2), and each delaying integrator takes one
+charge transfer,
+
+```
+y1' (1 + (1 + a1 + p1) / A1(y1')) = y1 (1 + 1 / A1(y1)) + a1 (u + vos + ksub vsub + e1 - v Vref)
+y2' (1 + (1 + a2 + a2b + p2) / A2(y2')) = y2 (1 + 1 / A2(y2)) + a2 (y1 + e2) - a2b v Vref
+```
+
+with Vref = 0.9 V, each output clipped at the reach of its OTA, and A(y) the
+OTA's small-signal DC gain against its differential output. The noise e of
+each integrator is input-referred: kT/C of both phases (4kT/Cs
+differential), the OTA's white noise sampled through the closed loop (its
+density times pi/2 times beta times its unity-gain frequency), and its
+flicker noise (K/f), drawn with a fixed seed. The noise of the clocked
+circuit is therefore an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+The bench model of signoff/cactra.toml (benches/model.py) fits every
+parameter at its corner and then runs the model:
+
+| Parameter | Bench |
+|---|---|
+| A1(y), A2(y) and each OTA's reach | benches/model_ota.sp, open-loop OTA1 and OTA2 swept to +-0.8 V per side, schematics of the OTAs and their common-mode feedback |
+| unity-gain frequency in the integration-phase load | the same deck, AC |
+| white and flicker noise of each OTA, by device | the same deck, .noise from 94 Hz to 8 kHz without KLU, split into the 1/f terms and the rest |
+| a1, vos and ksub | benches/model_int1.sp, integrator1 with alternating D over clocks 40 to 60, shorted, with 100 mV in, and shorted under the 100 mV substrate square wave |
+| a2 and a2b | unit capacitors of caps2 in the simulated netlist |
+| p1 and p2 | summing-node wiring of spice/loads.spice over the planned Ci |
+
+The bench then runs the whole modulator at +0.3 V on transistors (the deck
+of the dc bench, with the extracted integrator1) and prints the model's
+decimated value against it as agreement_pct_fs, the ideal loop's SQNR,
+sndr_db and sndr_no_flicker_db at -6 dBFS with the substrate square wave on,
+and the noise of each OTA listed by device. The OTA benches simulate the OTA
+schematics, because the drawn core holds OTA1 inside integrator1 with no
+terminals of its own.
+
+`make model-records` runs the bench at every corner and writes
+doc/model_records.rst with the SNDR at each corner, with and without flicker,
+and the SNDR against input level from -90 to 0 dBFS at tt and ss_hot.
+
+The planted fault tests/faults/ota1_bias_diode_narrow.patch draws OTA1's
+bias diode MB0 1 um wide in place of 10 um, so that every mirror of the OTA
+runs at ten times its current and the gain falls as the output swings.
+
 ## Tester bench
 
 The tester logic (rtl/tester.sv) is verified in Icarus by the bench tester of
