@@ -154,6 +154,13 @@ foreach loop td_1 td_2 tc_1 tc_2
   let pm_$loop = 180+phx_$loop
 end
 
+* write the differential loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mag_td_1 ph_td_1 mag_td_2 ph_td_2
+unset wr_singlescale
+unset wr_vecnames
+
 let pm_p1_deg = pm_td_1
 let pm_p2_deg = pm_td_2
 let pm_deg = pm_p1_deg
