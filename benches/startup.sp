@@ -58,6 +58,15 @@ set ib_final_ua = "$&ib_final_ua"
 set power_uw = "$&power_uw"
 set stop = "$&stop"
 
+* write the ramp run's bias currents for the datasheet
+let ib1_ua = i(vload1) * 1e6
+let ib2_ua = i(vload2) * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata startup_current.txt v(vdda) ib1_ua ib2_ua
+unset wr_singlescale
+unset wr_vecnames
+
 * restart from the zero-current state
 echo "restart run"
 alterparam ramp=1n
