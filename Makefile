@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow plots datasheet clean
 
 all: netlists logic layout
 
@@ -89,6 +89,22 @@ build/crossings/%.log: all | build
 # Take the tester through the stock OpenROAD flow, outside CI
 flow: | build
 	bash flow/run.sh build/flow
+
+# Draw the datasheet plots and fill its table from a sign-off run, outside CI
+# The run defaults to the last `make check`. A run made before the benches
+# wrote their data files is completed by short signoff sim runs in build/plots.
+RUN ?= build/signoff/cactra
+RUN_NAME ?= the sign-off run in $(RUN)
+TT_PARAMETERS ?= $(RUN)/spec/model/tt/parameters.json
+SS_HOT_PARAMETERS ?= $(RUN)/spec/model/ss_hot/parameters.json
+MODEL_RUN ?= $(RUN_NAME)
+
+plots: layout
+	$(PYTHON) doc/plots.py "$(RUN_NAME)" $(RUN) --tt $(TT_PARAMETERS) --ss-hot $(SS_HOT_PARAMETERS) \
+		--model-run "$(MODEL_RUN)"
+
+datasheet:
+	$(PYTHON) doc/results.py --datasheet "$(RUN_NAME)" $(RUN)
 
 clean:
 	rm -rf build
