@@ -158,6 +158,8 @@ make check
 | `make tester` | runs the tester's self-checking bench and reset test in Icarus into build/tester/ |
 | `make flow` | takes the tester through the stock OpenROAD flow into build/flow, outside CI, and prints its slack and routing violations |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
+| `make plots` | writes the plots of doc/datasheet.rst from a sign-off run (RUN, RUN_NAME) and the model parameters of tt and ss_hot, outside CI |
+| `make datasheet` | writes the characteristics table of doc/datasheet.rst from the same run |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
@@ -280,7 +282,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` outside CI |
-| doc/ | the design review, the design-failure notes, the crossing results, and the layout plot with its script |
+| doc/ | the datasheet with its plots and the scripts that write them, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
 ## Sign-off time
 
