@@ -31,7 +31,6 @@ LEVEL_DBFS = -6.0
 SEED = 1
 SUBSTRATE_VPP = 0.1
 BAND_HZ = (94.0, 8000.0)
-COMMIT = "an unknown commit"
 
 
 def read_columns(path, names):
@@ -67,6 +66,10 @@ def spectrum_dbfs(bits):
 def commit():
     return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                           capture_output=True, text=True).stdout.strip() or "an unknown commit"
+
+
+# Read the commit before any plot is written, because a rewritten PNG marks the tree dirty
+COMMIT = commit()
 
 
 def bench_folder(run, bench, corner, wanted):
@@ -257,15 +260,13 @@ def main(arguments=None):
     parser.add_argument("--model-run", help="the runs that fitted the parameters (default: the sign-off run)")
     options = parser.parse_args(arguments)
     model_run = options.model_run or options.run_name
-    global COMMIT
-    COMMIT = commit()
     print(f"plots: writing the datasheet plots of {options.run_name} and the model of {model_run}", flush=True)
 
     try:
         typical = model.Parameters.load(options.tt)
         hot = model.Parameters.load(options.ss_hot)
         (ROOT / "build" / "plots").mkdir(parents=True, exist_ok=True)
-        sndr = plot_spectrum(typical, f"the model fitted at tt by {model_run}, seed {SEED}")
+        sndr = plot_spectrum(typical, f"the model fitted by {model_run}, at tt, seed {SEED}")
         summary = plot_sndr([("ideal loop", model.Parameters.ideal(), False, "k.-"),
                              ("model at tt", typical, True, "o-"),
                              ("model at ss_hot", hot, True, "s-")],
