@@ -382,13 +382,13 @@ noise bandwidth, and is not simulated in the clocked circuit.
    OTA1's differential loop gain at tt in the p1 network (Ci1 alone) and the
    p2 network (Cs1 and Ci1). The p1 network crosses over higher and sets
    the margin. Written by doc/plots.py from signoff sim of ota1_loop at tt
-   on 553fbba, whose margins equal those of the CI run of 29f5f50.
+   on 381f6f2, whose margins equal those of the CI run of 29f5f50.
 
 .. figure:: plot_startup.png
    :width: 600px
 
    Bias current after a 5 µs supply ramp from all nodes at zero, at every
-   corner. Written by doc/plots.py from signoff sim of startup on 553fbba,
+   corner. Written by doc/plots.py from signoff sim of startup on 381f6f2,
    whose start-up times equal those of the CI run of 29f5f50.
 
 .. figure:: plot_substrate.png
