@@ -349,10 +349,10 @@ Figures of the CI run of 26 December 2026 on 29f5f50 (configuration cactra), wri
 .. characteristics end
 
 The CI run of 29f5f50 came before the model bench, so it did not measure
-the SNDR and model-agreement rows. The model bench printed an SNDR of 82.91 dB and a
-model agreement of 0.0122% of full scale at ss_hot (signoff sim of the model
-bench on d3e20ef, 26 December 2026), and the parameters that it fitted at tt
-on 750e441 give 83.09 dB. Both stay below the 86 dB stretch goal, which lies
+the SNDR and model-agreement rows. The model bench printed an SNDR of
+82.91 dB and a model agreement of 0.0122% of full scale at ss_hot (signoff
+sim of the model bench on d3e20ef, 26 December 2026), and the parameters
+that it fitted at tt on 750e441 give 83.09 dB. Both stay below the 86 dB stretch goal, which lies
 above the 84.9 dB of the ideal loop.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
@@ -373,8 +373,8 @@ noise bandwidth, and is not simulated in the clocked circuit.
 
    Model SNDR against input level at tt and ss_hot, with the ideal loop.
    The SNDR peaks at -3 dBFS and collapses at full scale, where the loop
-   overloads. Written by doc/plots.py from the model bench at tt on 750e441
-   and at ss_hot on d3e20ef.
+   overloads. Written by doc/plots.py from the parameters fitted by the
+   model bench at tt on 750e441 and at ss_hot on d3e20ef.
 
 .. figure:: plot_ota1_loop.png
    :width: 600px
@@ -425,7 +425,8 @@ You sample the bitstream at the falling edge of clk, in the middle of the
 time D is valid, as the tester does. D is high when the second integrator's
 output is positive. Your decimator counts D = 1 as +1 and D = 0 as -1 and
 weights clocks 1, 2, ..., 128, ..., 2, 1, so a word of 16384 is +0.9 V.
-Start the first word 32 clocks after the input settles.
+Start the first word 32 clocks after the modulator starts or after its
+input is connected again.
 
 The tester counts falling edges of clk. Clock 0 is the first falling edge
 that sees test high with rst_n released.
@@ -443,9 +444,9 @@ that sees test high with rst_n released.
      - bits accumulated into the sinc2 word
    * - 286
      - word[15:0] and word_valid change together
-   * - second edge after test is seen low
+   * - the edge after the first one that sees test low
      - short drops
-   * - one edge later
+   * - the next edge
      - word_valid falls and word returns to 0
 
 word is 0 whenever word_valid is low. The word pins change once for each
@@ -473,9 +474,10 @@ follows:
    The scale is the same, so the corrected input is
    (W - W_offset) × 0.9 V / 16384.
 
-The word agrees with the offset decimated with the inputs shorted outside
-the block to within the limit of the offset-word row in the table above. One
-sinc2 word carries about 83 µV rms of quantization error. You can assert
+The word differs from the offset decimated with the inputs shorted outside
+the block by the offset-word figure of the table above, so a corrected
+reading keeps an error of that size. One sinc2 word also carries about
+83 µV rms of quantization error. You can assert
 test again at any time for a fresh word from a fresh window.
 
 Layout
