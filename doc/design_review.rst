@@ -89,20 +89,30 @@ yet and stands in ``signoff/pending``.
      - Ci2 = 1 pF (a2 = 1/4). OTA1 keeps 60 dB over plus and minus 0.32 V
        per side at ss_hot.
      - Rows ota1_gain_over_swing and ota2_gain_over_swing at every corner
-       (CI). The model with the fitted gain curve is pending.
+       (CI). The model bench fits OTA1's and OTA2's gain against output at
+       every corner and holds the model's SNDR to 80 dB with it, row sndr
+       (CI). The planted fault ota1_bias_diode_narrow, whose OTA1 gain falls
+       to 28 dB over the swing, drops the SNDR to 69.7 dB at tt (``signoff
+       sim`` of a patched copy, 26 December 2026).
    * - DR7
      - OTA1's NMOS sinks of 65 um2 dominated flicker noise and cost 1.8 dB
        of SNDR at ss_hot.
      - minor
      - OTA1's sinks are at least 400 um2 or lvt. The model folds OTA thermal
        noise by its closed-loop noise bandwidth, over bins 3 to 256.
-     - The .noise run of ota1 and the model are pending.
+     - benches/model_ota.sp runs .noise of OTA1 and OTA2 from 94 Hz to
+       8 kHz at every corner, and the model bench lists it by device and
+       prints sndr_db and sndr_no_flicker_db (CI). At ss_hot OTA1 gives
+       4.54 uV in band, 87% of its power flicker, with the input pair and
+       the PMOS sources ahead of the NMOS sinks.
    * - DR8
      - Several plan figures were off (ideal SQNR, in-band kT/C, y1 at
        +0.3 V).
      - minor
      - The plan carries the corrected figures.
-     - The model bench, pending.
+     - The model bench prints the ideal loop's SQNR, 84.89 dB, beside the
+       fitted SNDR (CI), and tests/test_model.py holds the ideal loop to
+       84.5 to 85.4 dB and the in-band kT/C at 125 C to 9.3 uV.
    * - R1
      - A start-up circuit that fails leaves the beta multiplier at zero
        current, and a bench timed against the final value of its own run
