@@ -160,6 +160,7 @@ make check
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
 | `make plots` | writes the plots of doc/datasheet.rst from a sign-off run (RUN, RUN_NAME) and the model parameters of tt and ss_hot, outside CI |
 | `make datasheet` | writes the characteristics table of doc/datasheet.rst from the same run |
+| `make -j2 model-records` | runs the model bench at every corner into build/records/model/ and writes doc/model_records.rst, outside CI |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
@@ -326,11 +327,11 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | rtl/ | the tester logic in SystemVerilog |
 | flow/ | the tester's OpenROAD flow settings, its constraints and the script that runs it |
 | benches/ | ngspice decks, the testmode script, and the tester's SystemVerilog bench, reset test and script |
-| cactra/ | decimation and measurement code in Python |
+| cactra/ | the loop model, its parameter fits, decimation and measurement code in Python |
 | tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` outside CI |
-| doc/ | the datasheet with its plots and the scripts that write them, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
+| doc/ | the datasheet with its plots and the scripts that write them, the model records, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
 ## Sign-off time
 
