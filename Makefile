@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim check test signoff crossings clean
+.PHONY: all netlists logic layout sim check test signoff crossings records negated_word_run known_answer_run clean
 
 all: netlists logic layout
 
@@ -81,6 +81,14 @@ build/crossings/%.log: all | build
 		signoff sim crossings/cactra.toml $$bench --corner $* --samples 0 -D corner=$* >> $@ 2>&1 \
 			|| echo "crossings: $$bench at $* exited with status $$?" >> $@; \
 	done
+
+# Run the recorded runs of the offset-word bench at tt sample 1, outside CI
+# Each writes its log to build/records/ and exits non-zero when its run does
+# not give the expected answer.
+records: negated_word_run known_answer_run
+
+negated_word_run: all
+	bash tests/records/negated_word.sh
 
 clean:
 	rm -rf build
