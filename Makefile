@@ -82,13 +82,21 @@ build/crossings/%.log: all | build
 			|| echo "crossings: $$bench at $* exited with status $$?" >> $@; \
 	done
 
-# Run the recorded runs of the offset-word bench at tt sample 1, outside CI
+# Run the recorded runs of the offset-word bench at tt samples 1 and 2, outside CI
 # Each writes its log to build/records/ and exits non-zero when its run does
 # not give the expected answer.
 records: negated_word_run known_answer_run
 
 negated_word_run: all
 	bash tests/records/negated_word.sh
+
+# Run the two known answers together with make -j2
+KNOWN_ANSWERS_MV := 0.3 -0.3
+
+known_answer_run: $(KNOWN_ANSWERS_MV:%=build/records/known_answer_%.log)
+
+build/records/known_answer_%.log: all
+	bash tests/records/known_answer.sh $*
 
 clean:
 	rm -rf build

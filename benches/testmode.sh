@@ -68,10 +68,23 @@ if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
 fi
 echo "testmode: forced time points at $windows"
 
+# Take the known-answer input of the outside-short runs
+# SIGNOFF_SHORT_INPUT_MV (set by signoff sim --at short_input_mv=...) puts a
+# small differential input on the pins in the short and drift_short runs, so
+# that the bench can be shown to read it. Unset, it is 0 and the runs are the
+# product's own.
+short_input_mv=${SIGNOFF_SHORT_INPUT_MV-0}
+if [[ ! $short_input_mv =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)$ ]]; then
+  echo "testmode: SIGNOFF_SHORT_INPUT_MV is '$short_input_mv', not a number of millivolts"
+  exit 1
+fi
+short_input=$(awk -v mv="$short_input_mv" 'BEGIN { printf "%.9g", mv / 1000 }')
+[[ $short_input == 0 ]] || echo "testmode: known-answer input of $short_input_mv mV on the outside-short runs"
+
 # Run the modulator with the tester, then with the outside short
 compose test testmode.sp "tmode=1 vlive=0.7 $windows"
 run test
-compose short testmode.sp "tmode=0 vlive=0 $windows"
+compose short testmode.sp "tmode=0 vlive=$short_input $windows"
 run short
 for name in edges test short; do
   awk -v run="$name" '/Total analysis time/ { print "cpu_" run "_s = " $NF }' "$SIGNOFF_DIR/$name/rusage.txt"
@@ -84,7 +97,7 @@ done
 # because at the default the drift of one run moves by up to 0.05 mV.
 compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0 first=100" "reltol=1e-4"
 run drift_test
-compose drift_short offset.sp "vlive=0 tst=0 asub=0 tsub=0 first=100" "reltol=1e-4"
+compose drift_short offset.sp "vlive=$short_input tst=0 asub=0 tsub=0 first=100" "reltol=1e-4"
 run drift_short
 for name in test short; do
   grep -m1 '^offset_mv' "$SIGNOFF_DIR/drift_$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/drift_$name.txt"

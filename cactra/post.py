@@ -89,6 +89,18 @@ def drift_millivolts(name):
     return float(words[0])
 
 
+def short_input_millivolts():
+    """The known-answer input of the outside-short runs in mV, 0 where none is set."""
+    text = os.environ.get("SIGNOFF_SHORT_INPUT_MV", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_SHORT_INPUT_MV is '{text}', not a number of millivolts") from None
+    if not np.isfinite(value):
+        raise ValueError(f"SIGNOFF_SHORT_INPUT_MV is '{text}', not a finite number of millivolts")
+    return value
+
+
 def testmode():
     test_bits = read_bits("bits_test.txt")
     short_bits = read_bits("bits_short.txt")
@@ -112,6 +124,15 @@ def testmode():
     difference = drift_millivolts("drift_test.txt") - drift_millivolts("drift_short.txt")
     show("short_difference_mv", difference)
     show("word_error_mv", abs(check) + abs(difference) + UNRELATED_STATES_MV)
+
+    # Read back a known-answer input of the outside-short runs
+    # The drift of the short run less that of the test run is the input that
+    # the bench sees at the outside short, so it should match what was applied.
+    applied = short_input_millivolts()
+    if applied:
+        show("short_input_mv", applied)
+        show("known_answer_mv", -difference)
+        show("known_answer_error_mv", -difference - applied)
 
 
 ENTRIES = {"dc": dc, "testmode": testmode}

@@ -133,6 +133,34 @@ def test_testmode_drift_in_either_order(testmode_folder, capsys, monkeypatch):
     assert run(folder, "testmode", capsys, monkeypatch)[1]["word_error_mv"] == pytest.approx(0.4 + 0.45)
 
 
+def test_testmode_known_answer(testmode_folder, capsys, monkeypatch):
+    folder, _, _ = testmode_folder
+    code, found = run(folder, "testmode", capsys, monkeypatch)
+    assert code == 0
+    assert "known_answer_mv" not in found and "short_input_mv" not in found
+    monkeypatch.setenv("SIGNOFF_SHORT_INPUT_MV", "0.3")
+    (folder / "drift_test.txt").write_text("-1.25\n")
+    (folder / "drift_short.txt").write_text("-0.97\n")
+    code, found = run(folder, "testmode", capsys, monkeypatch)
+    assert code == 0
+    assert found["short_input_mv"] == pytest.approx(0.3)
+    assert found["short_difference_mv"] == pytest.approx(-0.28)
+    assert found["known_answer_mv"] == pytest.approx(0.28)
+    assert found["known_answer_error_mv"] == pytest.approx(-0.02)
+    monkeypatch.setenv("SIGNOFF_SHORT_INPUT_MV", "-0.3")
+    (folder / "drift_short.txt").write_text("-1.57\n")
+    found = run(folder, "testmode", capsys, monkeypatch)[1]
+    assert found["known_answer_mv"] == pytest.approx(-0.32)
+    assert found["known_answer_error_mv"] == pytest.approx(-0.02)
+
+
+def test_testmode_garbled_known_answer_input_fails(testmode_folder, capsys, monkeypatch):
+    folder, _, _ = testmode_folder
+    for text in ("0.3 mV", "", "nan"):
+        monkeypatch.setenv("SIGNOFF_SHORT_INPUT_MV", text)
+        assert run(folder, "testmode", capsys, monkeypatch)[0] == 1
+
+
 def test_testmode_missing_or_garbled_drift_fails(testmode_folder, capsys, monkeypatch):
     folder, _, _ = testmode_folder
     (folder / "drift_test.txt").write_text("")

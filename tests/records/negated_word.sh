@@ -24,13 +24,20 @@ grep -q 'word <= -next_sum;' "$copy/rtl/tester.sv" || {
 }
 make -C "$copy" all
 
-# Run the testmode bench on the copy at tt sample 1
-# signoff exits non-zero when the row fails, which is the expected result, so
-# its status is kept and judged from the figures below.
-echo "negated_word: signoff sim signoff/cactra.toml testmode --corner tt --samples 1"
+# Run the testmode bench on the copy at tt samples 1 and 2
+# signoff takes no single sample, so both run, one after the other. Its exit
+# status is printed and not judged, because the failed row is the result
+# expected here.
+echo "negated_word: signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1"
 status=0
-(cd "$copy" && signoff sim signoff/cactra.toml testmode --corner tt --samples 1 --out "$out") || status=$?
+(cd "$copy" && signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1 --out "$out") || status=$?
 echo "negated_word: signoff exited with status $status"
+
+# Print each sample's word figures
+for log in $(find "$out" -name command.log | sort); do
+  echo "negated_word: ${log#"$out"/}"
+  grep -E '^(word_test_mv|word_check_mv|short_difference_mv|word_error_mv) = ' "$log" || true
+done
 
 # Report the offset_word row as signoff judged it
 row=$(grep -m1 '^| offset_word ' "$out/spec/table.md" || true)
