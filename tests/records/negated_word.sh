@@ -30,7 +30,9 @@ make -C "$copy" all
 # expected here.
 echo "negated_word: signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1"
 status=0
-(cd "$copy" && signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1 --out "$out") || status=$?
+(cd "$copy" && signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1 --out "$out") \
+  > "$out.log" 2>&1 || status=$?
+cat "$out.log"
 echo "negated_word: signoff exited with status $status"
 
 # Print each sample's word figures
@@ -40,13 +42,12 @@ for log in $(find "$out" -name command.log | sort); do
 done
 
 # Report the offset_word row as signoff judged it
-row=$(grep -m1 '^| offset_word ' "$out/spec/table.md" || true)
+row=$(grep -m1 '^row offset_word,' "$out.log" || true)
 if [[ -z $row ]]; then
-  echo "negated_word: $out/spec/table.md holds no offset_word row"
+  echo "negated_word: signoff printed no offset_word row"
   exit 1
 fi
-echo "negated_word: $row"
-if grep -qi 'fail' <<< "$row"; then
+if grep -Eqi 'missed|fail' <<< "$row"; then
   echo "negated_word: offset_word failed on the negated word, as expected"
 else
   echo "negated_word: offset_word did not fail on the negated word"
