@@ -1,0 +1,57 @@
+Records of the offset-word bench
+================================
+
+The offset_word row judges the testmode bench, which compares the tester's
+word with the Python sinc2 of the same bits and adds the drift difference of
+the test short and the outside short. Two recorded runs show that the bench
+can fail and that it reads a known input. Both run the testmode bench of
+signoff/cactra.toml at tt, on the extracted integrator1, outside CI. Run them
+together with ``make -j3 records``, or one at a time with
+``make negated_word_run`` and ``make -j2 known_answer_run``. Every log is
+written to build/records/.
+
+``signoff sim`` takes ``--samples 0`` or two or more samples, so each record
+runs mismatch samples 1 and 2 one after the other (``--samples 2 -j 1``).
+Sample 1 is the one whose offset exceeds 1 mV.
+
+Negated word
+------------
+
+tests/records/negated_word.patch is a deliberate test bug that negates the
+tester's word (``word <= -next_sum``). ``make negated_word_run`` copies the
+tracked files of the project into build/records/negated_word, applies the
+patch to the copy, builds the copy with its own build/tester.vvp, and runs
+``signoff sim signoff/cactra.toml testmode --corner tt --samples 2 -j 1`` in
+it. The product's tester is not changed. The record meets its expectation
+when signoff fails the offset_word row (build/records/negated_word.log
+prints the row as signoff's table gives it).
+
+Known answer
+------------
+
+The testmode bench takes a differential input in millivolts from
+SIGNOFF_SHORT_INPUT_MV, which ``signoff sim ... --at short_input_mv=VALUE``
+sets. The input is applied at the pins, through the 1 kOhm source
+resistors, in the short run (from clock 4, as the live input of the test
+run) and in the drift_short run. The test and drift_test runs are not
+changed. Unset, the input is 0 and every deck is the same as without it.
+With an input set, the bench prints three more figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - short_input_mv
+     - the applied input
+   * - known_answer_mv
+     - drift of drift_short less drift of drift_test, in mV at the input,
+       which is short_difference_mv with its sign changed
+   * - known_answer_error_mv
+     - known_answer_mv less short_input_mv
+
+``make -j2 known_answer_run`` runs the bench with +0.3 mV and with -0.3 mV.
+Each run meets its expectation when known_answer_mv is within 0.06 mV of the
+applied input on every sample. The offset_word row fails in these runs,
+because the outside-short runs no longer see a short, and the scripts do not
+judge it there.

@@ -126,6 +126,7 @@ make check
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
 | `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
+| `make -j3 records` | runs the two recorded runs of the testmode bench of doc/records.rst (`negated_word_run` and `known_answer_run`) at tt, outside CI, into build/records/ |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
@@ -164,10 +165,10 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | rtl/ | the tester logic in SystemVerilog |
 | benches/ | ngspice decks and the testmode script |
 | cactra/ | decimation and measurement code in Python |
-| tests/ | unit tests of that code, and planted faults under tests/faults/ |
+| tests/ | unit tests of that code, planted faults under tests/faults/, and the patch and scripts of the recorded runs under tests/records/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` outside CI |
-| doc/ | the design review, the design-failure notes, the crossing results, and the layout plot with its script |
+| doc/ | the design review, the design-failure notes, the crossing results, the recorded runs of the testmode bench, and the layout plot with its script |
 
 ## Sign-off time
 
