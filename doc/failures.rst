@@ -533,6 +533,19 @@ Substrate bench on the extracted core
    120 by 0.046 mV at ss_hot with or without it (-0.020 against -0.066 mV),
    so the common mode settles slowly in operation and not only from the
    operating point. The windows stay at clocks 100 to 120.
+Single mismatch sample in signoff sim
+   The first negated-word record asked ``signoff sim`` for sample 1 alone
+   with ``--samples 1``, which signoff refuses (it takes 0, or 2 or more
+   samples), so the run stopped before any simulation (``make
+   negated_word_run`` on commit fc6ef4a). Both records now run samples 1
+   and 2, one after the other.
+Row name in signoff's table
+   The negated-word record of commit 0b8676b ran to the end, and signoff
+   missed offset_word at 3.105 mV on sample 1 and 0.906 mV on sample 2, but
+   the script reported no offset_word row and exited 1. It looked the row
+   up in spec/table.md, whose first column gives the row's description and
+   not its name. The script now reads the line that ``signoff sim`` prints
+   for the row (commit ab86680), and the record was run again.
 
 Schematic drawing
 -----------------

@@ -55,3 +55,64 @@ Each run meets its expectation when known_answer_mv is within 0.06 mV of the
 applied input on every sample. The offset_word row fails in these runs,
 because the outside-short runs no longer see a short, and the scripts do not
 judge it there.
+
+Results
+-------
+
+The known-answer figures below are from ``make -j3 records`` of 26 December
+2026 on commit 0b8676b (logs build/records/known_answer_0.3.log and
+build/records/known_answer_-0.3.log). Both runs met their expectation on
+both samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Sample
+     - word_test_mv
+     - word_short_mv
+     - short_difference_mv
+     - known_answer_mv
+     - known_answer_error_mv
+     - Result
+   * - +0.3 mV
+     - 1
+     - -1.318
+     - -0.989
+     - -0.283
+     - 0.283
+     - -0.017
+     - met
+   * - +0.3 mV
+     - 2
+     - 0.220
+     - 0.330
+     - -0.284
+     - 0.284
+     - -0.016
+     - met
+   * - -0.3 mV
+     - 1
+     - -1.318
+     - -1.538
+     - 0.319
+     - -0.319
+     - -0.019
+     - met
+   * - -0.3 mV
+     - 2
+     - 0.220
+     - -0.220
+     - 0.318
+     - -0.318
+     - -0.018
+     - met
+
+Every reading is about 0.017 mV below the applied input, in both
+directions. That is the drift difference of the two shorts with no input
+applied (short_difference_mv of 0.018 and 0.017 mV at samples 1 and 2 in the
+negated-word runs below), so half the difference of the +0.3 mV and -0.3 mV
+readings is 0.301 mV at both samples. The words of the short run moved by
++0.22 mV and -0.33 mV on sample 1 and by the same amounts on sample 2
+against the runs with no input (-1.208 and 0.110 mV), which is within the
+quantization residue of two words taken from different states.
