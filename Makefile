@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records plots datasheet clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records plots datasheet records negated_word_run known_answer_run clean
 
 all: netlists logic layout
 
@@ -116,6 +116,22 @@ plots: layout
 
 datasheet:
 	$(PYTHON) doc/results.py --datasheet "$(RUN_NAME)" $(RUN)
+
+# Run the recorded runs of the offset-word bench at tt samples 1 and 2, outside CI
+# Each writes its log to build/records/ and exits non-zero when its run does
+# not give the expected answer.
+records: negated_word_run known_answer_run
+
+negated_word_run: all
+	bash tests/records/negated_word.sh
+
+# Run the two known answers together with make -j2
+KNOWN_ANSWERS_MV := 0.3 -0.3
+
+known_answer_run: $(KNOWN_ANSWERS_MV:%=build/records/known_answer_%.log)
+
+build/records/known_answer_%.log: all
+	bash tests/records/known_answer.sh $*
 
 clean:
 	rm -rf build
