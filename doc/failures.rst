@@ -398,6 +398,53 @@ Switch model bin
    ff_cold, which ngspice's model check refuses. The sampling switch's NMOS is
    one finger of 4 um.
 
+Loop model
+----------
+
+The entries of this section are from ``signoff sim signoff/cactra.toml
+model`` and from the OTA deck of that bench (benches/model_ota.sp) run alone
+on patched copies, 26 December 2026.
+
+Gain sweep written as one row
+   The first OTA deck wrote the gain sweep with ``wrdata`` after the loop of
+   operating points and AC runs, and each file held one row. The vectors of
+   the sweep live in the constants plot, while wrdata wrote the current
+   plot, the last AC run. The deck now prints the vectors (``print vod_1
+   gain_1 > gain1.txt``, with ``set nobreak``), and cactra.fit rejects a
+   table with rows missing or fewer than 20 points.
+
+Gain sweep that ended inside the swing
+   The sweep first went to +-0.6 V per side, where OTA1 still had a gain of
+   35, so its reach, the largest output of the sweep, was set by the sweep
+   and not by the OTA. The sweep now goes to +-0.8 V per side, where the gain
+   falls to about 1 (1.58 V differential at tt, 1.51 V at ss_hot).
+
+Slips that did not move the SNDR
+   The planted fault must be a slip that moves the model's SNDR below 80 dB.
+   These slips of OTA1's bias and cascodes were run through the OTA deck at
+   ss_hot, and the model was run with each gain curve and the other
+   parameters fitted at tt. MN3B of the NMOS cascode bias 0.75 or 0.42 um
+   wide kept a gain of 1909 and 1012 at 0.68 V differential (2573 as
+   drawn). MN3A 16 um long gave 572 at 0.52 V and 82.9 dB. MP4A of the PMOS
+   cascode bias 10 or 15 um long gave 214 at 0.68 V and 80.4 dB, or
+   79.8 dB, too close to the limit to count as caught at every seed. MN4
+   50 um wide gave 211 at 0.68 V and 80.3 dB, MP3 250 um wide 81.5 dB, and
+   the cascodes themselves 7 um long 83.8 dB. Gains above about 45 dB over
+   the swing cost the loop less than 5 dB, because the integrator's error
+   goes as a1 y1 / A(y1). The fault kept is the bias diode MB0 1 um wide in
+   place of 10 um, which runs every mirror of OTA1 at ten times its current.
+   Its gain falls from 150 to 22 over the swing at tt, and the model bench
+   on a patched copy printed sndr_db = 69.69 dB at tt.
+
+SNDR of one tone at moderate gain
+   A short test of the model first asked that 30 dB of OTA gain cost more
+   than 6 dB of SNDR, and it failed at 82.4 dB against 84.9 dB for the ideal
+   loop. At 40 dB the model gave 88.0 dB, above the ideal loop, because the
+   leak a1 / A moves the quantization pattern of one coherent tone by a few
+   dB either way. The test now holds 100 dB within 0.5 dB of the ideal loop
+   and 10 dB, where the leak of 0.08 lies well outside the band edge of
+   0.0245 rad, at least 15 dB below it.
+
 Bias, clocks and comparator
 ---------------------------
 
