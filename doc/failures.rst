@@ -423,9 +423,9 @@ Slips that did not move the SNDR
    The planted fault must be a slip that moves the model's SNDR below 80 dB.
    These slips of OTA1's bias and cascodes were run through the OTA deck at
    ss_hot, and the model was run with each gain curve and the other
-   parameters fitted at tt. MN3B of the NMOS cascode bias 0.75 or 0.42 um
-   wide kept a gain of 1909 and 1012 at 0.68 V differential (2573 as
-   drawn). MN3A 16 um long gave 572 at 0.52 V and 82.9 dB. MP4A of the PMOS
+   parameters fitted at tt, except for MN3B. MN3B of the NMOS cascode bias
+   0.75 or 0.42 um wide kept a gain of 1909 and 1012 at 0.68 V differential
+   (2573 as drawn), so the model was not run with it. MN3A 16 um long gave 572 at 0.52 V and 82.9 dB. MP4A of the PMOS
    cascode bias 10 or 15 um long gave 214 at 0.68 V and 80.4 dB, or
    79.8 dB, too close to the limit to count as caught at every seed. MN4
    50 um wide gave 211 at 0.68 V and 80.3 dB, MP3 250 um wide 81.5 dB, and
