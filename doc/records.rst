@@ -59,6 +59,43 @@ judge it there.
 Results
 -------
 
+The negated-word figures below are from ``make negated_word_run`` of 26
+December 2026 on commit f4ea3b6 (log build/records/negated_word.log).
+signoff missed offset_word at both samples, worst 3.105 mV at tt sample 1,
+so the record met its expectation. The same run on commit 0b8676b gave the
+same figures, and its script failed only in reading the result (design
+failures, Row name in signoff's table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - word_test_mv
+     - word_short_mv
+     - word_check_mv
+     - short_difference_mv
+     - word_error_mv
+     - offset_word
+   * - 1
+     - 1.318
+     - -1.208
+     - 2.637
+     - 0.018
+     - 3.105
+     - missed
+   * - 2
+     - -0.220
+     - 0.110
+     - -0.439
+     - 0.017
+     - 0.906
+     - missed
+
+The negated word of sample 1 is 1.318 mV against a product word of
+-1.318 mV, so word_check_mv is twice the offset. Sample 2 misses as well,
+although its offset is only 0.2 mV, because 0.439 mV of word check and the
+0.45 mV allowance for unrelated states already exceed the limit.
+
 The known-answer figures below are from ``make -j3 records`` of 26 December
 2026 on commit 0b8676b (logs build/records/known_answer_0.3.log and
 build/records/known_answer_-0.3.log). Both runs met their expectation on
