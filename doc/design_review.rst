@@ -43,8 +43,10 @@ yet and stands in ``signoff/pending``.
        negates its word still passes.
      - serious
      - Both rows run on two fixed-seed mismatch samples at every corner.
-     - Rows offset_word and substrate_shift (CI). The run with a negated
-       tester word is pending.
+     - Rows offset_word and substrate_shift (CI). With a copy of the tester
+       whose word is negated, the testmode bench missed offset_word at tt
+       with 3.105 mV on sample 1 and 0.906 mV on sample 2 (``make
+       negated_word_run`` on f4ea3b6, recorded in doc/records.rst).
    * - DR3
      - OTA1's tail, sinks and CMFB NMOS had their bodies on the substrate and
        carried the square wave through the whole integration phase.
@@ -62,8 +64,11 @@ yet and stands in ``signoff/pending``.
      - Two 287-clock runs of one netlist from one initial state, decimated
        over the same clocks. The bench prints both words and the first clock
        at which the bitstreams differ.
-     - Row offset_word (CI). The known-answer run of plus and minus 0.3 mV is
-       pending.
+     - Row offset_word (CI). With +0.3 mV and then -0.3 mV applied to the
+       outside-short runs, the bench read 0.283 and 0.284 mV, and -0.319 and
+       -0.318 mV, on samples 1 and 2 at tt, within 0.06 mV of the input
+       (``make -j2 known_answer_run`` on 0b8676b, recorded in
+       doc/records.rst).
    * - DR5
      - The plan never counted the whole-modulator runs, and CI passed the
        120-minute limit on two cores.
