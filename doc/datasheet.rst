@@ -204,7 +204,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 26 December 2026 on 29f5f50 (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 26 December 2026 on 10f402e (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -242,18 +242,18 @@ Figures of the CI run of 26 December 2026 on 29f5f50 (configuration cactra), wri
      - at most 1 at tt, at most 2
      - extracted integrator1
    * - Model against transistors at +0.3 V
-     -
-     -
-     - not measured
-     -
+     - 4 corners
+     - 0
+     - 0
+     - 0.01221
      - % of full scale
      - at most 0.2
      - model
    * - SNDR at -6 dBFS, 1 kHz, 94 Hz to 8 kHz
-     -
-     -
-     - not measured
-     -
+     - 4 corners
+     - 82.88
+     - 83.09
+     - 84.06
      - dB
      - at least 80, goal at least 86
      - model
@@ -348,12 +348,12 @@ Figures of the CI run of 26 December 2026 on 29f5f50 (configuration cactra), wri
 
 .. characteristics end
 
-The CI run of 29f5f50 came before the model bench, so it did not measure
-the SNDR and model-agreement rows. The model bench printed an SNDR of
-82.91 dB and a model agreement of 0.0122% of full scale at ss_hot (signoff
-sim of the model bench on d3e20ef, 26 December 2026), and the parameters
-that it fitted at tt on 750e441 give 83.09 dB. Both stay below the 86 dB stretch goal, which lies
-above the 84.9 dB of the ideal loop.
+The SNDR and the model agreement come from the model bench of the same CI
+run, which fits the model at each corner and runs the whole modulator at
++0.3 V beside it. The SNDR stays below the 86 dB stretch goal at every
+corner, because that goal lies above the 84.9 dB of the ideal loop. The SNDR
+of each corner without flicker and the SNDR against input level are
+recorded in doc/model_records.rst.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The noise in the model's SNDR is therefore an estimate from a
@@ -365,31 +365,33 @@ noise bandwidth, and is not simulated in the clocked circuit.
 
    Output spectrum of the model at tt with a -6 dBFS 1 kHz sine, 65,536
    clocks, Hann window, with the 94 Hz to 8 kHz band shaded. Written by
-   doc/plots.py from the parameters fitted by the model bench at tt on
-   750e441.
+   doc/plots.py from the parameters that the model bench fitted at tt in
+   the CI run of 26 December 2026 on 10f402e.
 
 .. figure:: plot_sndr.png
    :width: 600px
 
    Model SNDR against input level at tt and ss_hot, with the ideal loop.
    The SNDR peaks at -3 dBFS and collapses at full scale, where the loop
-   overloads. Written by doc/plots.py from the parameters fitted by the
-   model bench at tt on 750e441 and at ss_hot on d3e20ef.
+   overloads. Written by doc/plots.py from the parameters that the model
+   bench fitted at tt and ss_hot in the CI run of 26 December 2026 on
+   10f402e.
 
 .. figure:: plot_ota1_loop.png
    :width: 600px
 
    OTA1's differential loop gain at tt in the p1 network (Ci1 alone) and the
    p2 network (Cs1 and Ci1). The p1 network crosses over higher and sets
-   the margin. Written by doc/plots.py from signoff sim of ota1_loop at tt
-   on 381f6f2, whose margins equal those of the CI run of 29f5f50.
+   the margin. Written by doc/plots.py from the loop gain that the
+   ota1_loop bench wrote at tt in the CI run of 26 December 2026 on
+   10f402e.
 
 .. figure:: plot_startup.png
    :width: 600px
 
    Bias current after a 5 µs supply ramp from all nodes at zero, at every
-   corner. Written by doc/plots.py from signoff sim of startup on 381f6f2,
-   whose start-up times equal those of the CI run of 29f5f50.
+   corner. Written by doc/plots.py from the currents that the startup
+   bench wrote in the CI run of 26 December 2026 on 10f402e.
 
 .. figure:: plot_substrate.png
    :width: 600px
@@ -397,7 +399,8 @@ noise bandwidth, and is not simulated in the clocked circuit.
    Offset shift of the extracted first integrator under a 100 mV
    peak-to-peak substrate square wave whose edge falls at the sampling
    instant, for both mismatch samples at every corner. Written by
-   doc/plots.py from the figures recorded by the CI run of 29f5f50.
+   doc/plots.py from the figures of the CI run of 26 December 2026 on
+   10f402e.
 
 Timing
 ------
@@ -499,13 +502,8 @@ Open items
 
 These items of signoff/pending are open:
 
-- No whole sign-off run has yet judged the model rows (SNDR and model
-  agreement), the planted circuit fault that must move a model figure, or
-  a .noise listing of OTA1 by device at ss_hot.
-- Two recorded runs of the offset word are missing. In one, a tester whose
-  word is negated must fail the offset-word row. In the other, an outside
-  short with +0.3 mV and then -0.3 mV applied must read 0.30 ± 0.06 mV both
-  times.
+- The model's SNDR, 82.9 to 84.1 dB, meets its 80 dB limit and misses its
+  86 dB stretch goal, which needs an optimized NTF zero or a higher order.
 - The substrate shift meets its 0.2 mV limit and misses its 0.05 mV stretch
   goal. Most of the shift is capacitive, from the substrate to the wiring of
   the capacitor array and the summing nodes, which lie outside the rings.

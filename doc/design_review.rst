@@ -74,18 +74,18 @@ yet and stands in ``signoff/pending``.
        120-minute limit on two cores.
      - serious
      - Every whole-modulator run is 287 clocks and prints its CPU time, and
-       planted circuit faults sit on short benches.
-     - ``cpu_s`` of the dc bench and ``cpu_test_s`` and ``cpu_short_s`` of the
-       testmode bench (CI), and the timed runs in the README (recorded):
-       43 minutes on 8 cores, and 157 minutes pinned to 2 cores, which is
-       over the 120-minute limit. The finding is still open (pending). With
-       the forced time points of the dc and testmode decks, a dc run takes
-       113 to 128 CPU seconds at tt, ss_hot and ss_cold and 222 s at
-       ff_cold on the schematic (design failures, Whole-modulator CPU
-       time). With the extracted integrator1 and the substrate bench on
-       settled clocks, the CI run of 26 December 2026 on commit 29f5f50
-       spent 4011 s (67 minutes) on the models configuration on 8 cores,
-       and the pinned run has not been timed again.
+       the start-up fault sits on a short bench. The fault that must move a
+       model figure reruns the model bench, which holds one +0.3 V run.
+     - ``cpu_s`` of the dc bench, ``cpu_test_s`` and ``cpu_short_s`` of the
+       testmode bench and ``transistor_cpu_s`` of the model bench (CI), and
+       the timed runs in the README (recorded). The finding is still open
+       (pending). The CI run of 26 December 2026 on commit 10f402e took
+       125 minutes on 8 cores and 704 CPU minutes, so it needs at least
+       352 minutes on 2 cores. With the forced time points of the dc and
+       testmode decks, a dc run takes 113 to 222 CPU seconds on the
+       schematic run alone and 234 to 428 s on the extracted integrator1
+       under load (design failures, Whole-modulator CPU time). The 16
+       testmode transients take more than a third of the CPU time.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side

@@ -31,7 +31,7 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 26 December 2026 on commit 29f5f50 (configuration cactra, .ci/run on a clean clone, 8 cores) and of `signoff run signoff/integrator1.toml` on a clean clone of commit 535ab8e (configuration integrator1), from the tables of rows that they wrote.
+Figures of the CI run of 26 December 2026 on commit 10f402e (.ci/run on a clean clone with an empty HOME, 8 cores, both configurations), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
@@ -43,18 +43,18 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ff_cold | 0.024414 | 0.061035 | met on the schematic |
 | input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | met on the schematic |
 | stretch goal of the substrate offset shift | at most 0.05 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | missed on the schematic (stretch) |
-| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 |  | dB |  |  |  | not measured |
-| stretch goal of the model SNDR | at least 86 |  | dB |  |  |  | not measured (stretch) |
+| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.879 | dB | ff_cold | 82.879 | 84.057 | met on the schematic |
+| stretch goal of the model SNDR | at least 86 | 82.879 | dB | ff_cold | 82.879 | 84.057 | missed on the schematic (stretch) |
 | supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45417 | mW | tt | 0.45417 | 0.45417 | met on the schematic |
-| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 |  | % of full scale |  |  |  | not measured |
+| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.012207 | % of full scale | ss_hot | 0 | 0.012207 | met on the schematic |
 | first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 69.18 | deg | ff_cold | 69.18 | 77.177 | met on the schematic |
 | second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
 | supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
-| self-checking bench of the tester logic around the modulator model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed tester logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| violations left by detailed routing of the tester logic | at most 0 |  |  |  |  |  | not measured |
+| self-checking bench of the tester logic around the modulator model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed tester logic at the slow and fast corners | at least 0 | 206.68 | ns | tt | 206.68 | 206.68 | met |
+| worst hold slack of the routed tester logic at the slow and fast corners | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
+| violations left by detailed routing of the tester logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 82.103 | deg | ff_cold | 82.103 | 83.74 | met on the schematic |
 | second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.668 | deg | ss_cold | 73.668 | 76.571 | met on the schematic |
 | overshoot of a hold-phase step of OTA1 in its p1 network, against the 8.76% of a two-pole loop with a 60-degree margin | at most 8.76 | 0.1504 | % | ff_cold | 0.1504 | 0.1504 | met on the schematic |
@@ -72,14 +72,21 @@ Configuration integrator1 (build/signoff/integrator1/spec/table.md):
 
 Every row whose bench holds integrator1 simulates its extracted layout:
 the offset and test-mode rows, the substrate rows of both configurations,
-and the whole-modulator rows (dc accuracy, power, the bit held in p2). The
+the whole-modulator rows (dc accuracy, power, the bit held in p2), and the
+integrator1 fit and +0.3 V run of the model bench. The
 other blocks in those benches are schematics with estimated wire loads, so
 signoff marks such a row "on the schematic". The OTA loop rows and the
 hold step hold their amplifiers alone on the schematic, OTA1 with the
 integrator1 loads taken from its extraction, and the start-up row holds the
 bias alone. The substrate rows take clocks 100 to 120 at reltol 1e-4
-(pending row substrate_shift_stretch for the stretch goal). Rows that print
-no figure are those of parts not built yet, each listed in signoff/pending.
+(pending row substrate_shift_stretch for the stretch goal). The SNDR and
+model-agreement rows come from the Python model fitted at each corner by the
+model bench, and the tester rows from Icarus and the stock OpenROAD flow.
+Both configurations ended SIGNOFF PASS in that run, and each of the four
+planted faults was caught: bias_startup_sense_on_vp and
+ota1_bias_diode_narrow (SNDR 58.1 to 76.5 dB at tt, ss_hot and ss_cold,
+and 82.5 dB at ff_cold, where it is not seen) in the circuits, tester_window_early in the logic, and integrator1_rings_shorted
+in the layout.
 
 ## Layout
 
@@ -336,26 +343,22 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-`.ci/run` on a clean clone of commit 29f5f50 with an empty HOME on 8 cores
-(26 December 2026) ran for 4016 s (67 minutes) and failed. Its `signoff run
-signoff/cactra.toml` judged every row in 4011 s, with the figures above, and
-then failed on the planted start-up fault, whose patch no longer applied to
-the redrawn bias schematic, so `make check` stopped before the integrator1
-configuration. The patch was remade in commit 535ab8e. On a patched copy the
-startup bench misses at ss_cold (60 us) and meets at the other corners, and
-`signoff run signoff/integrator1.toml` on a clean clone of 535ab8e passed in
-843 s (SIGNOFF PASS). The whole of `.ci/run` was not run again on 535ab8e,
-because it takes about 85 minutes, so the planted start-up fault has not yet
-been judged by `signoff run` itself.
+`.ci/run` on a clean clone of commit 10f402e with an empty HOME on 8 cores
+(26 December 2026), timed by `/usr/bin/time -v`, ran for 7512 s (125
+minutes) and exited 0 with SIGNOFF PASS on both configurations. The models
+configuration took 5059 s for its rows and 1365 s for its three planted
+faults, and the integrator1 configuration about 18 minutes. For about the
+first 40 minutes one more ngspice run of a recorded run outside CI shared
+the machine. The whole run used 42,229 CPU seconds (704 CPU minutes), so on
+2 cores it cannot take less than about 352 minutes, against the 120 minutes
+that CI allows, and the failing case of finding DR5 still stands (pending row
+signoff_time_two_cores). The run was not repeated pinned to 2 cores, because
+it would take about six hours.
 
-In that CI run, on the extracted integrator1 and under a load of eight, a
-dc run took 297 to 436 CPU s and a testmode transient 678 to 893 s, and no
-clock changed D in p2. The same decks took 113 to 222 s and 330 to 420 s on
-the schematic, run alone (design failures, Whole-modulator CPU time).
+In that run, under a load of eight, a dc run took 234 to 428 CPU s, the
+model bench's +0.3 V run 323 to 346 s, and a testmode transient 846 to
+1052 s, all on the extracted integrator1, and no clock changed D in p2. The
+16 testmode transients alone took 15,342 CPU s, more than a third of the
+run. The planted fault of the model reruns the whole model bench at every
+corner, including its +0.3 V run.
 
-Pinned with `taskset -c 0,1` to 2 cores, `signoff run signoff/cactra.toml`
-took 9429 s (157 minutes) on a clean clone of commit 922d413 on 25 December
-2026, before the drawn core and the forced time points. That is over the
-120 minutes that CI allows, so the failing case of finding DR5 still stands
-(pending row signoff_time_two_cores). The pinned run has not been timed
-again since, because it would take several hours.
