@@ -436,6 +436,14 @@ Slips that did not move the SNDR
    Its gain falls from 150 to 22 over the swing at tt, and the model bench
    on a patched copy printed sndr_db = 69.69 dB at tt.
 
+Level sweep without the substrate wave
+   The first doc/model_records.rst swept the input level with the substrate
+   square wave off, while the model bench and the plots take sndr_db with
+   it on, so its -6 dBFS row read 83.68 dB at tt against the bench's
+   83.09 dB. The 11 uV of offset that the wave adds moves the quantization
+   pattern of the tone. The sweep now runs with the wave on, and the row
+   reads 83.09 dB.
+
 SNDR of one tone at moderate gain
    A short test of the model first asked that 30 dB of OTA gain cost more
    than 6 dB of SNDR, and it failed at 82.4 dB against 84.9 dB for the ideal

@@ -18,6 +18,9 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SWEPT = ["tt", "ss_hot"]
 LEVELS = list(range(-90, 1, 3))
 SEED = 1
+
+# Sweep with the substrate square wave on, as the model bench takes sndr_db
+SUBSTRATE_VPP = 0.1
 TARGET = Path("doc/model_records.rst")
 
 
@@ -48,7 +51,8 @@ def main(arguments):
     sweeps = {}
     for corner in SWEPT:
         print(f"model_records: sweeping the input level at {corner}")
-        sweeps[corner] = [model.sndr_db(parameters[corner], level, SEED) for level in LEVELS]
+        sweeps[corner] = [model.sndr_db(parameters[corner], level, SEED, substrate_vpp=SUBSTRATE_VPP)
+                          for level in LEVELS]
     ideal = [model.sndr_db(model.Parameters.ideal(), level, noise=False) for level in LEVELS]
 
     lines = [
@@ -58,7 +62,8 @@ def main(arguments):
         f"The tables below are written by doc/model_records.py from {name}. Each",
         "corner's parameters were fitted by the model bench at that corner, and",
         "every SNDR is taken with a -6 dBFS 1 kHz sine unless a level is given,",
-        f"with noise seed {SEED}. The noise is an estimate from .noise of each OTA",
+        f"with noise seed {SEED} and the {SUBSTRATE_VPP * 1000:.0f} mV substrate square wave on, as",
+        "the model bench takes it. The noise is an estimate from .noise of each OTA",
         "and kT/C, because ngspice has no periodic noise analysis.",
         "",
         "SNDR at each corner",

@@ -1,10 +1,11 @@
 Model records
 =============
 
-The tables below are written by doc/model_records.py from the model runs of 2026-12-26 on d2d2b81. Each
+The tables below are written by doc/model_records.py from the model runs of 26 December 2026 on d2d2b81 (make -j2 model-records), with the level sweep rewritten from the same parameters on d7a475f. Each
 corner's parameters were fitted by the model bench at that corner, and
 every SNDR is taken with a -6 dBFS 1 kHz sine unless a level is given,
-with noise seed 1. The noise is an estimate from .noise of each OTA
+with noise seed 1 and the 100 mV substrate square wave on, as
+the model bench takes it. The noise is an estimate from .noise of each OTA
 and kT/C, because ngspice has no periodic noise analysis.
 
 SNDR at each corner
@@ -55,126 +56,126 @@ SNDR against input level
      - ss_hot (dB)
      - Ideal loop (dB)
    * - -90
-     - 0.43
-     - 0.14
+     - 0.79
+     - -1.71
      - -2.02
    * - -87
-     - 3.23
-     - 4.66
+     - 5.39
+     - 2.58
      - 0.63
    * - -84
-     - 7.16
-     - 6.31
+     - 8.52
+     - 5.34
      - 8.13
    * - -81
-     - 8.76
-     - 8.04
+     - 10.06
+     - 8.25
      - 10.17
    * - -78
-     - 11.06
-     - 11.90
+     - 14.49
+     - 11.40
      - 15.34
    * - -75
-     - 16.05
-     - 15.19
+     - 16.29
+     - 15.40
      - 15.16
    * - -72
-     - 18.55
-     - 18.35
+     - 18.89
+     - 17.12
      - 18.37
    * - -69
-     - 22.06
-     - 20.86
+     - 21.87
+     - 21.55
      - 21.17
    * - -66
-     - 25.98
-     - 24.82
+     - 24.18
+     - 23.82
      - 24.89
    * - -63
-     - 27.00
-     - 27.25
+     - 27.48
+     - 27.15
      - 26.88
    * - -60
-     - 28.87
-     - 29.59
+     - 30.15
+     - 28.82
      - 29.27
    * - -57
-     - 33.10
-     - 32.72
+     - 33.85
+     - 32.96
      - 33.22
    * - -54
-     - 35.84
-     - 35.44
+     - 35.67
+     - 35.92
      - 36.47
    * - -51
-     - 38.59
-     - 38.06
+     - 37.15
+     - 36.76
      - 38.50
    * - -48
-     - 39.42
-     - 39.45
+     - 39.34
+     - 39.18
      - 38.09
    * - -45
-     - 44.86
-     - 44.04
+     - 44.68
+     - 43.69
      - 44.72
    * - -42
-     - 47.76
-     - 47.89
+     - 46.91
+     - 47.04
      - 49.54
    * - -39
-     - 51.23
-     - 50.31
+     - 51.38
+     - 50.64
      - 53.18
    * - -36
-     - 54.24
-     - 53.70
+     - 54.25
+     - 53.64
      - 55.51
    * - -33
-     - 56.59
-     - 57.18
+     - 56.55
+     - 56.66
      - 61.96
    * - -30
-     - 60.16
-     - 58.94
+     - 60.72
+     - 60.10
      - 63.68
    * - -27
-     - 63.93
-     - 63.33
+     - 63.75
+     - 62.41
      - 66.51
    * - -24
-     - 66.72
-     - 66.17
+     - 66.86
+     - 66.15
      - 69.42
    * - -21
-     - 69.93
-     - 69.28
+     - 69.77
+     - 69.47
      - 72.66
    * - -18
-     - 72.66
-     - 71.77
+     - 72.67
+     - 72.25
      - 75.14
    * - -15
-     - 76.17
-     - 75.25
+     - 75.53
+     - 76.20
      - 78.19
    * - -12
-     - 78.90
-     - 77.97
+     - 78.93
+     - 77.54
      - 80.90
    * - -9
-     - 80.98
-     - 80.74
+     - 81.51
+     - 80.10
      - 82.22
    * - -6
-     - 83.68
-     - 82.70
+     - 83.09
+     - 82.91
      - 84.89
    * - -3
-     - 85.17
-     - 84.02
+     - 84.39
+     - 84.04
      - 86.55
    * - 0
-     - 47.19
-     - 47.93
+     - 49.55
+     - 47.52
      - 39.33
