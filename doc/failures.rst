@@ -440,7 +440,7 @@ Level sweep without the substrate wave
    The first doc/model_records.rst swept the input level with the substrate
    square wave off, while the model bench and the plots take sndr_db with
    it on, so its -6 dBFS row read 83.68 dB at tt against the bench's
-   83.09 dB. The 11 uV of offset that the wave adds moves the quantization
+   83.09 dB. The 0.11 mV of offset that the wave adds moves the quantization
    pattern of the tone. The sweep now runs with the wave on, and the row
    reads 83.09 dB.
 
