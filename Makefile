@@ -61,11 +61,23 @@ tester: | build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Run the configurations side by side
+# The models configuration ends with its planted faults on few cores, so the
+# drawn-core configuration runs beside it. Each run's output is kept in
+# build/NAME.signoff.log and printed when both have ended.
 signoff: all
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, output in build/$$name.signoff.log"; \
+		signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for job in $$pids; do \
+		wait $${job%%:*} || status=1; \
+		echo; echo "signoff run signoff/$${job#*:}.toml"; cat build/$${job#*:}.signoff.log; \
+	done; \
+	exit $$status
 
 check: all test signoff
 

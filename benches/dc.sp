@@ -73,6 +73,7 @@ alterparam decide_from = $&decide_from
 alterparam rise_step = $&rise_step
 alterparam settle_from = $&settle_from
 alterparam settle_step = $&settle_step
+rusage all > rusage_edges.txt
 reset
 
 save clk bitstream vdda vdda#branch vddd#branch vdnw#branch

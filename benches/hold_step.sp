@@ -48,5 +48,6 @@ if ypeak gt 1.001
 else
   echo "the step shows no overshoot, so it gives no margin"
 end
+rusage all > rusage.txt
 .endc
 .end

@@ -44,24 +44,39 @@ def expand(path):
     return lines
 
 
-def run_deck(folder, name, deck):
-    """Write a deck with the corner's header and netlist, run it, and return its folder."""
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    body = expand(ROOT / "benches" / deck)
-    text = [f"* model bench, {name} run at {os.environ['SIGNOFF_CORNER']}",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {STDCELLS}"] + body[1:]
-    (work / "run.sp").write_text("\n".join(text) + "\n")
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    print(f"model: running {deck} in {work}", flush=True)
-    with open(work / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
-    log_text = (work / "run.log").read_text(errors="replace")
-    if status != 0 or ERRORS.search(log_text):
-        raise BenchError(f"the {name} run failed (status {status}), see {work / 'run.log'}")
-    return work
+class Run:
+    """One ngspice run of a bench deck, started in a folder of its own."""
+
+    def __init__(self, folder, name, deck):
+        self.name = name
+        self.work = folder / name
+        self.work.mkdir(parents=True, exist_ok=True)
+        body = expand(ROOT / "benches" / deck)
+        text = [f"* model bench, {name} run at {os.environ['SIGNOFF_CORNER']}",
+                f".include {os.environ['SIGNOFF_HEADER']}",
+                f".include {os.environ['SIGNOFF_NETLIST']}",
+                f".include {STDCELLS}"] + body[1:]
+        (self.work / "run.sp").write_text("\n".join(text) + "\n")
+        (self.work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        print(f"model: running {deck} in {self.work}", flush=True)
+        self.log = open(self.work / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.work,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """Wait for the run, check its log and return its folder."""
+        status = self.process.wait()
+        self.log.close()
+        log_text = (self.work / "run.log").read_text(errors="replace")
+        if status != 0 or ERRORS.search(log_text):
+            raise BenchError(f"the {self.name} run failed (status {status}), see {self.work / 'run.log'}")
+        return self.work
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
 
 
 def wire_capacitance(subcircuit, element):
@@ -78,12 +93,12 @@ def wire_capacitance(subcircuit, element):
     raise BenchError(f"spice/loads.spice has no {element} in {subcircuit}")
 
 
-def fit_parameters(folder):
+def fit_parameters(folder, ota_run, integrator_run):
     corner = os.environ["SIGNOFF_CORNER"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     # Fit the OTAs: gain over the swing, unity-gain frequency and noise
-    ota = run_deck(folder, "ota", "model_ota.sp")
+    ota = ota_run.finish()
     values = fit.assignments(ota / "run.log")
     gain1 = fit.gain_curve(ota / "gain1.txt")
     gain2 = fit.gain_curve(ota / "gain2.txt")
@@ -102,7 +117,7 @@ def fit_parameters(folder):
             print(f"  {device:60s} {volts * 1e6:9.4f}")
 
     # Fit integrator1's charge step, offset and substrate coupling
-    integrator = run_deck(folder, "int1", "model_int1.sp")
+    integrator = integrator_run.finish()
     drifts = fit.assignments(integrator / "run.log")
     quiet = fit.figure(drifts, "drift_quiet_v", "int1 run")
     driven = fit.figure(drifts, "drift_input_v", "int1 run")
@@ -148,15 +163,24 @@ def fit_parameters(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    parameters = fit_parameters(folder)
 
-    # Run the whole modulator at +0.3 V on transistors
-    transistors = run_deck(folder, "dc", "dc.sp")
+    # Start the fits and the whole modulator at +0.3 V on transistors together
+    # The runs are independent, so the bench takes the time of the longest.
+    runs = []
+    try:
+        for name, deck in (("dc", "dc.sp"), ("ota", "model_ota.sp"), ("int1", "model_int1.sp")):
+            runs.append(Run(folder, name, deck))
+        parameters = fit_parameters(folder, runs[1], runs[2])
+        transistors = runs[0].finish()
+    finally:
+        for run in runs:
+            run.stop()
+
     bits = bitstream.clocked_bits(transistors / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
     transistor_v = decimate.decimated_volts(bits)
     for line in (transistors / "rusage.txt").read_text().splitlines():
         if line.startswith("Total analysis time (seconds) ="):
-            show("transistor_cpu_s", float(line.split("=")[1]))
+            show("cpu_transistor_s", float(line.split("=")[1]))
 
     # Run the model
     print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
@@ -168,6 +192,10 @@ def main():
     show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
     show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
     show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
+
+    # Count the bench's own CPU time and that of its ngspice runs
+    used = os.times()
+    show("cpu_s", used.user + used.system + used.children_user + used.children_system)
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ let ta = 10n + first_clock * 488.28125n + 230n
 let tb = ta + 20 * 488.28125n
 let tstop = tb + 263n
 tran 5n $&tstop
+rusage all > rusage.txt
 meas tran ypa find v(y1p) at=$&ta
 meas tran yna find v(y1n) at=$&ta
 meas tran ypb find v(y1p) at=$&tb

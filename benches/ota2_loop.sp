@@ -247,5 +247,6 @@ else
   echo "gain sweep did not reach 0.25 V per side"
 end
 print vod gain_db > gain_curve.txt
+rusage all > rusage.txt
 .endc
 .end

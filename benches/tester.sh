@@ -2,6 +2,7 @@
 # tester bench
 set -euo pipefail
 root=$(pwd)
+source "$root/benches/cpu_time.sh"
 folder=${SIGNOFF_DIR:-${1:-}}
 if [[ -z $folder ]]; then
   echo "tester: give a run folder, or run under signoff with SIGNOFF_DIR set"
@@ -67,3 +68,4 @@ vvp -n tester_reset.vvp > tester_reset.log 2>&1 || {
 }
 grep -E '^tester_reset:' tester_reset.log || true
 figure unknown_outputs tester_reset.log
+print_cpu_seconds

@@ -2,6 +2,7 @@
 # testmode bench runs
 set -euo pipefail
 root=$(pwd)
+source "$root/benches/cpu_time.sh"
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # Copy a bench file with its project includes inlined
@@ -23,7 +24,7 @@ expand() {
 # sample's mismatch draws are the same in each. Parameters given here replace
 # the body's own lines for them, because a later .param wins in ngspice.
 compose() {
-  local name=$1 body=$2 parameters=$3 options=${4:-}
+  local name=$1 body=$2 parameters=$3 options=${4:-} tester=${5:-tester_cosim}
   local folder=$SIGNOFF_DIR/$name
   local drop='^\.param vlive='
   [[ $parameters != *decide_from* ]] || drop+='|^\.param decide_from='
@@ -35,11 +36,14 @@ compose() {
     echo ".include $stdcells"
     [[ -z $parameters ]] || echo ".param $parameters"
     [[ -z $options ]] || echo ".option $options"
-    expand "$root/benches/$body" | sed -E "/$drop/d"
+    expand "$root/benches/$body" | sed -E -e "/$drop/d" -e "s/ tester_cosim\$/ $tester/"
   } > "$folder/run.sp"
 
   # Start ngspice as the other benches do
-  printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa" \
+  # ngspice lowers trtol from 7 to 1 for any XSPICE device, so the co-simulated
+  # run would take about 1.8 times the time points of the dc bench, whose
+  # forced time points were validated at trtol 7. xtrtol keeps 7.
+  printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa" "set xtrtol=7" \
     > "$folder/.spiceinit"
 }
 
@@ -58,15 +62,24 @@ run() {
   fi
 }
 
-# Place the forced time points at this corner's clock edges
-compose edges edges.sp ""
-run edges
-windows=$(awk '/^(decide_from|rise_step|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
-if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
-  echo "testmode: the edges run did not print its four window parameters, see $SIGNOFF_DIR/edges/run.log"
-  exit 1
-fi
-echo "testmode: forced time points at $windows"
+# Start a run in the background
+# The runs of a sample are independent but for the forced time points, so
+# they run side by side and the bench's wall time is that of its longest run.
+jobs_started=()
+start() {
+  run "$1" &
+  jobs_started+=("$!:$1")
+}
+
+# Wait for every background run
+finish() {
+  local job failed=0
+  for job in "${jobs_started[@]}"; do
+    wait "${job%%:*}" || { echo "testmode: the ${job#*:} run failed"; failed=1; }
+  done
+  jobs_started=()
+  [[ $failed -eq 0 ]] || exit 1
+}
 
 # Take the known-answer input of the outside-short runs
 # SIGNOFF_SHORT_INPUT_MV (set by signoff sim --at short_input_mv=...) puts a
@@ -81,30 +94,55 @@ fi
 short_input=$(awk -v mv="$short_input_mv" 'BEGIN { printf "%.9g", mv / 1000 }')
 [[ $short_input == 0 ]] || echo "testmode: known-answer input of $short_input_mv mV on the outside-short runs"
 
-# Run the modulator with the tester, then with the outside short
-compose test testmode.sp "tmode=1 vlive=0.7 $windows"
-run test
-compose short testmode.sp "tmode=0 vlive=$short_input $windows"
-run short
-for name in edges test short; do
-  awk -v run="$name" '/Total analysis time/ { print "cpu_" run "_s = " $NF }' "$SIGNOFF_DIR/$name/rusage.txt"
-done
-
 # Measure integrator1's drift with the test short and with the outside short
 # Both drifts are taken over clocks 100 to 120, once the common mode has
 # settled at every corner (at ss_hot the two runs still differ by 0.24 mV
 # over clocks 40 to 60 and by 0.01 mV from clock 90 on), and at reltol 1e-4,
 # because at the default the drift of one run moves by up to 0.05 mV.
+drift_runs="drift_test drift_short"
 compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0 first=100" "reltol=1e-4"
-run drift_test
 compose drift_short offset.sp "vlive=$short_input tst=0 asub=0 tsub=0 first=100" "reltol=1e-4"
-run drift_short
-for name in test short; do
-  grep -m1 '^offset_mv' "$SIGNOFF_DIR/drift_$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/drift_$name.txt"
+for name in $drift_runs; do
+  start "$name"
+done
+
+# Place the forced time points at this corner's clock edges
+compose edges edges.sp ""
+run edges
+windows=$(awk '/^(decide_from|rise_step|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
+if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
+  echo "testmode: the edges run did not print its four window parameters, see $SIGNOFF_DIR/edges/run.log"
+  finish
+  exit 1
+fi
+echo "testmode: forced time points at $windows"
+
+# Run the modulator with the tester, and with the outside short
+# In the outside-short run test stays low, so the tester would only hold
+# short low. tester_idle stands in for it there, with short driven low
+# through the same two kit buffers, so that run holds no XSPICE device.
+compose test testmode.sp "tmode=1 vlive=0.7 $windows"
+compose short testmode.sp "tmode=0 vlive=$short_input $windows" "" tester_idle
+start test
+start short
+finish
+
+# Print the analysis time of every run
+for name in edges test short $drift_runs; do
+  seconds=$(awk '/Total analysis time/ { print $NF }' "$SIGNOFF_DIR/$name/rusage.txt")
+  if [[ -z $seconds ]]; then
+    echo "testmode: the $name run wrote no analysis time, see $SIGNOFF_DIR/$name/rusage.txt"
+    exit 1
+  fi
+  echo "cpu_${name}_s = $seconds"
 done
 
 # Collect the files and decimate
+for name in $drift_runs; do
+  grep -m1 '^offset_mv' "$SIGNOFF_DIR/$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/$name.txt"
+done
 cp "$SIGNOFF_DIR/test/bits.txt" "$SIGNOFF_DIR/bits_test.txt"
 cp "$SIGNOFF_DIR/test/word.txt" "$SIGNOFF_DIR/word_test.txt"
 cp "$SIGNOFF_DIR/short/bits.txt" "$SIGNOFF_DIR/bits_short.txt"
 python3 -m cactra.post testmode
+print_cpu_seconds

@@ -68,8 +68,20 @@ def analysis_seconds(name):
     raise ValueError(f"{path}: no total analysis time")
 
 
+def cpu():
+    """Print the analysis time of every rusage file of the run.
+
+    ngspice restarts its count at each reset, so a deck that resets writes
+    one rusage file before each reset (rusage_1.txt, ...) and one at its end.
+    """
+    paths = sorted(run_folder().glob("rusage*.txt"))
+    if not paths:
+        raise ValueError(f"{run_folder()}: no rusage file")
+    show("cpu_s", sum(analysis_seconds(path.name) for path in paths))
+
+
 def dc():
-    show("cpu_s", analysis_seconds("rusage.txt"))
+    cpu()
     bits = read_bits("bits.txt")
     show("d_changes_p2", changes_in_p2("bits.txt"))
     first, last = decimate.window()
@@ -135,7 +147,7 @@ def testmode():
         show("known_answer_error_mv", -difference - applied)
 
 
-ENTRIES = {"dc": dc, "testmode": testmode}
+ENTRIES = {"cpu": cpu, "dc": dc, "testmode": testmode}
 
 
 def main(arguments):

@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/cpu_time.sh"
 work=${SIGNOFF_DIR:-${1:-}}
 if [ -z "$work" ]; then
   echo "usage: flow/run.sh WORK_FOLDER (or set SIGNOFF_DIR)" >&2
@@ -76,3 +77,4 @@ for name, path, key in figures:
 for name, value in values:
     print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 EOF
+print_cpu_seconds

@@ -33,3 +33,31 @@ xdrive short_drive vssd vsub vddd vddd short_buffered sky130_fd_sc_hd__buf_2
 xshort short_buffered vssd vsub vddd vddd short sky130_fd_sc_hd__buf_2
 
 .ends tester_cosim
+
+* Idle tester of the outside-short runs
+* With test low the tester never asserts short, and word and word_valid stay
+* low after reset, so these runs hold no XSPICE device. That keeps ngspice's
+* truncation tolerance at the default of the dc bench. short is still driven
+* low through the same two kit buffers, so the test switches see the same
+* driver and load.
+.subckt tester_idle clk test rst_n bitstream short w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 word_valid vddd vssd vsub
+xdrive vssd vssd vsub vddd vddd short_buffered sky130_fd_sc_hd__buf_2
+xshort short_buffered vssd vsub vddd vddd short sky130_fd_sc_hd__buf_2
+rw0 w0 vssd 1k
+rw1 w1 vssd 1k
+rw2 w2 vssd 1k
+rw3 w3 vssd 1k
+rw4 w4 vssd 1k
+rw5 w5 vssd 1k
+rw6 w6 vssd 1k
+rw7 w7 vssd 1k
+rw8 w8 vssd 1k
+rw9 w9 vssd 1k
+rw10 w10 vssd 1k
+rw11 w11 vssd 1k
+rw12 w12 vssd 1k
+rw13 w13 vssd 1k
+rw14 w14 vssd 1k
+rw15 w15 vssd 1k
+rvalid word_valid vssd 1k
+.ends tester_idle
