@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records plots datasheet records negated_word_run known_answer_run clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records plots datasheet records negated_word_run known_answer_run tolerance_run clean
 
 all: netlists logic layout
 
@@ -154,6 +154,15 @@ known_answer_run: $(KNOWN_ANSWERS_MV:%=build/records/known_answer_%.log)
 
 build/records/known_answer_%.log: all
 	bash tests/records/known_answer.sh $*
+
+# Compare the testmode bench with its earlier tolerance at one corner, outside CI
+# TOLERANCE_PRODUCT may name an earlier run of the product, such as a
+# sign-off run folder, in place of a new one.
+TOLERANCE_CORNER ?= tt
+TOLERANCE_PRODUCT ?=
+
+tolerance_run: all
+	bash tests/records/tolerance.sh $(TOLERANCE_CORNER) $(TOLERANCE_PRODUCT)
 
 clean:
 	rm -rf build

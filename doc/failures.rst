@@ -354,6 +354,25 @@ Whole-modulator CPU time
    it sees. The way round it is not found yet, so the pending row
    modulator_cpu_time stands for the testmode bench.
 
+Truncation tolerance of the co-simulated runs
+   The extra time points of the testmode runs came from ngspice itself,
+   which lowers trtol from 7 to 1 whenever the circuit holds an XSPICE
+   device, and says "Reducing trtol to 1 for xspice 'A' devices" in every
+   testmode log. The testmode runs therefore ran at a tighter truncation
+   tolerance than the dc bench, whose forced time points were chosen at
+   trtol 7. Every testmode run now sets xtrtol to 7, and the outside-short
+   run, in which the tester only holds short low, holds the idle stand-in
+   tester_idle (short driven low through the same two kit buffers) and no
+   XSPICE device. ``signoff sim signoff/cactra.toml testmode --corner tt``
+   on commit e41c7f9 with the unmerged extraction (26 December 2026) gave,
+   for sample 1, 70,349 accepted and 9,575 rejected time points in the test
+   run (1,688 CPU s, log "Override trtol to 7") and 70,404 and 9,490 in the
+   outside-short run (1,532 CPU s), against 121,290 and 32,868 for the test
+   run of tt sample 1 in the CI run of 2c107e0. The tester's word was -24 (-1.318 mV), equal to the Python
+   sinc2 of its own bitstream, the outside-short word was -24 as well, the
+   two bitstreams first differed at clock 77, and no clock changed D in p2
+   in either run.
+
 Amplifiers
 ----------
 
