@@ -77,13 +77,16 @@ let outside = (abs(i(vload1) / $healthy1 - 1) gt 0.1) | (abs(i(vload2) / $health
 let restart_us = vecmax(time * outside) * 1e6
 set restart_us = "$&restart_us"
 
-* fail a healthy current far from 10 uA
+* fail a healthy current outside 6 to 18 uA
+* The OTA loop, hold-step and dc benches meet their rows with the bias forced
+* to either end of this range, which holds the current of every corner and
+* crossing with about 18% to spare.
 let start_us = $ramp_us
 let restart_us = $restart_us
 let ib_healthy_ua = $healthy1 * 1e6
 let ib_second_ua = $healthy2 * 1e6
-if abs(ib_healthy_ua / 10 - 1) gt 0.3 | abs(ib_second_ua / 10 - 1) gt 0.3
-  echo "healthy current is off the 10 uA design value"
+if ib_healthy_ua lt 6 | ib_healthy_ua gt 18 | ib_second_ua lt 6 | ib_second_ua gt 18
+  echo "healthy current is outside the 6 to 18 uA that the OTAs were run over"
   let start_us = $stop * 1e6
 end
 let ib_final_ua = $ib_final_ua
