@@ -77,16 +77,17 @@ let outside = (abs(i(vload1) / $healthy1 - 1) gt 0.1) | (abs(i(vload2) / $health
 let restart_us = vecmax(time * outside) * 1e6
 set restart_us = "$&restart_us"
 
-* fail a healthy current outside 6 to 18 uA
+* fail a healthy current outside 6 to 17 uA
 * The OTA loop, hold-step and dc benches meet their rows with the bias forced
-* to either end of this range, which holds the current of every corner and
-* crossing with about 18% to spare.
+* to either end of this range, which lies 19% below the lowest and 12% above
+* the highest current of the corners and crossings. OTA1's gain over its swing
+* at 1.62 V and 125 C sets the upper end.
 let start_us = $ramp_us
 let restart_us = $restart_us
 let ib_healthy_ua = $healthy1 * 1e6
 let ib_second_ua = $healthy2 * 1e6
-if ib_healthy_ua lt 6 | ib_healthy_ua gt 18 | ib_second_ua lt 6 | ib_second_ua gt 18
-  echo "healthy current is outside the 6 to 18 uA that the OTAs were run over"
+if ib_healthy_ua lt 6 | ib_healthy_ua gt 17 | ib_second_ua lt 6 | ib_second_ua gt 17
+  echo "healthy current is outside the 6 to 17 uA that the OTAs were run over"
   let start_us = $stop * 1e6
 end
 let ib_final_ua = $ib_final_ua
