@@ -572,8 +572,29 @@ Bias current at the hot crossings
    The crossing runs of 25 December 2026 found the beta multiplier at
    13.04 uA (ff, 1.62 V, 125 C) and 15.20 uA (ss, 1.62 V, 125 C, low
    resistors), outside the startup bench's band of 10 uA plus or minus 30%,
-   because its current follows 1/(mu R^2). It is not mended yet (pending row
-   crossing_bias_current, doc/crossings.rst).
+   so bias_startup printed 60 us there, because its current follows
+   1/(mu R^2). Copies of the bias core with p+ poly (res_generic_po) in the
+   source resistor, alone or in series with half of the res_high_po, were
+   solved at every corner (``signoff sim crossings/bias_range.toml bias_poly
+   --corner C --samples 0 -D corner=C``, commit 9cc3e42, 26 December 2026).
+   P+ poly alone gave 13.71 uA at the low-resistor crossing and moved
+   ss_hot by -8.5% and ff_cold by +4.9%, and the series pair gave 14.42 uA
+   and moved ss_hot by -4.2%. The bias is kept as drawn, and the bench now
+   judges the healthy current against 6 to 17 uA, the range over which the
+   OTA loop, hold-step and dc benches were run with the bias current forced
+   to either end (Crossings, Bias current range). The startup runs of commit
+   0f47444 meet bias_startup at every corner and crossing, 3.31 to 5.72 us.
+
+OTA1 gain over its swing at 18 uA
+   The first upper end tried for the bias range was 18 uA. With the OTA1
+   loop bench fed 18 uA, gain_min_db was 59.22 dB at x_ss_hot_lowrc and
+   60.47 dB at x_ff_hot_low against the 60 dB row (``signoff sim
+   crossings/bias_range.toml ota1_loop --corner X --samples 0 -D corner=X
+   --at ibias=18u``, commit 9cc3e42, 26 December 2026). The mid-swing gain
+   stayed at 72.05 dB, so the gain is lost at the ends of the swing. Which
+   device leaves saturation there was not traced. The upper end is 17 uA,
+   where OTA1 gives 61.14 dB at x_ss_hot_lowrc and 61.15 dB at ss_hot.
+
 Substrate bench on the extracted core
    Each run of the substrate bench on the extracted integrator1, two
    transients of 121 clocks at reltol 1e-4, took about 27 CPU minutes at

@@ -338,7 +338,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | cactra/ | the loop model, its parameter fits, decimation and measurement code in Python |
 | tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, planted faults under tests/faults/, and the patch and scripts of the recorded runs under tests/records/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
-| crossings/ | the crossing corners, run by `make crossings` outside CI |
+| crossings/ | the crossing corners, run by `make crossings` outside CI, and the trial benches of the bias current range (crossings/bias_range.toml) |
 | doc/ | the datasheet with its plots and the scripts that write them, the model records, the recorded runs of the testmode bench, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
 ## Sign-off time
