@@ -509,10 +509,6 @@ These items of signoff/pending are open:
   the capacitor array and the summing nodes, which lie outside the rings.
   The fix is to bring the array and its tracks over the shielded well and
   to balance them.
-- At two crossings outside the four corners (ff and ss at 1.62 V and
-  125 °C), the bias current is 13.04 µA and 15.20 µA, outside its band of
-  10 µA ± 30%, because the beta multiplier's current follows the poly sheet
-  resistance. The OTA rows and the DC row are still met there.
 - The whole-modulator test-mode transient takes longer than its CPU budget,
   and the whole sign-off run takes longer than 120 minutes on two cores.
 - Magic's extraction holds only plain capacitors between the well nets. The
