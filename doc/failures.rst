@@ -368,10 +368,28 @@ Truncation tolerance of the co-simulated runs
    for sample 1, 70,349 accepted and 9,575 rejected time points in the test
    run (1,688 CPU s, log "Override trtol to 7") and 70,404 and 9,490 in the
    outside-short run (1,532 CPU s), against 121,290 and 32,868 for the test
-   run of tt sample 1 in the CI run of 2c107e0. The tester's word was -24 (-1.318 mV), equal to the Python
-   sinc2 of its own bitstream, the outside-short word was -24 as well, the
-   two bitstreams first differed at clock 77, and no clock changed D in p2
-   in either run.
+   run of tt sample 1 in the CI run of 2c107e0. The tester's word was -24
+   (-1.318 mV), equal to the Python sinc2 of its own bitstream, the
+   outside-short word was -24 as well, the two bitstreams first differed at
+   clock 77, and no clock changed D in p2 in either run.
+
+SR latch flipped at trtol 7
+   The same command on commit b1f582c with the merged extraction then gave,
+   for tt sample 2, an outside-short word of -13.733 mV against -2.307 mV
+   from the test run, with D changed in p2 in clock 133 of the
+   outside-short run. The bit sampled at the falling clock edge was 0, and
+   D rose 11 ns later, across one step of 0.84 ns about 4.5 ns after p1 had
+   fallen, while the comparator was resetting. The DAC of that clock fed
+   back the other bit, which moved the decimated word by one bit of weight
+   102 (11.2 mV). The same deck rerun with eight more time points forced
+   after the fall of p1, 1 ns apart (the reset sources of
+   spice/timepoints.spice), changed no D in p2 and decimated to -2.307 mV,
+   equal to the test run, with 80,063 accepted time points against 69,305.
+   The flip is numerical, like the one at the end of p1, and every
+   whole-modulator deck now has the reset sources. The rows
+   testmode_test_bit_held_in_p2 and testmode_short_bit_held_in_p2 hold the
+   count to 0 in both testmode runs, as dc_bit_held_in_p2 does in the dc
+   run.
 
 Amplifiers
 ----------

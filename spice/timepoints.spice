@@ -3,8 +3,9 @@
 * Each pulse source sits on a node of its own and only gives ngspice four
 * breakpoints a clock. The rise sources cover the clock generator's delay from
 * the rising clock edge to p1, the decide sources cover the comparator's
-* decision as p1 rises, and the settle sources cover the end of p1, from the
-* fall of p1e to the fall of p1. The benches move the windows to the clock
+* decision as p1 rises, the settle sources cover the end of p1, from the
+* fall of p1e to the fall of p1, and the reset sources the comparator's reset
+* that follows. The benches move the windows to the clock
 * generator's own edges at each corner before the run, and spread the
 * rise_points and settle_points breakpoints evenly over their windows.
 .param decide_step=0.5n
@@ -24,3 +25,9 @@ vdecide1 decide1 0 pulse(0 1 {delay + decide_from + 4*decide_step} {decide_step}
 vsettle0 settle0 0 pulse(0 1 {delay + period/2 + settle_from} {settle_step} {settle_step} {settle_step} {period})
 vsettle1 settle1 0 pulse(0 1 {delay + period/2 + settle_from + 4*settle_step} {settle_step} {settle_step} {settle_step} {period})
 vsettle2 settle2 0 pulse(0 1 {delay + period/2 + settle_from + 8*settle_step} {settle_step} {settle_step} {settle_step} {period})
+
+* comparator reset after p1
+* A step of 0.84 ns about 4.5 ns after p1 fell flipped the SR latch in one
+* outside-short run, so eight more points follow the end of p1, 1 ns apart.
+vreset0 reset0 0 pulse(0 1 {delay + period/2 + settle_from + 12*settle_step} 1n 1n 1n {period})
+vreset1 reset1 0 pulse(0 1 {delay + period/2 + settle_from + 12*settle_step + 4n} 1n 1n 1n {period})
