@@ -1,18 +1,17 @@
 model fit: integrator1 charge step, offset and substrate coupling
 .param vlive=0 tst=0 asub=0 tsub=0
 .include $ROOT/benches/int1_fixture.spice
+.include $ROOT/benches/int1_start.spice
 
 * D alternates, so the DAC's charge cancels over an even count of clocks and
-* y1 drifts by 20 a1 (vlive + vos) over clocks 40 to 60. The common mode has
-* settled by clock 40 at tt and is within a few millivolts at ss_hot, which
-* the difference of two runs removes.
+* y1 drifts by 20 a1 (vlive + vos) over the window. Each of the three runs
+* starts from the same defined start.
 
 .control
-set num_threads=1
-save y1p y1n p1e vddd
+save y1p y1n p1e vddd xint1.sp xint1.sn xint1.cmfb
 
-* y1 near the end of p1 in clocks 40 and 60
-let ta = 10n + 40 * 488.28125n + 230n
+* y1 near the end of p1 in clocks settle and settle + 20
+let ta = 10n + settle_clocks * 488.28125n + 230n
 let tb = ta + 20 * 488.28125n
 let tstop = tb + 263n
 set ta = "$&ta"
@@ -21,6 +20,15 @@ set tstop = "$&tstop"
 
 * shorted input
 tran 5n $tstop
+rusage all > rusage_quiet.txt
+
+* Stop unless the transient began at the defined start
+let start_error = abs(v(y1p)[0] - $start_out) + abs(v(y1n)[0] - $start_out) + abs(v(xint1.sp)[0] - $start_sum) + abs(v(xint1.sn)[0] - $start_sum) + abs(v(xint1.cmfb)[0] - $start_cmfb1)
+if start_error > 1e-4
+  echo "Error: the transient did not begin at the defined start"
+  quit 1
+end
+
 meas tran ypa find v(y1p) at=$ta
 meas tran yna find v(y1n) at=$ta
 meas tran ypb find v(y1p) at=$tb
@@ -39,6 +47,7 @@ set tedge = "$&tedge"
 alterparam vlive = 0.1
 reset
 tran 5n $tstop
+rusage all > rusage_input.txt
 meas tran ypc find v(y1p) at=$ta
 meas tran ync find v(y1n) at=$ta
 meas tran ypd find v(y1p) at=$tb
@@ -52,11 +61,13 @@ alterparam asub = 0.1
 alterparam tsub = $tedge
 reset
 tran 5n $tstop
+rusage all > rusage_substrate.txt
 meas tran ype find v(y1p) at=$ta
 meas tran yne find v(y1n) at=$ta
 meas tran ypf find v(y1p) at=$tb
 meas tran ynf find v(y1n) at=$tb
 let drift_substrate_v = (ypf - ynf) - (ype - yne)
 print drift_substrate_v
+shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage_quiet.txt rusage_input.txt rusage_substrate.txt
 .endc
 .end
