@@ -91,17 +91,19 @@ for name in edges test short; do
 done
 
 # Measure integrator1's drift with the test short and with the outside short
-# Both drifts are taken over clocks 100 to 120, once the common mode has
-# settled at every corner (at ss_hot the two runs still differ by 0.24 mV
-# over clocks 40 to 60 and by 0.01 mV from clock 90 on), and at reltol 1e-4,
-# because at the default the drift of one run moves by up to 0.05 mV.
-compose drift_test offset.sp "vlive=0.7 tst=1 asub=0 tsub=0 first=100" "reltol=1e-4"
-run drift_test
-compose drift_short offset.sp "vlive=$short_input tst=0 asub=0 tsub=0 first=100" "reltol=1e-4"
-run drift_short
+# One transient from the defined start takes both windows, the test short
+# first and then the outside short, at reltol 1e-4 (benches/drift.sp).
+compose drift drift.sp "vlive=0.7 tst=1 asub=0 tsub=0 vshort=$short_input" "reltol=1e-4"
+run drift
 for name in test short; do
-  grep -m1 '^offset_mv' "$SIGNOFF_DIR/drift_$name/run.log" | awk '{ print $NF }' > "$SIGNOFF_DIR/drift_$name.txt"
+  value=$(awk -v name="${name}_mv" '$1 == name && $2 == "=" { print $3; exit }' "$SIGNOFF_DIR/drift/run.log")
+  if [[ -z $value ]]; then
+    echo "testmode: the drift run printed no ${name}_mv, see $SIGNOFF_DIR/drift/run.log"
+    exit 1
+  fi
+  echo "$value" > "$SIGNOFF_DIR/drift_$name.txt"
 done
+awk '$1 == "cpu_s" && $2 == "=" { print "cpu_drift_s = " $3 }' "$SIGNOFF_DIR/drift/run.log"
 
 # Collect the files and decimate
 cp "$SIGNOFF_DIR/test/bits.txt" "$SIGNOFF_DIR/bits_test.txt"
