@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records plots datasheet records negated_word_run known_answer_run clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records start-records plots datasheet records negated_word_run known_answer_run clean
 
 all: netlists logic layout
 
@@ -99,6 +99,22 @@ model-records: $(MODEL_CORNERS:%=build/records/model/%.done)
 build/records/model/%.done: all
 	@mkdir -p build/records/model
 	signoff sim signoff/cactra.toml model --corner $* --out build/records/model/$*
+	@touch $@
+
+# Compare the defined start with the old drift windows, outside CI
+# Each corner runs the old windows, the drift run and the substrate bench on
+# mismatch samples 1 and 2 (signoff takes no single sample), one run at a
+# time for each target, so that make -j3 runs three at once.
+START_CORNERS := tt ss_hot ss_cold ff_cold
+START_BENCHES := old drift substrate
+
+start-records: $(foreach corner,$(START_CORNERS),$(START_BENCHES:%=build/records/start/%-$(corner).done))
+	$(PYTHON) doc/drift_start.py "the runs of make start-records of $$(date -u +%Y-%m-%d) on $$(git rev-parse --short HEAD)" build/records/start
+
+build/records/start/%.done: all
+	@mkdir -p build/records/start
+	signoff sim start/cactra.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--samples 2 -j 1 --out build/records/start/$*
 	@touch $@
 
 # Draw the datasheet plots and fill its table from a sign-off run, outside CI
