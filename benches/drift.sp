@@ -50,7 +50,7 @@ alter vsp dc = $&vshortp
 alter vsn dc = $&vshortn
 delete all
 resume
-rusage all > rusage_tran.txt
+rusage all > rusage.txt
 
 * Read both windows
 meas tran ypa find v(y1p) at=$ta
@@ -71,6 +71,6 @@ print test_mv
 print short_mv
 print test_y1_mv
 print short_y1_mv
-shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage_tran.txt
+shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage.txt
 .endc
 .end
