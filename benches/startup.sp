@@ -69,6 +69,7 @@ unset wr_vecnames
 
 * restart from the zero-current state
 echo "restart run"
+rusage all > rusage_ramp.txt
 alterparam ramp=1n
 alterparam hold=1
 reset
@@ -93,5 +94,7 @@ end
 let ib_final_ua = $ib_final_ua
 let power_uw = $power_uw
 print start_us restart_us ib_healthy_ua ib_final_ua power_uw
+rusage all > rusage_restart.txt
+shell awk -f $ROOT/benches/cpu.awk rusage_ramp.txt rusage_restart.txt
 .endc
 .end

@@ -97,11 +97,8 @@ short_input=$(awk -v mv="$short_input_mv" 'BEGIN { printf "%.9g", mv / 1000 }')
 # Measure integrator1's drift with the test short and with the outside short
 # One transient from the defined start takes both windows, the test short
 # first and then the outside short, at reltol 1e-4 (benches/drift.sp).
-drift_runs="drift"
 compose drift drift.sp "vlive=0.7 tst=1 asub=0 tsub=0 vshort=$short_input" "reltol=1e-4"
-for name in $drift_runs; do
-  start "$name"
-done
+start drift
 
 # Place the forced time points at this corner's clock edges
 compose edges edges.sp ""
@@ -125,10 +122,10 @@ start short
 finish
 
 # Print the analysis time of every run
-for name in edges test short $drift_runs; do
-  seconds=$(awk '/Total analysis time/ { print $NF }' "$SIGNOFF_DIR/$name/rusage.txt")
+for name in edges test short drift; do
+  seconds=$(awk -f benches/cpu.awk "$SIGNOFF_DIR/$name"/rusage*.txt | awk '$1 == "cpu_s" { print $3 }') || true
   if [[ -z $seconds ]]; then
-    echo "testmode: the $name run wrote no analysis time, see $SIGNOFF_DIR/$name/rusage.txt"
+    echo "testmode: the $name run wrote no analysis time, see $SIGNOFF_DIR/$name"
     exit 1
   fi
   echo "cpu_${name}_s = $seconds"

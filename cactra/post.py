@@ -69,7 +69,7 @@ def analysis_seconds(name):
 
 
 def cpu():
-    """Print the analysis time of every rusage file of the run.
+    """Print the analysis time of every rusage file of the run as cpu_s.
 
     ngspice restarts its count at each reset, so a deck that resets writes
     one rusage file before each reset (rusage_1.txt, ...) and one at its end.
@@ -147,7 +147,7 @@ def testmode():
         show("known_answer_error_mv", -difference - applied)
 
 
-ENTRIES = {"cpu": cpu, "dc": dc, "testmode": testmode}
+ENTRIES = {"dc": dc, "testmode": testmode}
 
 
 def main(arguments):

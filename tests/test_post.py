@@ -210,23 +210,18 @@ def test_dc_without_cpu_time(tmp_path, capsys, monkeypatch):
     assert "decimated_v" not in found
 
 
-def test_cpu(tmp_path, capsys, monkeypatch):
-    write_rusage(tmp_path / "rusage.txt", 12.25)
-    code, found = run(tmp_path, "cpu", capsys, monkeypatch)
-    assert code == 0
-    assert found == {"cpu_s": 12.25}
 
-
-def test_cpu_missing_or_garbled_fails(tmp_path, capsys, monkeypatch):
-    code, found = run(tmp_path, "cpu", capsys, monkeypatch)
-    assert (code, found) == (1, {})
-    (tmp_path / "rusage.txt").write_text("Total analysis time (seconds) = fast\n")
-    code, found = run(tmp_path, "cpu", capsys, monkeypatch)
-    assert (code, found) == (1, {})
-
-
-def test_cpu_adds_the_runs_before_each_reset(tmp_path, capsys, monkeypatch):
-    write_rusage(tmp_path / "rusage_1.txt", 2.5)
+def test_dc_adds_the_runs_before_each_reset(tmp_path, capsys, monkeypatch):
+    write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(first_order(1 / 3)))
+    write_rusage(tmp_path / "rusage_edges.txt", 2.5)
     write_rusage(tmp_path / "rusage.txt", 40.0)
-    code, found = run(tmp_path, "cpu", capsys, monkeypatch)
-    assert (code, found) == (0, {"cpu_s": 42.5})
+    code, found = run(tmp_path, "dc", capsys, monkeypatch)
+    assert code == 0
+    assert found["cpu_s"] == pytest.approx(42.5)
+
+
+def test_dc_with_a_garbled_cpu_time_fails(tmp_path, capsys, monkeypatch):
+    write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(first_order(1 / 3)))
+    (tmp_path / "rusage.txt").write_text("Total analysis time (seconds) = fast\n")
+    code, found = run(tmp_path, "dc", capsys, monkeypatch)
+    assert (code, found) == (1, {})
