@@ -161,34 +161,40 @@ def fit_parameters(folder, ota_run, integrator_run):
     return parameters
 
 
-def main():
+def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if arguments not in ([], ["--loop"]):
+        raise BenchError(f"usage: benches/model.py [--loop], not {' '.join(arguments)}")
+    with_transistors = not arguments
 
     # Start the fits and the whole modulator at +0.3 V on transistors together
     # The runs are independent, so the bench takes the time of the longest.
+    decks = [("ota", "model_ota.sp"), ("int1", "model_int1.sp")]
+    if with_transistors:
+        decks.append(("dc", "dc.sp"))
     runs = []
     try:
-        for name, deck in (("dc", "dc.sp"), ("ota", "model_ota.sp"), ("int1", "model_int1.sp")):
+        for name, deck in decks:
             runs.append(Run(folder, name, deck))
-        parameters = fit_parameters(folder, runs[1], runs[2])
-        transistors = runs[0].finish()
+        parameters = fit_parameters(folder, runs[0], runs[1])
+        transistors = runs[2].finish() if with_transistors else None
     finally:
         for run in runs:
             run.stop()
 
-    bits = bitstream.clocked_bits(transistors / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
-    transistor_v = decimate.decimated_volts(bits)
-    for line in (transistors / "rusage.txt").read_text().splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            show("cpu_transistor_s", float(line.split("=")[1]))
-
     # Run the model
     print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
           "kT/C of both phases and the closed-loop noise bandwidth", flush=True)
-    model_v = model.decimated_dc(parameters, DC_INPUT_V)
-    show("transistor_dc_v", transistor_v)
-    show("model_dc_v", model_v)
-    show("agreement_pct_fs", 100 * abs(model_v - transistor_v) / model.VREF)
+    if with_transistors:
+        bits = bitstream.clocked_bits(transistors / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
+        transistor_v = decimate.decimated_volts(bits)
+        for line in (transistors / "rusage.txt").read_text().splitlines():
+            if line.startswith("Total analysis time (seconds) ="):
+                show("cpu_transistor_s", float(line.split("=")[1]))
+        model_v = model.decimated_dc(parameters, DC_INPUT_V)
+        show("transistor_dc_v", transistor_v)
+        show("model_dc_v", model_v)
+        show("agreement_pct_fs", 100 * abs(model_v - transistor_v) / model.VREF)
     show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
     show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
     show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
@@ -200,7 +206,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (KeyError, OSError, ValueError, BenchError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         sys.exit(1)
