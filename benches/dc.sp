@@ -73,7 +73,6 @@ alterparam decide_from = $&decide_from
 alterparam rise_step = $&rise_step
 alterparam settle_from = $&settle_from
 alterparam settle_step = $&settle_step
-rusage all > rusage_edges.txt
 reset
 
 save clk bitstream vdda vdda#branch vddd#branch vdnw#branch
@@ -95,5 +94,6 @@ print power_mw
 
 * bitstream for decimation
 wrdata bits.txt v(clk) v(bitstream)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

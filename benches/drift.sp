@@ -71,6 +71,6 @@ print test_mv
 print short_mv
 print test_y1_mv
 print short_y1_mv
-shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

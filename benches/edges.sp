@@ -60,5 +60,6 @@ echo "rise_step = $&rise_step"
 echo "settle_from = $&settle_from"
 echo "settle_step = $&settle_step"
 rusage all > rusage.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -49,6 +49,6 @@ else
   echo "the step shows no overshoot, so it gives no margin"
 end
 rusage all > rusage.txt
-shell awk -f $ROOT/benches/cpu.awk rusage.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

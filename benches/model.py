@@ -188,9 +188,7 @@ def main(arguments):
     if with_transistors:
         bits = bitstream.clocked_bits(transistors / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
         transistor_v = decimate.decimated_volts(bits)
-        for line in (transistors / "rusage.txt").read_text().splitlines():
-            if line.startswith("Total analysis time (seconds) ="):
-                show("cpu_transistor_s", float(line.split("=")[1]))
+        show("cpu_transistor_s", fit.figure(fit.assignments(transistors / "run.log"), "cpu_s", "dc run"))
         model_v = model.decimated_dc(parameters, DC_INPUT_V)
         show("transistor_dc_v", transistor_v)
         show("model_dc_v", model_v)

@@ -68,6 +68,6 @@ meas tran ypf find v(y1p) at=$tb
 meas tran ynf find v(y1n) at=$tb
 let drift_substrate_v = (ypf - ynf) - (ype - yne)
 print drift_substrate_v
-shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage_quiet.txt rusage_input.txt rusage_substrate.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

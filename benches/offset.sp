@@ -32,6 +32,6 @@ meas tran ynb find v(y1n) at=$tb
 * drift over 20 clocks divided by a1 = 1/4
 let offset_mv = ((ypb - ynb) - (ypa - yna)) / (20 * 0.25) * 1000
 print offset_mv
-shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage_tran.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

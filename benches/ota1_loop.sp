@@ -214,6 +214,6 @@ else
 end
 print vod gain_db > gain_curve.txt
 rusage all > rusage.txt
-shell awk -f $ROOT/benches/cpu.awk rusage.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -95,6 +95,6 @@ let ib_final_ua = $ib_final_ua
 let power_uw = $power_uw
 print start_us restart_us ib_healthy_ua ib_final_ua power_uw
 rusage all > rusage_restart.txt
-shell awk -f $ROOT/benches/cpu.awk rusage_ramp.txt rusage_restart.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -65,6 +65,6 @@ let shift_mv = abs(kicked_mv - quiet_mv)
 print quiet_mv
 print kicked_mv
 print shift_mv
-shell awk -f $ROOT/benches/cpu.awk rusage_op.txt rusage_tran.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

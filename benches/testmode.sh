@@ -121,11 +121,11 @@ start test
 start short
 finish
 
-# Print the analysis time of every run
+# Print the CPU time of every run
 for name in edges test short drift; do
-  seconds=$(awk -f benches/cpu.awk "$SIGNOFF_DIR/$name"/rusage*.txt | awk '$1 == "cpu_s" { print $3 }') || true
+  seconds=$(awk '$1 == "cpu_s" && $2 == "=" { print $3 }' "$SIGNOFF_DIR/$name/run.log")
   if [[ -z $seconds ]]; then
-    echo "testmode: the $name run wrote no analysis time, see $SIGNOFF_DIR/$name"
+    echo "testmode: the $name run printed no cpu_s, see $SIGNOFF_DIR/$name/run.log"
     exit 1
   fi
   echo "cpu_${name}_s = $seconds"

@@ -59,29 +59,7 @@ def changes_in_p2(name):
     return clocks.size
 
 
-def analysis_seconds(name):
-    """CPU seconds of an ngspice run, from the output of its 'rusage all'."""
-    path = run_folder() / name
-    for line in path.read_text().splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            return float(line.split("=")[1])
-    raise ValueError(f"{path}: no total analysis time")
-
-
-def cpu():
-    """Print the analysis time of every rusage file of the run as cpu_s.
-
-    ngspice restarts its count at each reset, so a deck that resets writes
-    one rusage file before each reset (rusage_1.txt, ...) and one at its end.
-    """
-    paths = sorted(run_folder().glob("rusage*.txt"))
-    if not paths:
-        raise ValueError(f"{run_folder()}: no rusage file")
-    show("cpu_s", sum(analysis_seconds(path.name) for path in paths))
-
-
 def dc():
-    cpu()
     bits = read_bits("bits.txt")
     show("d_changes_p2", changes_in_p2("bits.txt"))
     first, last = decimate.window()

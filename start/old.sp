@@ -68,6 +68,6 @@ meas tran ynf find v(y1n) at=$tb
 let kicked_mv = ((ypf - ynf) - (ype - yne)) / (20 * 0.25) * 1000
 let shift_mv = abs(kicked_mv - $short)
 print kicked_mv shift_mv
-shell awk -f $ROOT/benches/cpu.awk rusage_test.txt rusage_short.txt rusage_kicked.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

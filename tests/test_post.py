@@ -66,16 +66,10 @@ def testmode_folder(tmp_path):
     return tmp_path, test_bits, short_bits
 
 
-def write_rusage(path, seconds):
-    path.write_text(f"Transient timepoints = 1000\nTotal analysis time (seconds) = {seconds}\n")
-
-
 def test_dc(tmp_path, capsys, monkeypatch):
     bits = first_order(1 / 3)
     write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(bits))
-    write_rusage(tmp_path / "rusage.txt", 61.5)
     code, found = run(tmp_path, "dc", capsys, monkeypatch)
-    assert found["cpu_s"] == pytest.approx(61.5)
     volts = by_hand(bits) * 0.9 / 16384
     assert code == 0
     assert found["decimated_v"] == pytest.approx(volts, abs=1e-7)
@@ -89,7 +83,6 @@ def test_dc_counts_changes_in_p2(tmp_path, capsys, monkeypatch):
     time, clock, data = clocked_waveforms(bits)
     flipped_time, flipped = with_flips(time, data, [(20e-9 + 40.5 * T + 4e-9, 20e-9 + 41 * T + 10e-9)])
     write_wrdata(tmp_path / "bits.txt", flipped_time, np.interp(flipped_time, time, clock), flipped)
-    write_rusage(tmp_path / "rusage.txt", 61.5)
     code, found = run(tmp_path, "dc", capsys, monkeypatch)
     assert code == 0
     assert found["d_changes_p2"] == 1
@@ -202,26 +195,4 @@ def test_runs_as_a_module(testmode_folder):
     assert figures(done.stdout)["word_check_mv"] == 0
 
 
-def test_dc_without_cpu_time(tmp_path, capsys, monkeypatch):
-    write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(first_order(1 / 3)))
-    (tmp_path / "rusage.txt").write_text("Transient timepoints = 1000\n")
-    code, found = run(tmp_path, "dc", capsys, monkeypatch)
-    assert code == 1
-    assert "decimated_v" not in found
 
-
-
-def test_dc_adds_the_runs_before_each_reset(tmp_path, capsys, monkeypatch):
-    write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(first_order(1 / 3)))
-    write_rusage(tmp_path / "rusage_edges.txt", 2.5)
-    write_rusage(tmp_path / "rusage.txt", 40.0)
-    code, found = run(tmp_path, "dc", capsys, monkeypatch)
-    assert code == 0
-    assert found["cpu_s"] == pytest.approx(42.5)
-
-
-def test_dc_with_a_garbled_cpu_time_fails(tmp_path, capsys, monkeypatch):
-    write_wrdata(tmp_path / "bits.txt", *clocked_waveforms(first_order(1 / 3)))
-    (tmp_path / "rusage.txt").write_text("Total analysis time (seconds) = fast\n")
-    code, found = run(tmp_path, "dc", capsys, monkeypatch)
-    assert (code, found) == (1, {})
