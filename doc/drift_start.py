@@ -4,7 +4,9 @@ The tables compare, at each corner and mismatch sample, the drifts over
 clocks 100 to 120 from the operating point (bench old of start/cactra.toml)
 with those of the defined start (benches drift and substrate).
 
-    python3 doc/drift_start.py "the runs of <date> on <commit>" build/records/start
+    python3 doc/drift_start.py "the runs of <date> on <commit>" build/records/start [CORNER ...]
+
+Every corner is read unless some are named.
 """
 
 import sys
@@ -29,14 +31,15 @@ def figures(runs, bench, corner, sample):
 
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) < 2 or any(corner not in CORNERS for corner in arguments[2:]):
         print(__doc__, file=sys.stderr)
         return 2
     name, runs = arguments[0], Path(arguments[1])
+    corners = arguments[2:] or CORNERS
 
     # Read every run first, so that a missing figure writes nothing
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         for sample in SAMPLES:
             old, old_log = figures(runs, "old", corner, sample)
             new, new_log = figures(runs, "drift", corner, sample)

@@ -602,6 +602,76 @@ Row name in signoff's table
    not its name. The script now reads the line that ``signoff sim`` prints
    for the row (commit ab86680), and the record was run again.
 
+Slow common mode of the summing nodes
+   A 200-clock run of the offset deck from the operating point at reltol
+   1e-4 that saved the bias and summing nodes (ss_hot sample 1 on the
+   schematic, the deck written by ``signoff sim signoff/cactra.toml offset
+   --corner ss_hot --samples 2 --schematic`` on commit 2c107e0 with its
+   control block replaced, 26 December 2026) found what the tie of cmfb to
+   vbcm had left. The operating point puts the summing nodes of both
+   integrators near 50 mV, and in the first clocks the top plates share
+   that charge with cmi, which fell from 823 mV to 181 mV by clock 10. cmi
+   is a divider of about 1.1 MOhm with 2 pF, and it then recharged the
+   summing nodes (Ci1, 8 pF a side, to outputs held by the common-mode
+   feedback) through Cs1 with a time constant of about 18 clocks: the
+   summing nodes' common mode was 590 mV at clock 40, 799 mV at clock 100
+   and 808 mV at clock 160, against 808 mV for y1's common mode from clock
+   60 on. The drift follows it by about 0.1 uV per mV (1.1648 mV over
+   clocks 40 to 60 and 1.1404 mV over clocks 100 to 120). On the extracted
+   core at the same sample (160 clocks, same command without
+   ``--schematic``) the summing nodes were at 580 mV at clock 40 and 799 mV
+   at clock 100, and the drift read -0.2207 and -0.1970 mV. The drift decks
+   now start from held common modes (user guide, Defined start of the
+   drift windows).
+
+Held start that ngspice let go
+   The first defined start held both OTAs' outputs, summing nodes, top
+   plates and cmfb with ``.ic``. The operating point of that transient
+   failed gmin and source stepping, and ngspice went on from a transient
+   operating point that ignores ``.ic``, so the run began with y1p at
+   1.575 V against the 0.824 V held (ss_hot sample 1 on the schematic, same
+   deck as above). A top plate is joined to its summing node by the closed
+   p2 switch at t = 0, and holding both made the solve fail. Without the
+   top plates the operating point converged with gmin stepping at sample 1,
+   but not at sample 2 (the offset bench with ``signoff sim
+   signoff/cactra.toml offset --corner ss_hot --samples 2 --schematic`` on
+   the working tree of 2c107e0 before the fix), where it converged with ``.option
+   itl1=1000``. Every deck that starts from the held state now compares
+   the first point of its transient with the held values and stops with an
+   error where they differ by more than 0.1 mV in sum.
+
+Defined start against the old windows
+   The defined start does not agree with the drift over clocks 100 to 120
+   from the operating point to 0.01 mV, and the difference comes from the
+   old window. With D alternating the loop is open, so y1 integrates the
+   offset, and the drift falls by about 0.24 uV per mV of differential y1,
+   the leak of an integrator whose OTA has a finite gain. The start from
+   the operating point leaves y1 at a level of its own by clock 100, while
+   the defined start begins each window within about 11 mV of zero.
+   Three attempts were made (26 December 2026):
+
+   1. ss_hot sample 1 on the schematic, reltol 1e-4 (a 140-clock run of the
+      offset deck from the defined start, from the deck written by
+      ``signoff sim signoff/cactra.toml offset --corner ss_hot --samples 2
+      --schematic`` on 2c107e0): 1.1774 mV over clocks 6 to 26 against
+      1.1404 mV over clocks 100 to 120 from the operating point, where y1
+      was 159 mV. Within either run the drift fell by 0.21 to 0.24 uV per mV
+      as y1 grew.
+   2. The same deck with y1 held at +160 mV at the start read 1.1393 mV
+      over clocks 6 to 26, within 0.0012 mV of the old window.
+   3. tt sample 1 on the merged extraction (the drift run of ``make -j3
+      start-records`` on 76e4abc): 1.3015 mV with the test short and
+      1.2813 mV with the outside short, at y1 of 3.5 and 11.1 mV, against
+      1.2806 and 1.2630 mV over clocks 100 to 120, at y1 of 83.3 and
+      83.5 mV. The same drift deck with y1 held at +83.4 mV read 1.2810 and
+      1.2609 mV, within 0.0004 and 0.0021 mV of the old windows.
+
+   The difference of the two shorts and the substrate shift, which the rows
+   judge, take both of their windows at nearly the same y1 and agree far
+   better (user guide, Defined start of the drift windows). The defined
+   start keeps y1 near zero, and the 0.01 mV agreement of single drifts
+   with the old windows is not reached at the corners listed there.
+
 Tester logic
 ------------
 

@@ -33,8 +33,8 @@ The testmode bench takes a differential input in millivolts from
 SIGNOFF_SHORT_INPUT_MV, which ``signoff sim ... --at short_input_mv=VALUE``
 sets. The input is applied at the pins, through the 1 kOhm source
 resistors, in the short run (from clock 4, as the live input of the test
-run) and in the drift_short run. The test and drift_test runs are not
-changed. Unset, the input is 0 and every deck is the same as without it.
+run) and in the outside-short window of the drift run. The test run and the
+test-short window are not changed. Unset, the input is 0 and every deck is the same as without it.
 With an input set, the bench prints three more figures.
 
 .. list-table::
@@ -45,7 +45,7 @@ With an input set, the bench prints three more figures.
    * - short_input_mv
      - the applied input
    * - known_answer_mv
-     - drift of drift_short less drift of drift_test, in mV at the input,
+     - drift with the outside short less drift with the test short, in mV at the input,
        which is short_difference_mv with its sign changed
    * - known_answer_error_mv
      - known_answer_mv less short_input_mv

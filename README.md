@@ -78,8 +78,10 @@ other blocks in those benches are schematics with estimated wire loads, so
 signoff marks such a row "on the schematic". The OTA loop rows and the
 hold step hold their amplifiers alone on the schematic, OTA1 with the
 integrator1 loads taken from its extraction, and the start-up row holds the
-bias alone. The substrate rows take clocks 100 to 120 at reltol 1e-4
-(pending row substrate_shift_stretch for the stretch goal). The SNDR and
+bias alone. The drift benches start from common modes that each deck
+takes from its own operating point and read 20-clock windows from clock 6
+(doc/drift_start.rst), at reltol 1e-4 in the substrate and testmode drift
+runs (pending row substrate_shift_stretch for the stretch goal). The SNDR and
 model-agreement rows come from the Python model fitted at each corner by the
 model bench, and the tester rows from Icarus and the stock OpenROAD flow.
 Both configurations ended SIGNOFF PASS in that run, and each of the four
@@ -168,6 +170,7 @@ make check
 | `make plots` | writes the plots of doc/datasheet.rst from a sign-off run (RUN, RUN_NAME) and the model parameters of tt and ss_hot, outside CI |
 | `make datasheet` | writes the characteristics table of doc/datasheet.rst from the same run |
 | `make -j2 model-records` | runs the model bench at every corner into build/records/model/ and writes doc/model_records.rst, outside CI |
+| `make -j3 start-records` | runs the old drift windows against those of the defined start at every corner on samples 1 and 2, outside CI, into build/records/start/, and writes doc/drift_start_table.rst |
 | `make -j3 records` | runs the two recorded runs of the testmode bench of doc/records.rst (`negated_word_run` and `known_answer_run`) at tt, outside CI, into build/records/ |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
@@ -203,7 +206,7 @@ parameter at its corner and then runs the model:
 | A1(y), A2(y) and each OTA's reach | benches/model_ota.sp, open-loop OTA1 and OTA2 swept to +-0.8 V per side, schematics of the OTAs and their common-mode feedback |
 | unity-gain frequency in the integration-phase load | the same deck, AC |
 | white and flicker noise of each OTA, by device | the same deck, .noise from 94 Hz to 8 kHz without KLU, split into the 1/f terms and the rest |
-| a1, vos and ksub | benches/model_int1.sp, integrator1 with alternating D over clocks 40 to 60, shorted, with 100 mV in, and shorted under the 100 mV substrate square wave |
+| a1, vos and ksub | benches/model_int1.sp, integrator1 with alternating D over clocks 6 to 26 from the defined start of doc/drift_start.rst, shorted, with 100 mV in, and shorted under the 100 mV substrate square wave |
 | a2 and a2b | unit capacitors of caps2 in the simulated netlist |
 | p1 and p2 | summing-node wiring of spice/loads.spice over the planned Ci |
 
