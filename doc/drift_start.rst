@@ -75,8 +75,8 @@ in mid-p2 of clock 26, while every input and test switch is open, with
 ``stop``, ``alter`` and ``resume``. The substrate bench measures the
 sampling instant (the fall of p1e in clock 9) in the quiet part and then
 starts the 100 mV square wave on vsub with its rising edge at the sampling
-instant of clock 27. Each deck prints its CPU time as cpu_s, the sum of the
-analysis times of its operating point and transient (benches/cpu.awk).
+instant of clock 27. Each deck prints its CPU time as cpu_s, the user and
+system time of its ngspice process (benches/cpu.sh).
 
 Comparison with the old windows
 -------------------------------
