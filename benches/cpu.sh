@@ -7,7 +7,7 @@ pid=$$
 while [ "$pid" -gt 1 ]; do
   name=$(cat /proc/$pid/comm 2>/dev/null) || break
   if [ "$name" = ngspice ]; then
-    awk -v ticks="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "cpu_s = %.2f\n", ($12 + $13) / ticks }' /proc/$pid/stat
+    awk -v ticks="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "\ncpu_s = %.2f\n", ($12 + $13) / ticks }' /proc/$pid/stat
     exit 0
   fi
   pid=$(awk '{ sub(/^.*\) /, ""); print $2 }' /proc/$pid/stat)

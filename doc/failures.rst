@@ -373,6 +373,19 @@ Truncation tolerance of the co-simulated runs
    outside-short word was -24 as well, the two bitstreams first differed at
    clock 77, and no clock changed D in p2 in either run.
 
+CPU time that was wall-clock time
+   ngspice's "Total analysis time" of ``rusage``, which every bench printed
+   as its CPU time, is wall-clock time: six copies of one small deck run
+   side by side on 26 December 2026 each gave an analysis time of 10.7 to
+   11.3 s, where ``/usr/bin/time`` gave 4.9 to 5.1 s of user and system
+   time for the same processes. On a loaded machine the figure therefore
+   grew with the load, so the CPU times of earlier runs that came from it
+   are wall-clock times of the analysis. Every deck now prints cpu_s from
+   the user and system time of its own ngspice process (benches/cpu.sh,
+   called with ngspice's ``shell``), and the command benches print the time
+   of their processes and every child that they waited for (benches/cpu_time.sh,
+   Python's ``os.times``).
+
 SR latch flipped at trtol 7
    The same command on commit b1f582c with the merged extraction then gave,
    for tt sample 2, an outside-short word of -13.733 mV against -2.307 mV

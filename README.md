@@ -115,6 +115,21 @@ holds integrator1 adds the kit's well junctions, sized from the drawn wells
 (spice/loads.spice), and the ring and well resistances come from the drawn
 geometry (spice/substrate.spice).
 
+Magic gives every finger of a multi-finger device as a MOSFET of its own,
+195 of them where the schematic has 62. `make` therefore takes signoff's
+extraction of the core (`signoff extract`) and writes
+build/integrator1_merged.spice with layout/merge_fingers.py, which joins
+the fingers that share model, gate, body, width, length and source and
+drain nets into one instance with `m` and `mult` both set to the finger
+count, and keeps every capacitor of the extraction as it is. `m` carries
+the fingers' current, and `mult` sets the kit's mismatch spread to that of
+their total area, as the schematic's single device has. Both configurations
+simulate this netlist (`extracted` in signoff/cactra.toml and
+signoff/integrator1.toml), and LVS still matches the drawn layout against
+the schematic. A merged device draws one mismatch value where its fingers
+drew one each, so every mismatch sample of the rows that hold integrator1
+has new draws.
+
 ## Tester flow
 
 The tester logic is taken through the stock OpenROAD flow on sky130hd by
@@ -346,22 +361,5 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-`.ci/run` on a clean clone of commit 10f402e with an empty HOME on 8 cores
-(26 December 2026), timed by `/usr/bin/time -v`, ran for 7512 s (125
-minutes) and exited 0 with SIGNOFF PASS on both configurations. The models
-configuration took 5059 s for its rows and 1365 s for its three planted
-faults, and the integrator1 configuration about 18 minutes. For about the
-first 40 minutes one more ngspice run of a recorded run outside CI shared
-the machine. The whole run used 42,229 CPU seconds (704 CPU minutes), so on
-2 cores it cannot take less than about 352 minutes, against the 120 minutes
-that CI allows, and the failing case of finding DR5 still stands (pending row
-signoff_time_two_cores). The run was not repeated pinned to 2 cores, because
-it would take about six hours.
-
-In that run, under a load of eight, a dc run took 234 to 428 CPU s, the
-model bench's +0.3 V run 323 to 346 s, and a testmode transient 846 to
-1052 s, all on the extracted integrator1, and no clock changed D in p2. The
-16 testmode transients alone took 15,342 CPU s, more than a third of the
-run. The planted fault of the model reruns the whole model bench at every
-corner, including its +0.3 V run.
-
+<!-- cpu begin: written by doc/cpu_table.py -->
+<!-- cpu end -->
