@@ -113,6 +113,38 @@ holds integrator1 adds the kit's well junctions, sized from the drawn wells
 (spice/loads.spice), and the ring and well resistances come from the drawn
 geometry (spice/substrate.spice).
 
+### Merged extraction
+
+The extracted integrator1 that every deck simulates is
+build/integrator1_merged.spice, which `make` writes after the GDS. The
+extraction that `signoff extract` writes gives each finger of a multi-finger
+device as a separate MOSFET, 195 where the schematic has 62.
+layout/merge_fingers.py joins the fingers that share model, gate, bulk, w, l
+and their pair of source and drain nets into one instance with m and mult
+both set to the finger count. The
+instance keeps the w and l of one finger and takes the mean junction areas
+and perimeters of its fingers, so m times them gives the total of the
+fingers. Every capacitor and MIM unit of the extraction is kept as written.
+Both parameters are needed, because the mismatch terms of the kit scale as
+1/sqrt(l·w·mult) with its mult parameter, which m does not set, and the kit
+subcircuit does not pass mult on to the MOSFET. With both, a merged device
+has the current of its fingers and the mismatch spread of their total area,
+as the single nf=N device of the schematic has. The script stops with an
+error on any line that it cannot read, such as a continuation line, an
+unknown device or a device that already has m or mult.
+
+Both configurations name the file in the `extracted` key of the cell, so the
+pex check holds it to the schematic and to at least half of the capacitance
+that Magic extracts. make runs `signoff extract` with that key emptied
+(`-D extracted=`), because with the key set signoff hands back the merged
+netlist instead of the one from Magic. In the dc run at tt (`signoff sim
+signoff/cactra.toml dc --corner tt`, 26 December 2026, commit 6779a9e
+against the unmerged 2c107e0, run side by side) the merged netlist has 1,638
+equations against 2,303 and took 652 CPU s against 1004, with the same
+power, decimated value and error. A mismatch sample draws other values for a
+merged device than for its separate fingers, so the figure of one sample
+moves by about the spread between samples.
+
 ## Tester flow
 
 The tester logic is taken through the stock OpenROAD flow on sky130hd by
@@ -331,7 +363,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 |---|---|
 | cells/ | leaf schematics in xschem, drawn with wires, except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads, the well junctions of the drawn core, the substrate resistances and the forced time points of the whole-modulator decks |
-| layout/ | the Magic script that draws integrator1 |
+| layout/ | the Magic script that draws integrator1, and the script that merges the fingers of its extraction |
 | rtl/ | the tester logic in SystemVerilog |
 | flow/ | the tester's OpenROAD flow settings, its constraints and the script that runs it |
 | benches/ | ngspice decks, the testmode script, and the tester's SystemVerilog bench, reset test and script |
