@@ -404,6 +404,18 @@ SR latch flipped at trtol 7
    count to 0 in both testmode runs, as dc_bit_held_in_p2 does in the dc
    run.
 
+Device bypass of the whole-modulator decks
+   ngspice leaves device bypass off by default. A 41-clock copy of the
+   outside-short deck of tt sample 2 took 338 s of analysis time with
+   ``bypass=1`` against 407 s without, run side by side (26 December 2026,
+   copies of the run folder, not kept). The whole 287-clock run of the same
+   sample with bypass and the reset sources changed no D in p2 and
+   decimated to -2.307 mV against -2.527 mV without bypass (4 LSB, the
+   bitstreams parting at clock 95), and the dc deck at tt decimated to
+   0.29982 V with and without it. It was not taken, because the drift decks
+   were compared with their old windows without it and every figure of the
+   modulator would have moved again.
+
 Amplifiers
 ----------
 

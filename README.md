@@ -243,8 +243,8 @@ parameter at its corner and then runs the model:
 | a2 and a2b | unit capacitors of caps2 in the simulated netlist |
 | p1 and p2 | summing-node wiring of spice/loads.spice over the planned Ci |
 
-The bench then runs the whole modulator at +0.3 V on transistors (the deck
-of the dc bench, with the extracted integrator1) and prints the model's
+The bench runs the whole modulator at +0.3 V on transistors (the deck
+of the dc bench, with the extracted integrator1) beside the fits, and prints the model's
 decimated value against it as agreement_pct_fs, the ideal loop's SQNR,
 sndr_db and sndr_no_flicker_db at -6 dBFS with the substrate square wave on,
 and the noise of each OTA listed by device. The OTA benches simulate the OTA
@@ -255,9 +255,18 @@ terminals of its own.
 doc/model_records.rst with the SNDR at each corner, with and without flicker,
 and the SNDR against input level from -90 to 0 dBFS at tt and ss_hot.
 
-The planted fault tests/faults/ota1_bias_diode_narrow.patch draws OTA1's
-bias diode MB0 1 um wide in place of 10 um, so that every mirror of the OTA
-runs at ten times its current and the gain falls as the output swings.
+The bench loop_model (`python3 benches/model.py --loop`) makes the same
+fits and runs the same model without the +0.3 V transistor run, and its
+project row loop_model_sndr holds its SNDR to the same 80 dB at every
+corner. It carries the planted fault tests/faults/ota1_bias_diode_narrow.patch,
+which draws OTA1's bias diode MB0 1 um wide in place of 10 um, so that every
+mirror of the OTA runs at ten times its current and the gain falls as the
+output swings. A fault reruns its row at every corner, and the transistor
+run is the longest part of the model bench, which must hold it for the
+agreement row. `signoff sim signoff/cactra.toml loop_model --corner tt` on a
+patched copy of commit ef19804 (26 December 2026) printed an SNDR of
+68.82 dB and an OTA1 gain of 28.1 dB, against 84.17 dB and 72.0 dB on the
+product.
 
 ## Tester bench
 
