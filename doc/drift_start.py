@@ -60,14 +60,16 @@ def main(arguments):
                 "drift_cpu": fit.figure(new, "cpu_s", new_log),
                 "substrate_cpu": fit.figure(kicked, "cpu_s", kicked_log),
             }
-            for figure in ("test", "short", "shift"):
+            row["old_pair"] = row["old_test"] - row["old_short"]
+            row["new_pair"] = row["new_test"] - row["new_short"]
+            for figure in ("test", "short", "shift", "pair"):
                 row[f"{figure}_difference"] = row[f"new_{figure}"] - row[f"old_{figure}"]
             rows.append(row)
 
     # Print the differences
     missed = 0
     for row in rows:
-        line = " ".join(f"{figure} {row[f'{figure}_difference']:+.4f}" for figure in ("test", "short", "shift"))
+        line = " ".join(f"{figure} {row[f'{figure}_difference']:+.4f}" for figure in ("test", "short", "shift", "pair"))
         worst = max(abs(row[f"{figure}_difference"]) for figure in ("test", "short", "shift"))
         verdict = "agrees" if worst <= TOLERANCE_MV else "differs"
         missed += verdict == "differs"
@@ -98,6 +100,20 @@ def main(arguments):
                       f"     - {row[f'{figure}_difference']:+.4f}"]
     lines += [
         "",
+        ".. list-table:: Drift with the test short less that with the outside short (mV)",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Sample",
+        "     - Old",
+        "     - New",
+        "     - Difference",
+    ]
+    for row in rows:
+        lines += [f"   * - {row['corner']}", f"     - {row['sample']}", f"     - {row['old_pair']:.4f}",
+                  f"     - {row['new_pair']:.4f}", f"     - {row['pair_difference']:+.4f}"]
+    lines += [
+        "",
         ".. list-table:: Differential y1 at the start of each drift window (mV)",
         "   :header-rows: 1",
         "",
@@ -114,7 +130,7 @@ def main(arguments):
                   f"     - {row['old_short_y1']:.1f}", f"     - {row['new_short_y1']:.1f}"]
     lines += [
         "",
-        ".. list-table:: CPU time of each run (s)",
+        ".. list-table:: cpu_s of each run (s)",
         "   :header-rows: 1",
         "",
         "   * - Corner",

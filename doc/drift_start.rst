@@ -90,4 +90,20 @@ benches to signoff/cactra.toml, outside signoff/, so CI does not run them.
 The script prints the difference of each figure and exits 1 when any
 differs by more than 0.01 mV.
 
+The runs of the table below, at tt and ss_hot on the merged extraction of
+commit 76e4abc, miss that bound. The drift of either short differs from
+the old window by 0.011 to 0.121 mV, and the difference of the two shorts,
+which the offset-word row uses, by 0.001 to 0.022 mV. The old windows are
+the ones in error. With D alternating, y1 keeps integrating the offset,
+and the drift falls by about 0.25 uV per mV of differential y1 through the
+finite gain of OTA1. By clock 100 the old start leaves y1 at 51 to 468 mV,
+while the defined start begins each window within 12 mV of zero, and a
+defined start with y1 held at the old window's level reads within 0.002 mV
+of it (design failures, Defined start against the old windows). The
+substrate shift of the one-transient deck read 0.0997 mV at tt sample 2
+against 0.1111 mV for the old windows, while a kicked transient of its own
+from the same start read 0.1122 mV, so the kicked window of the one
+transient does not yet match. The runs at ss_cold and ff_cold were stopped
+before they ended and are not in the table.
+
 .. include:: drift_start_table.rst

@@ -388,5 +388,35 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
+Every bench prints its CPU time as cpu_s, the user and system time of its
+processes: each deck reads its own ngspice process (benches/cpu.sh), and
+the command benches count themselves and every child that they waited for.
+ngspice's own analysis time, from which the earlier CPU figures came, is
+wall-clock time and grows with the load of the machine (design failures,
+CPU time that was wall-clock time). The table below is written by
+doc/cpu_table.py from the run folders of the run it names. The testmode
+bench adds a row for each of its ngspice runs, which its own row already
+holds.
+
 <!-- cpu begin: written by doc/cpu_table.py -->
 <!-- cpu end -->
+
+The run is `.ci/run` on a clean clone of commit b7aa2e4, beside the
+project's shared folder, with an empty HOME on 8 cores, under
+`/usr/bin/time -v`. The two configurations run side by side (`make
+signoff`), and the testmode and model benches run their ngspice runs side
+by side. RUN_NOTE
+
+These changes cut the run against the CI run of commit 10f402e:
+
+| Change | Benches | What it saves |
+|---|---|---|
+| integrator1's extraction with its parallel fingers merged (62 MOSFETs against 195) | every bench that holds integrator1 | about a third of every time point (dc at tt: 652 s of analysis time against 1,004 s, run side by side) |
+| drift windows from a start that each deck sets from its own operating point, from clock 6 (doc/drift_start.rst) | offset, testmode, substrate, model | 26 clocks in place of 61 for the offset bench, 48 in place of 242 for the substrate bench and the two testmode drift runs |
+| one transient with two windows | substrate (quiet, then kicked), testmode (test short, then outside short) | half the runs |
+| the tester co-simulated only in the test run, and xtrtol = 7 there | testmode | about 42% of the time points of each run (70,349 accepted against 121,290) |
+| the model's fits without the transistor run for the planted fault | loop_model, and the fault | the +0.3 V run at every corner of the fault |
+
+The reset sources that keep the SR latch from flipping after p1 (design
+failures, SR latch flipped at trtol 7) add about 15% to the time points of
+every whole-modulator run.
