@@ -56,10 +56,18 @@ run() {
     echo "testmode: ngspice failed in the $name run, see $folder/run.log"
     exit 1
   }
-  if grep -E -q '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|Unable to open input file|Message: .*(failed to|cannot open|mismatched)|could not find a valid modelname|simulation\(s\) aborted' "$folder/run.log"; then
+  # Accept the co-simulation's own rollback report and nothing else
+  # At trtol 7 ngspice can reject a step just after the tester changed an
+  # output, and Icarus then reports a time reversal of a few tens of ps. Its
+  # word is still checked against the Python sinc2 of the same bitstream.
+  local errors
+  errors=$(grep -E '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|Unable to open input file|Message: .*(failed to|cannot open|mismatched)|could not find a valid modelname|simulation\(s\) aborted' "$folder/run.log" \
+    | grep -v -E '^Error: time reversal \([-+0-9.eE]+->[-+0-9.eE]+\) in Icarus Shim VPI!$' || true)
+  if [[ -n $errors ]]; then
     echo "testmode: the $name run reported an error, see $folder/run.log"
     exit 1
   fi
+  echo "testmode: the $name run reported $(grep -c -E '^Error: time reversal' "$folder/run.log" || true) time reversals of the co-simulation"
 }
 
 # Start a run in the background
