@@ -404,6 +404,22 @@ SR latch flipped at trtol 7
    count to 0 in both testmode runs, as dc_bit_held_in_p2 does in the dc
    run.
 
+Time reversal of the co-simulation at trtol 7
+   In the CI run of commit b7aa2e4 (26 December 2026), the four test runs
+   at ss_hot and ss_cold logged "Error: time reversal (... -> ...) in Icarus
+   Shim VPI!" two or four times each, with the note "XSPICE time is behind
+   vtime", at 0.743 us and 139.9 us, the falling clock edges at which the
+   tester asserts short and raises word_valid, so the bench stopped there
+   and the models configuration failed. At trtol 7 ngspice rejected a step
+   just after the tester had changed an output and went back about 70 ps.
+   The tt and ff_cold test runs logged none. In all four runs the tester's
+   word equalled the Python sinc2 of the run's own bitstream (12, -42, 8
+   and -44) and no clock changed D in p2. The bench now accepts that one
+   report, prints how many each run logged, and still stops on any other
+   error, and word_check_mv, which offset_word holds, still compares the
+   tester's word with the bitstream. The bench with this change has not
+   been through a whole sign-off run.
+
 Device bypass of the whole-modulator decks
    ngspice leaves device bypass off by default. A 41-clock copy of the
    outside-short deck of tt sample 2 took 338 s of analysis time with
