@@ -30,8 +30,6 @@ def run_figures(folder):
             match = FIGURE.match(line)
             if match:
                 found[match.group(1)] = float(match.group(3))
-    if "cpu_s" not in found:
-        raise ValueError(f"{folder}: the run printed no cpu_s")
     return found
 
 
@@ -55,8 +53,14 @@ def collect(run):
     spec = run / "spec"
     if not spec.is_dir():
         raise ValueError(f"{run}: no spec folder")
+    missing = {}
     for bench, _, folder in bench_runs(spec):
         figures = run_figures(folder)
+        if "cpu_s" not in figures:
+            # A run that stopped early printed no CPU time of its own
+            missing[bench] = missing.get(bench, 0) + 1
+            print(f"cpu_table: {folder} printed no cpu_s", file=sys.stderr)
+            continue
         add(bench, figures["cpu_s"])
         for name, seconds in figures.items():
             if name != "cpu_s":
@@ -66,11 +70,16 @@ def collect(run):
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if (path / "run" / "spec").is_dir()):
             for bench, _, folder in bench_runs(fault / "run" / "spec"):
-                add(f"fault {fault.name} ({bench})", run_figures(folder)["cpu_s"])
+                figures = run_figures(folder)
+                if "cpu_s" not in figures:
+                    missing[f"fault {fault.name} ({bench})"] = missing.get(f"fault {fault.name} ({bench})", 0) + 1
+                    continue
+                add(f"fault {fault.name} ({bench})", figures["cpu_s"])
 
     if not groups:
         raise ValueError(f"{run}: no bench run printed its CPU time")
-    return [(group, len(values), min(values), max(values), sum(values)) for group, values in groups.items()]
+    rows = [(group, len(values), min(values), max(values), sum(values)) for group, values in groups.items()]
+    return rows + [(f"{group}, runs that printed no cpu_s", count, None, None, None) for group, count in missing.items()]
 
 
 def whole_run(path):
@@ -92,6 +101,9 @@ def table(runs):
     grand = 0.0
     for run in runs:
         for group, count, least, greatest, total in collect(run):
+            if total is None:
+                lines.append(f"| {run.name} | {group} | {count} | | |")
+                continue
             spread = f"{least:.0f}" if round(least) == round(greatest) else f"{least:.0f} to {greatest:.0f}"
             # Sub-runs of a bench are inside its own figure, so only whole runs are added up
             if not group.endswith(" run"):

@@ -5,7 +5,7 @@ The plan of the modulator was reviewed before design work by reading and
 desk calculation, with small numeric models of the ideal loop and no circuit
 simulation. A second reading of the plan added the cases R1 to R6, and a
 reading of the first circuit, its netlists and a repeated run added CR1 to
-CR4. Each finding below gives the failing case, its severity, the fix, and
+CR4, and a reading of the additions beyond the specification added BR5. Each finding below gives the failing case, its severity, the fix, and
 the test or run that covers it. "CI" means the check runs in ``signoff run``
 on every landing, "recorded" means a run made outside CI whose result is
 kept in this repository, and "pending" means the covering test is not built
@@ -73,19 +73,18 @@ yet and stands in ``signoff/pending``.
      - The plan never counted the whole-modulator runs, and CI passed the
        120-minute limit on two cores.
      - serious
-     - Every whole-modulator run is 287 clocks and prints its CPU time, and
-       the start-up fault sits on a short bench. The fault that must move a
-       model figure reruns the model bench, which holds one +0.3 V run.
-     - ``cpu_s`` of the dc bench, ``cpu_test_s`` and ``cpu_short_s`` of the
-       testmode bench and ``transistor_cpu_s`` of the model bench (CI), and
-       the timed runs in the README (recorded). The finding is still open
-       (pending). The CI run of 26 December 2026 on commit 10f402e took
-       125 minutes on 8 cores and 704 CPU minutes, so it needs at least
-       352 minutes on 2 cores. With the forced time points of the dc and
-       testmode decks, a dc run takes 113 to 222 CPU seconds on the
-       schematic run alone and 234 to 428 s on the extracted integrator1
-       under load (design failures, Whole-modulator CPU time). The 16
-       testmode transients take more than a third of the CPU time.
+     - Every bench prints its CPU time from its own processes, the
+       integrator1 extraction is simulated with its fingers merged, the
+       drift windows start from a defined state, the tester is
+       co-simulated only in the test run, and the planted fault that must
+       move a model figure sits on the loop_model bench, which holds no
+       transistor run.
+     - ``cpu_s`` of every bench and the README's table of CPU time by bench
+       from the CI run (CI, recorded). Still open (pending rows
+       modulator_cpu_time, signoff_time_two_cores and
+       signoff_time_eight_cores): the CI run of 26 December 2026 on commit
+       b7aa2e4 took SEE_README on 8 cores, and the 24 whole-modulator runs
+       cost 617 to 1,564 CPU s each on that machine.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side
@@ -220,3 +219,17 @@ yet and stands in ``signoff/pending``.
      - Row offset_word on the extracted core (CI): 0.476 mV at ff_cold
        sample 1 in the CI run of 26 December 2026 on commit 29f5f50, against
        0.471 mV on the schematic, so 0.024 mV of margin is left.
+   * - BR5
+     - The CI budget of the additions did not close: 15,000 CPU s take 31
+       minutes on 8 cores and 125 on 2, and the plan's per-run figures
+       summed to about 20,800 CPU s before the other benches.
+     - serious
+     - A per-bench table of 12,920 CPU s, with the tester co-simulated only
+       in the test run, the drift, offset and substrate windows started
+       from a defined state, and the planted model fault on a bench
+       without the transistor run. The agreement of the model stays in the
+       model bench, because its row names the model bench's figure.
+     - The README's table of CPU time by bench from the CI run (recorded).
+       Still open (pending rows signoff_time_eight_cores and
+       signoff_time_two_cores), with the figures of the CI run of commit
+       b7aa2e4 in the README.

@@ -48,10 +48,13 @@ def test_sub_runs_are_not_added_twice(run):
     assert "| cactra | dc | 2 | 180 to 240 | 420 |" in text
 
 
-def test_a_run_without_cpu_time_fails(run):
+def test_a_run_without_cpu_time_is_listed(run):
     (run / "spec" / "dc" / "tt" / "post.log").write_text("decimated_v = 0.3\ncpu_s = fast\n")
-    with pytest.raises(ValueError, match="no cpu_s"):
-        cpu_table.collect(run)
+    rows = {group: rest for group, *rest in cpu_table.collect(run)}
+    assert rows["dc"] == [1, 240, 240, 240]
+    assert rows["dc, runs that printed no cpu_s"] == [1, None, None, None]
+    text, total = cpu_table.table([run])
+    assert "| cactra | dc, runs that printed no cpu_s | 1 | | |" in text
 
 
 def test_a_folder_without_runs_fails(tmp_path):
