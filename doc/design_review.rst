@@ -83,7 +83,7 @@ yet and stands in ``signoff/pending``.
        from the CI run (CI, recorded). Still open (pending rows
        modulator_cpu_time, signoff_time_two_cores and
        signoff_time_eight_cores): the CI run of 26 December 2026 on commit
-       b7aa2e4 took SEE_README on 8 cores, and the 24 whole-modulator runs
+       b7aa2e4 took 7,535 s and 44,256 CPU s on 8 cores, and the 24 whole-modulator runs
        cost 617 to 1,564 CPU s each on that machine.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept

@@ -31,22 +31,22 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 26 December 2026 on commit 10f402e (.ci/run on a clean clone with an empty HOME, 8 cores, both configurations), from the tables of rows that they wrote.
+Figures of the CI run of 26 December 2026 on commit b7aa2e4 (.ci/run on a clean clone with an empty HOME, 8 cores, both configurations; the models configuration failed, see Sign-off time), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.045 | mV | tt, sigma of 40 samples | 1.045 | 1.045 | met on the schematic |
-| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47588 | mV | ff_cold sample 1 | 0.4533 | 0.47588 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.024414 | % | tt | 0.024414 | 0.024414 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ff_cold | 0.024414 | 0.061035 | met on the schematic |
-| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | met on the schematic |
-| stretch goal of the substrate offset shift | at most 0.05 | 0.1662 | mV | tt sample 1 | 0.08176 | 0.1662 | missed on the schematic (stretch) |
-| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.879 | dB | ff_cold | 82.879 | 84.057 | met on the schematic |
-| stretch goal of the model SNDR | at least 86 | 82.879 | dB | ff_cold | 82.879 | 84.057 | missed on the schematic (stretch) |
-| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45417 | mW | tt | 0.45417 | 0.45417 | met on the schematic |
-| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.012207 | % of full scale | ss_hot | 0 | 0.012207 | met on the schematic |
+| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.2114 | mV | tt, sigma of 40 samples | 1.2114 | 1.2114 | met on the schematic |
+| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 |  | mV |  |  |  | not measured |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.061035 | % | tt | 0.061035 | 0.061035 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | tt | 0.048828 | 0.061035 | met on the schematic |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | met on the schematic |
+| stretch goal of the substrate offset shift | at most 0.05 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | missed on the schematic (stretch) |
+| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.636 | dB | ss_hot | 82.636 | 84.307 | met on the schematic |
+| stretch goal of the model SNDR | at least 86 | 82.636 | dB | ss_hot | 82.636 | 84.307 | missed on the schematic (stretch) |
+| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45419 | mW | tt | 0.45419 | 0.45419 | met on the schematic |
+| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.024414 | % of full scale | ss_hot | 0.012207 | 0.024414 | met on the schematic |
 | first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 69.18 | deg | ff_cold | 69.18 | 77.177 | met on the schematic |
 | second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
 | supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
@@ -61,13 +61,16 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.163 | dB | ss_hot | 69.163 | 71.942 | met on the schematic |
 | lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
 | clocks of the +0.3 V run whose D changes between the bit sample at the falling clock edge and mid-p2, so that the DAC fed back a bit that the decimator never read | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
+| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine, from the fits of the corner without the +0.3 V transistor run | at least 80 | 82.636 | dB | ss_hot | 82.636 | 84.307 | met on the schematic |
+| clocks of the test-asserted run whose D changes between the bit sample and mid-p2 | at most 0 |  | clocks |  |  |  | not measured |
+| clocks of the outside-short run whose D changes between the bit sample and mid-p2 | at most 0 |  | clocks |  |  |  | not measured |
 
 Configuration integrator1 (build/signoff/integrator1/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.16798 | mV | tt sample 1 | 0.08808 | 0.16798 | met |
-| stretch goal of the substrate offset shift of the extracted first integrator | at most 0.05 | 0.16798 | mV | tt sample 1 | 0.08808 | 0.16798 | missed (stretch) |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.17714 | mV | tt sample 1 | 0.0812 | 0.17714 | met |
+| stretch goal of the substrate offset shift of the extracted first integrator | at most 0.05 | 0.17714 | mV | tt sample 1 | 0.0812 | 0.17714 | missed (stretch) |
 <!-- results end -->
 
 Every row whose bench holds integrator1 simulates its extracted layout:
@@ -84,11 +87,12 @@ takes from its own operating point and read 20-clock windows from clock 6
 runs (pending row substrate_shift_stretch for the stretch goal). The SNDR and
 model-agreement rows come from the Python model fitted at each corner by the
 model bench, and the tester rows from Icarus and the stock OpenROAD flow.
-Both configurations ended SIGNOFF PASS in that run, and each of the four
-planted faults was caught: bias_startup_sense_on_vp and
-ota1_bias_diode_narrow (SNDR 58.1 to 76.5 dB at tt, ss_hot and ss_cold,
-and 82.5 dB at ff_cold, where it is not seen) in the circuits, tester_window_early in the logic, and integrator1_rings_shorted
-in the layout.
+In that run the drawn-core configuration ended SIGNOFF PASS and the models
+configuration SIGNOFF FAIL, because the testmode rows of ss_hot and
+ss_cold were not judged (Sign-off time). Each of the four planted faults
+was caught: bias_startup_sense_on_vp and ota1_bias_diode_narrow (on the
+loop_model bench) in the circuits, tester_window_early in the logic, and
+integrator1_rings_shorted in the layout.
 
 ## Layout
 
@@ -399,13 +403,68 @@ bench adds a row for each of its ngspice runs, which its own row already
 holds.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
+CPU time of the CI run of 26 December 2026 on commit b7aa2e4, 7,535 s wall and 44,256 CPU-s by /usr/bin/time, of which the benches printed 33,383 CPU-s.
+
+| Configuration | Bench and run | Runs | CPU-s a run | CPU-s |
+|---|---|---|---|---|
+| cactra | dc | 4 | 617 to 1113 | 3,061 |
+| cactra | flow | 1 | 379 | 379 |
+| cactra | hold_step | 1 | 6 | 6 |
+| cactra | loop_model | 4 | 304 to 474 | 1,391 |
+| cactra | model | 4 | 1150 to 1905 | 5,551 |
+| cactra | model, transistor run | 4 | 858 to 1211 | 3,988 |
+| cactra | offset | 40 | 63 to 94 | 3,235 |
+| cactra | ota1_loop | 4 | 25 to 132 | 257 |
+| cactra | ota2_loop | 4 | 18 to 85 | 198 |
+| cactra | startup | 4 | 3 | 12 |
+| cactra | substrate | 8 | 267 to 480 | 2,747 |
+| cactra | tester | 1 | 5 | 5 |
+| cactra | testmode | 4 | 2689 to 3576 | 12,232 |
+| cactra | testmode, edges run | 4 | 20 to 26 | 92 |
+| cactra | testmode, test run | 4 | 1174 to 1564 | 5,353 |
+| cactra | testmode, short run | 4 | 1138 to 1544 | 5,191 |
+| cactra | testmode, drift run | 4 | 346 to 440 | 1,577 |
+| cactra | fault bias_startup_sense_on_vp (startup) | 4 | 2 to 3 | 9 |
+| cactra | fault ota1_bias_diode_narrow (loop_model) | 4 | 116 to 351 | 786 |
+| cactra | fault tester_window_early (tester) | 1 | 3 | 3 |
+| cactra | testmode, runs that printed no cpu_s | 4 | | |
+| integrator1 | substrate | 8 | 383 to 500 | 3,512 |
+| | benches in all | | | 33,383 |
 <!-- cpu end -->
 
 The run is `.ci/run` on a clean clone of commit b7aa2e4, beside the
 project's shared folder, with an empty HOME on 8 cores, under
 `/usr/bin/time -v`. The two configurations run side by side (`make
 signoff`), and the testmode and model benches run their ngspice runs side
-by side. RUN_NOTE
+by side. It ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for
+cactra, and `.ci/run` exited 2. The testmode bench stopped in the four test
+runs at ss_hot and ss_cold on the co-simulation's time-reversal report,
+whose tester words equal the Python sinc2 of their bitstreams (design
+failures, Time reversal of the co-simulation at trtol 7), so their rows
+were not judged. The bench accepts that one report from commit 361e709,
+which has not been through a whole run. For about the first hour, record
+runs of two other session groups shared the machine, and the kernel's
+autogroup scheduling gave them about half of it, so the wall time is longer
+than a run alone would take. The run misses the 25 minutes and 10,500
+CPU-s of its target (pending rows signoff_time_eight_cores and
+signoff_time_two_cores). The figures of the table are each process's own
+time on this machine under a load of 16 to 27 processes, and the testmode
+bench at tt took 2,731 and 2,689 CPU s here against 2,240 and 2,218 s for
+the same decks run at a load of about 12.
+
+The run holds every row, corner, mismatch sample and window of the run of
+10f402e, and every mismatch sample has new draws, because the merged
+devices draw one value where their fingers drew one each. The figures that
+moved are these:
+
+| Figure | Run of 10f402e | This run | Why |
+|---|---|---|---|
+| offset sigma, 40 samples at tt | 1.045 mV | 1.211 mV | new draws of the merged devices, and the defined start |
+| substrate shift, models configuration | 0.082 to 0.166 mV | 0.080 to 0.188 mV | new draws, and the windows of the defined start |
+| substrate shift, drawn-core configuration | 0.088 to 0.168 mV | 0.081 to 0.177 mV | the same |
+| dc error at tt | 0.024% | 0.061% | the reset sources change the time points, and the decimated value moves by 2 LSB (0.11 mV), within the spread of the run against reltol 1e-4 (design failures, Whole-modulator CPU time) |
+| offset word | 0.454 to 0.476 mV | 0.469 to 0.475 mV at tt and ff_cold, and not judged at ss_hot and ss_cold | new draws, and the drift difference of the defined start (doc/drift_start.rst) |
+
 
 These changes cut the run against the CI run of commit 10f402e:
 
