@@ -71,23 +71,9 @@ tester: | build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Run the configurations side by side
-# The models configuration ends with its planted faults on few cores, so the
-# drawn-core configuration runs beside it. Each run's output is kept in
-# build/NAME.signoff.log and printed when both have ended.
+# Run the configurations one after the other, each on every core
 signoff: all
-	@pids=""; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "signoff run $$config, output in build/$$name.signoff.log"; \
-		signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	status=0; \
-	for job in $$pids; do \
-		wait $${job%%:*} || status=1; \
-		echo; echo "signoff run signoff/$${job#*:}.toml"; cat build/$${job#*:}.signoff.log; \
-	done; \
-	exit $$status
+	bash signoff/run.sh $(CONFIGS)
 
 check: all test signoff
 
@@ -120,7 +106,7 @@ model-records: $(MODEL_CORNERS:%=build/records/model/%.done)
 
 build/records/model/%.done: all
 	@mkdir -p build/records/model
-	signoff sim signoff/cactra.toml model --corner $* --out build/records/model/$*
+	signoff sim signoff/cactra.toml model dc --corner $* -j 1 --out build/records/model/$*
 	@touch $@
 
 # Compare the defined start with the old drift windows, outside CI

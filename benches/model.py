@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench."""
+"""Model and dc benches."""
 
 import math
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cactra import bitstream, decimate, fit, model  # noqa: E402
+from cactra import fit, model, post, solver  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|Unable to open input file"
@@ -44,39 +44,28 @@ def expand(path):
     return lines
 
 
-class Run:
-    """One ngspice run of a bench deck, started in a folder of its own."""
+def simulate(folder, name, deck, extra=()):
+    """Run a bench deck in a folder of its own, check its log and return the folder.
 
-    def __init__(self, folder, name, deck):
-        self.name = name
-        self.work = folder / name
-        self.work.mkdir(parents=True, exist_ok=True)
-        body = expand(ROOT / "benches" / deck)
-        text = [f"* model bench, {name} run at {os.environ['SIGNOFF_CORNER']}",
-                f".include {os.environ['SIGNOFF_HEADER']}",
-                f".include {os.environ['SIGNOFF_NETLIST']}",
-                f".include {STDCELLS}"] + body[1:]
-        (self.work / "run.sp").write_text("\n".join(text) + "\n")
-        (self.work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-        print(f"model: running {deck} in {self.work}", flush=True)
-        self.log = open(self.work / "run.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.work,
-                                        stdout=self.log, stderr=subprocess.STDOUT)
-
-    def finish(self):
-        """Wait for the run, check its log and return its folder."""
-        status = self.process.wait()
-        self.log.close()
-        log_text = (self.work / "run.log").read_text(errors="replace")
-        if status != 0 or ERRORS.search(log_text):
-            raise BenchError(f"the {self.name} run failed (status {status}), see {self.work / 'run.log'}")
-        return self.work
-
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
+    The extra lines go in after the deck's own, ahead of its control section.
+    """
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    body = expand(ROOT / "benches" / deck)
+    start = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
+    text = [f"* model bench, {name} run at {os.environ['SIGNOFF_CORNER']}",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {STDCELLS}"] + body[1:start] + list(extra) + body[start:]
+    (work / "run.sp").write_text("\n".join(text) + "\n")
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    print(f"model: running {deck} in {work}", flush=True)
+    with open(work / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+    log_text = (work / "run.log").read_text(errors="replace")
+    if status != 0 or ERRORS.search(log_text):
+        raise BenchError(f"the {name} run failed (status {status}), see {work / 'run.log'}")
+    return work
 
 
 def wire_capacitance(subcircuit, element):
@@ -93,12 +82,11 @@ def wire_capacitance(subcircuit, element):
     raise BenchError(f"spice/loads.spice has no {element} in {subcircuit}")
 
 
-def fit_parameters(folder, ota_run, integrator_run):
+def fit_parameters(folder, ota, integrator):
     corner = os.environ["SIGNOFF_CORNER"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     # Fit the OTAs: gain over the swing, unity-gain frequency and noise
-    ota = ota_run.finish()
     values = fit.assignments(ota / "run.log")
     gain1 = fit.gain_curve(ota / "gain1.txt")
     gain2 = fit.gain_curve(ota / "gain2.txt")
@@ -117,7 +105,6 @@ def fit_parameters(folder, ota_run, integrator_run):
             print(f"  {device:60s} {volts * 1e6:9.4f}")
 
     # Fit integrator1's charge step, offset and substrate coupling
-    integrator = integrator_run.finish()
     drifts = fit.assignments(integrator / "run.log")
     quiet = fit.figure(drifts, "drift_quiet_v", "int1 run")
     driven = fit.figure(drifts, "drift_input_v", "int1 run")
@@ -161,41 +148,44 @@ def fit_parameters(folder, ota_run, integrator_run):
     return parameters
 
 
+def transistor_run(folder, parameters):
+    """The whole modulator at +0.3 V on transistors, with the model's word beside it."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    choice = solver.choice(corner)
+    print(f"dc: {choice.describe()} at {corner}", flush=True)
+    transistors = simulate(folder, "dc", "dc.sp", choice.deck_lines())
+    transistor_v = post.dc(transistors)
+    values = fit.assignments(transistors / "run.log")
+    show("power_mw", fit.figure(values, "power_mw", "dc run"))
+    show("cpu_transistor_s", fit.figure(values, "cpu_s", "dc run"))
+    for name, value in solver.counts(transistors / "rusage.txt").items():
+        show(f"transistor_{name}", value)
+    model_v = model.decimated_dc(parameters, DC_INPUT_V)
+    show("transistor_dc_v", transistor_v)
+    show("model_dc_v", model_v)
+    show("agreement_pct_fs", 100 * abs(model_v - transistor_v) / model.VREF)
+
+
 def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if arguments not in ([], ["--loop"]):
-        raise BenchError(f"usage: benches/model.py [--loop], not {' '.join(arguments)}")
-    with_transistors = not arguments
+    if arguments not in ([], ["--dc"]):
+        raise BenchError(f"usage: benches/model.py [--dc], not {' '.join(arguments)}")
 
-    # Start the fits and the whole modulator at +0.3 V on transistors together
-    # The runs are independent, so the bench takes the time of the longest.
-    decks = [("ota", "model_ota.sp"), ("int1", "model_int1.sp")]
-    if with_transistors:
-        decks.append(("dc", "dc.sp"))
-    runs = []
-    try:
-        for name, deck in decks:
-            runs.append(Run(folder, name, deck))
-        parameters = fit_parameters(folder, runs[0], runs[1])
-        transistors = runs[2].finish() if with_transistors else None
-    finally:
-        for run in runs:
-            run.stop()
+    # Fit the model at this corner
+    # signoff counts one core for each bench run, so the runs go one at a time.
+    ota = simulate(folder, "ota", "model_ota.sp")
+    integrator = simulate(folder, "int1", "model_int1.sp")
+    parameters = fit_parameters(folder, ota, integrator)
 
-    # Run the model
-    print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
-          "kT/C of both phases and the closed-loop noise bandwidth", flush=True)
-    if with_transistors:
-        bits = bitstream.clocked_bits(transistors / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
-        transistor_v = decimate.decimated_volts(bits)
-        show("cpu_transistor_s", fit.figure(fit.assignments(transistors / "run.log"), "cpu_s", "dc run"))
-        model_v = model.decimated_dc(parameters, DC_INPUT_V)
-        show("transistor_dc_v", transistor_v)
-        show("model_dc_v", model_v)
-        show("agreement_pct_fs", 100 * abs(model_v - transistor_v) / model.VREF)
-    show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
-    show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
-    show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
+    # Run the modulator on transistors, or the model's spectrum
+    if arguments == ["--dc"]:
+        transistor_run(folder, parameters)
+    else:
+        print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
+              "kT/C of both phases and the closed-loop noise bandwidth", flush=True)
+        show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
+        show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
+        show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
 
     # Count the bench's own CPU time and that of its ngspice runs
     used = os.times()

@@ -21,13 +21,15 @@ expand() {
 
 # Write one deck from a bench body, with its parameters and any options
 # Decks of one body differ only in their parameter and option lines, so the
-# sample's mismatch draws are the same in each. Parameters given here replace
-# the body's own lines for them, because a later .param wins in ngspice.
+# sample's mismatch draws are the same in each. The body's own lines for the
+# parameters given here are dropped, because a later .param wins in ngspice.
+# The solver lines choose the forced time points and device bypass.
 compose() {
-  local name=$1 body=$2 parameters=$3 options=${4:-} tester=${5:-tester_cosim}
+  local name=$1 body=$2 parameters=$3 options=${4:-} tester=${5:-tester_cosim} solver=${6:-}
   local folder=$SIGNOFF_DIR/$name
   local drop='^\.param vlive='
   [[ $parameters != *decide_from* ]] || drop+='|^\.param decide_from='
+  [[ -z $solver ]] || drop+='|^\.param edge_points='
   mkdir -p "$folder"
   {
     echo "* testmode $name run, $SIGNOFF_CORNER sample seed ${SIGNOFF_SEED:-none}"
@@ -36,6 +38,7 @@ compose() {
     echo ".include $stdcells"
     [[ -z $parameters ]] || echo ".param $parameters"
     [[ -z $options ]] || echo ".option $options"
+    [[ -z $solver ]] || echo "$solver"
     expand "$root/benches/$body" | sed -E -e "/$drop/d" -e "s/ tester_cosim\$/ $tester/"
   } > "$folder/run.sp"
 
@@ -70,25 +73,6 @@ run() {
   echo "testmode: the $name run reported $(grep -c -E '^Error: time reversal' "$folder/run.log" || true) time reversals of the co-simulation"
 }
 
-# Start a run in the background
-# The runs of a sample are independent but for the forced time points, so
-# they run side by side and the bench's wall time is that of its longest run.
-jobs_started=()
-start() {
-  run "$1" &
-  jobs_started+=("$!:$1")
-}
-
-# Wait for every background run
-finish() {
-  local job failed=0
-  for job in "${jobs_started[@]}"; do
-    wait "${job%%:*}" || { echo "testmode: the ${job#*:} run failed"; failed=1; }
-  done
-  jobs_started=()
-  [[ $failed -eq 0 ]] || exit 1
-}
-
 # Take the known-answer input of the outside-short runs
 # SIGNOFF_SHORT_INPUT_MV (set by signoff sim --at short_input_mv=...) puts a
 # small differential input on the pins in the short and drift_short runs, so
@@ -102,34 +86,37 @@ fi
 short_input=$(awk -v mv="$short_input_mv" 'BEGIN { printf "%.9g", mv / 1000 }')
 [[ $short_input == 0 ]] || echo "testmode: known-answer input of $short_input_mv mV on the outside-short runs"
 
-# Measure integrator1's drift with the test short and with the outside short
-# One transient from the defined start takes both windows, the test short
-# first and then the outside short, at reltol 1e-4 (benches/drift.sp).
-compose drift drift.sp "vlive=0.7 tst=1 asub=0 tsub=0 vshort=$short_input" "reltol=1e-4"
-start drift
-
 # Place the forced time points at this corner's clock edges
 compose edges edges.sp ""
 run edges
 windows=$(awk '/^(decide_from|rise_step|settle_from|settle_step) = / { printf "%s=%s ", $1, $3 }' "$SIGNOFF_DIR/edges/run.log")
 if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
   echo "testmode: the edges run did not print its four window parameters, see $SIGNOFF_DIR/edges/run.log"
-  finish
   exit 1
 fi
 echo "testmode: forced time points at $windows"
+
+# Choose the forced time points and bypass of this corner
+solver=$(python3 -m cactra.solver options "$SIGNOFF_CORNER")
+echo "testmode: solver lines at $SIGNOFF_CORNER:" $solver
 
 # Run the modulator with the tester, and with the outside short
 # In the outside-short run test stays low, so the tester would only hold
 # short low. tester_idle stands in for it there, with short driven low
 # through the same two kit buffers, so that run holds no XSPICE device.
-compose test testmode.sp "tmode=1 vlive=0.7 $windows"
-compose short testmode.sp "tmode=0 vlive=$short_input $windows" "" tester_idle
-start test
-start short
-finish
+# signoff counts one core for this bench, so the runs go one at a time.
+compose test testmode.sp "tmode=1 vlive=0.7 $windows" "" tester_cosim "$solver"
+compose short testmode.sp "tmode=0 vlive=$short_input $windows" "" tester_idle "$solver"
+run test
+run short
 
-# Print the CPU time of every run
+# Measure integrator1's drift with the test short and with the outside short
+# One transient from the defined start takes both windows, the test short
+# first and then the outside short, at reltol 1e-4 (benches/drift.sp).
+compose drift drift.sp "vlive=0.7 tst=1 asub=0 tsub=0 vshort=$short_input" "reltol=1e-4"
+run drift
+
+# Print the CPU time of every run, and the solver's counts of the long ones
 for name in edges test short drift; do
   seconds=$(awk '$1 == "cpu_s" && $2 == "=" { print $3 }' "$SIGNOFF_DIR/$name/run.log")
   if [[ -z $seconds ]]; then
@@ -137,6 +124,10 @@ for name in edges test short drift; do
     exit 1
   fi
   echo "cpu_${name}_s = $seconds"
+done
+for name in test short; do
+  counts=$(python3 -m cactra.solver counts "$SIGNOFF_DIR/$name/rusage.txt") || exit 1
+  sed "s/^/${name}_/" <<< "$counts"
 done
 
 # Collect the files and decimate

@@ -31,7 +31,7 @@ def show(name, value):
 def read_bits(name):
     path = run_folder() / name
     bits = bitstream.clocked_bits(path, supply())
-    print(f"{name}: {bits.size} clocks read")
+    print(f"{Path(name).name}: {bits.size} clocks read")
     return bits
 
 
@@ -55,19 +55,22 @@ def changes_in_p2(name):
     path = run_folder() / name
     clocks = bitstream.changes_before_mid_p2(path, supply())
     if clocks.size:
-        print(f"{name}: D changes before mid-p2 in clocks {', '.join(str(clock) for clock in clocks)}")
+        print(f"{Path(name).name}: D changes before mid-p2 in clocks {', '.join(str(clock) for clock in clocks)}")
     return clocks.size
 
 
-def dc():
-    bits = read_bits("bits.txt")
-    show("d_changes_p2", changes_in_p2("bits.txt"))
+def dc(folder=None):
+    """Print the figures of a +0.3 V run in folder (default the run's own) and return its decimated value."""
+    path = Path(folder or run_folder()) / "bits.txt"
+    bits = read_bits(path)
+    show("d_changes_p2", changes_in_p2(path))
     first, last = decimate.window()
     volts = decimate.decimated_volts(bits)
     show("decimated_v", volts)
     show("error_pct", 100 * abs(volts - DC_INPUT_V) / DC_INPUT_V)
     show("first_clock", first)
     show("last_clock", last)
+    return volts
 
 
 def drift_millivolts(name):

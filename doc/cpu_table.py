@@ -2,8 +2,9 @@
 
 The text between the CPU markers of README.md is generated from the run
 folders that `signoff run` left for each configuration, where every bench
-run printed its CPU time as cpu_s (and the testmode bench each of its
-ngspice runs as cpu_NAME_s), and from the output of `/usr/bin/time -v` around
+run printed its CPU time as cpu_s (and the dc and testmode benches each of
+their ngspice runs as cpu_NAME_s, with the Newton iterations of the
+whole-modulator runs as NAME_iterations), and from the output of `/usr/bin/time -v` around
 the whole run.
 
     python3 doc/cpu_table.py "the CI run of <date> on <commit>" TIME_LOG build/signoff/cactra build/signoff/integrator1
@@ -15,7 +16,7 @@ from pathlib import Path
 
 BEGIN = "<!-- cpu begin: written by doc/cpu_table.py -->"
 END = "<!-- cpu end -->"
-FIGURE = re.compile(r"^(cpu(?:_(\w+))?_s) = ([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^(cpu(?:_(\w+))?_s|\w+_iterations) = ([-+0-9.eE]+)\s*$")
 LOGS = ("command.log", "post.log", "run.log")
 
 
@@ -45,10 +46,12 @@ def bench_runs(spec):
 
 def collect(run):
     """Rows of (group, runs, least, greatest, total) for one configuration's run folder."""
-    groups = {}
+    groups, iterations = {}, {}
 
-    def add(group, seconds):
+    def add(group, seconds, count=None):
         groups.setdefault(group, []).append(seconds)
+        if count is not None:
+            iterations.setdefault(group, []).append(count)
 
     spec = run / "spec"
     if not spec.is_dir():
@@ -63,8 +66,9 @@ def collect(run):
             continue
         add(bench, figures["cpu_s"])
         for name, seconds in figures.items():
-            if name != "cpu_s":
-                add(f"{bench}, {name[4:-2].replace('_', ' ')} run", seconds)
+            if name.startswith("cpu_") and name != "cpu_s":
+                run_name = name[4:-2]
+                add(f"{bench}, {run_name.replace('_', ' ')} run", seconds, figures.get(f"{run_name}_iterations"))
 
     faults = run / "faults"
     if faults.is_dir():
@@ -78,8 +82,10 @@ def collect(run):
 
     if not groups:
         raise ValueError(f"{run}: no bench run printed its CPU time")
-    rows = [(group, len(values), min(values), max(values), sum(values)) for group, values in groups.items()]
-    return rows + [(f"{group}, runs that printed no cpu_s", count, None, None, None) for group, count in missing.items()]
+    rows = [(group, len(values), min(values), max(values), sum(values), iterations.get(group))
+            for group, values in groups.items()]
+    return rows + [(f"{group}, runs that printed no cpu_s", count, None, None, None, None)
+                   for group, count in missing.items()]
 
 
 def whole_run(path):
@@ -96,20 +102,25 @@ def whole_run(path):
     return seconds, float(user.group(1)) + float(system.group(1))
 
 
+def spread(least, greatest, form):
+    return form.format(least) if form.format(least) == form.format(greatest) else f"{form.format(least)} to {form.format(greatest)}"
+
+
 def table(runs):
-    lines = ["| Configuration | Bench and run | Runs | CPU-s a run | CPU-s |", "|---|---|---|---|---|"]
+    lines = ["| Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |",
+             "|---|---|---|---|---|---|"]
     grand = 0.0
     for run in runs:
-        for group, count, least, greatest, total in collect(run):
+        for group, count, least, greatest, total, counts in collect(run):
             if total is None:
-                lines.append(f"| {run.name} | {group} | {count} | | |")
+                lines.append(f"| {run.name} | {group} | {count} | | | |")
                 continue
-            spread = f"{least:.0f}" if round(least) == round(greatest) else f"{least:.0f} to {greatest:.0f}"
             # Sub-runs of a bench are inside its own figure, so only whole runs are added up
             if not group.endswith(" run"):
                 grand += total
-            lines.append(f"| {run.name} | {group} | {count} | {spread} | {total:,.0f} |")
-    lines.append(f"| | benches in all | | | {grand:,.0f} |")
+            iterations = f" {spread(min(counts), max(counts), '{:,.0f}')} " if counts else " "
+            lines.append(f"| {run.name} | {group} | {count} | {spread(least, greatest, '{:.0f}')} | {total:,.0f} |{iterations}|")
+    lines.append(f"| | benches in all | | | {grand:,.0f} | |")
     return "\n".join(lines), grand
 
 

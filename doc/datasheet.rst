@@ -348,9 +348,9 @@ Figures of the CI run of 26 December 2026 on 10f402e (configuration cactra), wri
 
 .. characteristics end
 
-The SNDR and the model agreement come from the model bench of the same CI
-run, which fits the model at each corner and runs the whole modulator at
-+0.3 V beside it. The SNDR stays below the 86 dB stretch goal at every
+The SNDR comes from the model bench of the same CI run, which fits the
+model at each corner, and the model agreement from the dc bench, which makes
+the same fits and runs the whole modulator at +0.3 V on transistors. The SNDR stays below the 86 dB stretch goal at every
 corner, because that goal lies above the 84.9 dB of the ideal loop. The SNDR
 of each corner without flicker and the SNDR against input level are
 recorded in doc/model_records.rst.

@@ -1,7 +1,8 @@
 """Write doc/model_records.rst from model bench runs at each corner.
 
 The tables are generated: SNDR of the fitted model at each corner with and
-without flicker, and SNDR against input level at tt and ss_hot, each from the
+without flicker, the dc bench's +0.3 V reading of the transistors and of the
+model, and SNDR against input level at tt and ss_hot, each from the
 parameters.json that the model bench wrote in its run folder.
 
     python3 doc/model_records.py "the model runs of <date> on <commit>" build/records/model
@@ -24,11 +25,11 @@ SUBSTRATE_VPP = 0.1
 TARGET = Path("doc/model_records.rst")
 
 
-def bench_figures(folder):
-    """The figures that the model bench printed in its command log."""
-    logs = list(folder.glob("spec/model/*/command.log"))
+def bench_figures(folder, bench):
+    """The figures that a bench printed in its command log, and its run folder."""
+    logs = list(folder.glob(f"spec/{bench}/*/command.log"))
     if len(logs) != 1:
-        raise ValueError(f"{folder}: one model bench log is expected, {len(logs)} found")
+        raise ValueError(f"{folder}: one {bench} bench log is expected, {len(logs)} found")
     return fit.assignments(logs[0]), logs[0].parent
 
 
@@ -41,10 +42,11 @@ def main(arguments):
     # Read every corner first, so that a missing one writes nothing
     rows, parameters = [], {}
     for corner in CORNERS:
-        figures, folder = bench_figures(runs / corner)
+        figures, folder = bench_figures(runs / corner, "model")
+        dc, _ = bench_figures(runs / corner, "dc")
         parameters[corner] = model.Parameters.load(folder / "parameters.json")
         rows.append((corner, figures["sndr_db"], figures["sndr_no_flicker_db"],
-                     figures["transistor_dc_v"], figures["model_dc_v"], figures["agreement_pct_fs"]))
+                     dc["transistor_dc_v"], dc["model_dc_v"], dc["agreement_pct_fs"]))
         print(f"model_records: read {corner}")
 
     # Sweep the input level
@@ -60,7 +62,8 @@ def main(arguments):
         "=============",
         "",
         f"The tables below are written by doc/model_records.py from {name}. Each",
-        "corner's parameters were fitted by the model bench at that corner, and",
+        "corner's parameters were fitted by the model bench at that corner, the",
+        "+0.3 V columns come from the dc bench, which fits its own at that corner, and",
         "every SNDR is taken with a -6 dBFS 1 kHz sine unless a level is given,",
         f"with noise seed {SEED} and the {SUBSTRATE_VPP * 1000:.0f} mV substrate square wave on, as",
         "the model bench takes it. The noise is an estimate from .noise of each OTA",

@@ -26,12 +26,15 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # Benches whose decks hold the extracted integrator1 beside schematic blocks
 EXTRACTED_BENCHES = {"offset", "testmode", "dc", "substrate"}
 
+# Figures that set the model against a transistor run
+COMPARED_FIGURES = {"dc.agreement_pct_fs"}
+
 # Datasheet lines, in order: figure, parameter
 CHARACTERISTICS = [
     ("offset.offset_mv", "Input-referred offset before correction, sigma"),
     ("testmode.word_error_mv", "Offset word against the offset with the inputs shorted outside"),
     ("dc.error_pct", "Error of a +0.3 V DC input, sinc2 decimated"),
-    ("model.agreement_pct_fs", "Model against transistors at +0.3 V"),
+    ("dc.agreement_pct_fs", "Model against transistors at +0.3 V"),
     ("model.sndr_db", "SNDR at -6 dBFS, 1 kHz, 94 Hz to 8 kHz"),
     ("substrate.shift_mv", "Offset shift under a 100 mV pp substrate square wave"),
     ("dc.power_mw", "Supply power"),
@@ -136,6 +139,8 @@ def characteristics(values, limits, figures=CHARACTERISTICS):
         # Mark where the figure comes from
         if bench == "model":
             source = "model"
+        elif figure in COMPARED_FIGURES:
+            source = "model against extracted integrator1"
         elif bench in EXTRACTED_BENCHES:
             source = "extracted integrator1"
         else:

@@ -27,7 +27,9 @@ def run(tmp_path):
     write_run(spec / "dc" / "tt", "post.log", ["decimated_v = 0.3", "cpu_s = 180.5"])
     write_run(spec / "dc" / "ff_cold", "post.log", ["cpu_s = 240"])
     write_run(spec / "testmode" / "tt_sample_1", "command.log",
-              ["cpu_test_s = 190", "cpu_short_s = 170", "cpu_s = 400"])
+              ["cpu_test_s = 190", "test_iterations = 300000", "cpu_short_s = 170", "cpu_s = 400"])
+    write_run(spec / "testmode" / "ff_cold_sample_2", "command.log",
+              ["cpu_test_s = 250", "test_iterations = 450000", "cpu_short_s = 230", "cpu_s = 520"])
     write_run(tmp_path / "cactra" / "faults" / "slip" / "run" / "spec" / "startup" / "tt", "post.log", ["cpu_s = 3"])
     return tmp_path / "cactra"
 
@@ -35,26 +37,29 @@ def run(tmp_path):
 # Reading the runs
 def test_groups_and_totals(run):
     rows = {group: rest for group, *rest in cpu_table.collect(run)}
-    assert rows["dc"] == [2, 180.5, 240, 420.5]
-    assert rows["testmode"] == [1, 400, 400, 400]
-    assert rows["testmode, test run"] == [1, 190, 190, 190]
-    assert rows["fault slip (startup)"] == [1, 3, 3, 3]
+    assert rows["dc"] == [2, 180.5, 240, 420.5, None]
+    assert rows["testmode"] == [2, 400, 520, 920, None]
+    assert rows["testmode, test run"][:4] == [2, 190, 250, 440]
+    assert sorted(rows["testmode, test run"][4]) == [300000, 450000]
+    assert rows["testmode, short run"] == [2, 170, 230, 400, None]
+    assert rows["fault slip (startup)"] == [1, 3, 3, 3, None]
 
 
 def test_sub_runs_are_not_added_twice(run):
     text, total = cpu_table.table([run])
-    assert total == pytest.approx(420.5 + 400 + 3)
-    assert "| cactra | testmode, short run | 1 | 170 | 170 |" in text
-    assert "| cactra | dc | 2 | 180 to 240 | 420 |" in text
+    assert total == pytest.approx(420.5 + 920 + 3)
+    assert "| cactra | testmode, short run | 2 | 170 to 230 | 400 | |" in text
+    assert "| cactra | testmode, test run | 2 | 190 to 250 | 440 | 300,000 to 450,000 |" in text
+    assert "| cactra | dc | 2 | 180 to 240 | 420 | |" in text
 
 
 def test_a_run_without_cpu_time_is_listed(run):
     (run / "spec" / "dc" / "tt" / "post.log").write_text("decimated_v = 0.3\ncpu_s = fast\n")
     rows = {group: rest for group, *rest in cpu_table.collect(run)}
-    assert rows["dc"] == [1, 240, 240, 240]
-    assert rows["dc, runs that printed no cpu_s"] == [1, None, None, None]
+    assert rows["dc"] == [1, 240, 240, 240, None]
+    assert rows["dc, runs that printed no cpu_s"] == [1, None, None, None, None]
     text, total = cpu_table.table([run])
-    assert "| cactra | dc, runs that printed no cpu_s | 1 | | |" in text
+    assert "| cactra | dc, runs that printed no cpu_s | 1 | | | |" in text
 
 
 def test_a_folder_without_runs_fails(tmp_path):

@@ -125,3 +125,19 @@ def test_datasheet_without_markers_fails(tmp_path):
     datasheet.write_text("no markers\n")
     with pytest.raises(ValueError):
         results.replace_region(datasheet, results.DATASHEET_BEGIN, results.DATASHEET_END, "body")
+
+
+# Where a figure comes from
+def test_sources_of_model_and_transistor_figures(tmp_path):
+    limits = [
+        {"name": "sndr", "figure": "model.sndr_db", "min": 80, "unit": "dB"},
+        {"name": "model_agreement", "figure": "dc.agreement_pct_fs", "max": 0.2, "unit": "% of full scale"},
+        {"name": "dc_accuracy", "figure": "dc.error_pct", "max": 2, "unit": "%"},
+    ]
+    figures = [("model.sndr_db", "SNDR"), ("dc.agreement_pct_fs", "Agreement"), ("dc.error_pct", "Error")]
+    path = write_csv(tmp_path, ["sndr,tt,84.2,dB,schematic", "model_agreement,tt,0.012,% of full scale,schematic",
+                                "dc_accuracy,tt,0.061,%,schematic"])
+    lines = results.characteristics(results.read_values(path), limits, figures)
+    assert line_of(lines, "SNDR")[-1] == "model"
+    assert line_of(lines, "Agreement")[-1] == "model against extracted integrator1"
+    assert line_of(lines, "Error")[-1] == "extracted integrator1"

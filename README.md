@@ -200,13 +200,13 @@ make check
 |---|---|
 | `make` | netlists every leaf schematic into build/, draws integrator1 into build/integrator1.gds with its LVS netlist, and compiles the tester for ngspice's d_cosim |
 | `make sim` | runs the whole modulator at +0.3 V at tt and prints the decimated value, the supply power and the CPU time |
-| `make check` | runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make check` | runs the unit tests and `signoff run` on every configuration in signoff/, one after the other on every core (signoff/run.sh) |
 | `make tester` | runs the tester's self-checking bench and reset test in Icarus into build/tester/ |
 | `make flow` | takes the tester through the stock OpenROAD flow into build/flow, outside CI, and prints its slack and routing violations |
 | `make -j3 crossings` | runs each block's shortest bench once at each crossing of doc/crossings.rst, outside CI, into build/crossings/ |
 | `make plots` | writes the plots of doc/datasheet.rst from a sign-off run (RUN, RUN_NAME) and the model parameters of tt and ss_hot, outside CI |
 | `make datasheet` | writes the characteristics table of doc/datasheet.rst from the same run |
-| `make -j2 model-records` | runs the model bench at every corner into build/records/model/ and writes doc/model_records.rst, outside CI |
+| `make -j4 model-records` | runs the model and dc benches at every corner into build/records/model/ and writes doc/model_records.rst, outside CI |
 | `make -j3 start-records` | runs the old drift windows against those of the defined start at every corner on samples 1 and 2, outside CI, into build/records/start/, and writes doc/drift_start_table.rst |
 | `make -j3 records` | runs the two recorded runs of the testmode bench of doc/records.rst (`negated_word_run` and `known_answer_run`) at tt, outside CI, into build/records/ |
 
@@ -247,30 +247,34 @@ parameter at its corner and then runs the model:
 | a2 and a2b | unit capacitors of caps2 in the simulated netlist |
 | p1 and p2 | summing-node wiring of spice/loads.spice over the planned Ci |
 
-The bench runs the whole modulator at +0.3 V on transistors (the deck
-of the dc bench, with the extracted integrator1) beside the fits, and prints the model's
-decimated value against it as agreement_pct_fs, the ideal loop's SQNR,
-sndr_db and sndr_no_flicker_db at -6 dBFS with the substrate square wave on,
-and the noise of each OTA listed by device. The OTA benches simulate the OTA
-schematics, because the drawn core holds OTA1 inside integrator1 with no
-terminals of its own.
+The bench prints the ideal loop's SQNR, sndr_db and sndr_no_flicker_db at
+-6 dBFS with the substrate square wave on, and the noise of each OTA listed
+by device. The OTA benches simulate the OTA schematics, because the drawn
+core holds OTA1 inside integrator1 with no terminals of its own.
 
-`make model-records` runs the bench at every corner and writes
-doc/model_records.rst with the SNDR at each corner, with and without flicker,
-and the SNDR against input level from -90 to 0 dBFS at tt and ss_hot.
+The dc bench (`python3 benches/model.py --dc`) makes the same fits at its
+corner and then runs the whole modulator at +0.3 V on transistors (the deck
+benches/dc.sp, with the extracted integrator1). It prints the decimated
+value and error_pct, power_mw, d_changes_p2, the model's decimated value
+against the transistors' as agreement_pct_fs, and the CPU time, accepted
+time points and Newton iterations of the transistor run. The runs of each
+bench go one at a time, because signoff counts one core for a bench run.
+The +0.3 V transistor run is made once a corner, in the dc bench, and the
+model bench holds no transistor run.
 
-The bench loop_model (`python3 benches/model.py --loop`) makes the same
-fits and runs the same model without the +0.3 V transistor run, and its
-project row loop_model_sndr holds its SNDR to the same 80 dB at every
-corner. It carries the planted fault tests/faults/ota1_bias_diode_narrow.patch,
-which draws OTA1's bias diode MB0 1 um wide in place of 10 um, so that every
-mirror of the OTA runs at ten times its current and the gain falls as the
-output swings. A fault reruns its row at every corner, and the transistor
-run is the longest part of the model bench, which must hold it for the
-agreement row. `signoff sim signoff/cactra.toml loop_model --corner tt` on a
-patched copy of commit ef19804 (26 December 2026) printed an SNDR of
-68.82 dB and an OTA1 gain of 28.1 dB, against 84.17 dB and 72.0 dB on the
-product.
+`make model-records` runs the model and dc benches at every corner and
+writes doc/model_records.rst with the SNDR at each corner, with and without
+flicker, the +0.3 V readings and their agreement, and the SNDR against
+input level from -90 to 0 dBFS at tt and ss_hot.
+
+The model bench carries the planted fault
+tests/faults/ota1_bias_diode_narrow.patch, which draws OTA1's bias diode MB0
+1 um wide in place of 10 um, so that every mirror of the OTA runs at ten
+times its current and the gain falls as the output swings. The fault reruns
+the row sndr at every corner. `signoff sim signoff/cactra.toml loop_model
+--corner tt` on a patched copy of commit ef19804 (26 December 2026), whose
+bench made the same fits, printed an SNDR of 68.82 dB and an OTA1 gain of
+28.1 dB, against 84.17 dB and 72.0 dB on the product.
 
 ## Tester bench
 
@@ -386,7 +390,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | benches/ | ngspice decks, the testmode script, and the tester's SystemVerilog bench, reset test and script |
 | cactra/ | the loop model, its parameter fits, decimation and measurement code in Python |
 | tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, planted faults under tests/faults/, and the patch and scripts of the recorded runs under tests/records/ |
-| signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits, the pending list and the script that runs the configurations in turn |
 | crossings/ | the crossing corners, run by `make crossings` outside CI, and the trial benches of the bias current range (crossings/bias_range.toml) |
 | doc/ | the datasheet with its plots and the scripts that write them, the model records, the recorded runs of the testmode bench, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
