@@ -5,8 +5,10 @@ The plan of the modulator was reviewed before design work by reading and
 desk calculation, with small numeric models of the ideal loop and no circuit
 simulation. A second reading of the plan added the cases R1 to R6, and a
 reading of the first circuit, its netlists and a repeated run added CR1 to
-CR4, and a reading of the additions beyond the specification added BR5. Each finding below gives the failing case, its severity, the fix, and
-the test or run that covers it. "CI" means the check runs in ``signoff run``
+CR4, a reading of the additions beyond the specification added BR5, and
+measurements on the run of commit d53c703 added RR1 to RR7. Each finding
+below gives the failing case, its severity, the fix, and the test or run
+that covers it. "CI" means the check runs in ``signoff run``
 on every landing, "recorded" means a run made outside CI whose result is
 kept in this repository, and "pending" means the covering test is not built
 yet and stands in ``signoff/pending``.
@@ -76,15 +78,13 @@ yet and stands in ``signoff/pending``.
      - Every bench prints its CPU time from its own processes, the
        integrator1 extraction is simulated with its fingers merged, the
        drift windows start from a defined state, the tester is
-       co-simulated only in the test run, and the planted fault that must
-       move a model figure sits on the loop_model bench, which holds no
-       transistor run.
+       co-simulated only in the test run, the +0.3 V transistor run is made
+       once a corner, in the dc bench, and no more ngspice processes run at
+       once than there are cores (RR1 to RR7).
      - ``cpu_s`` of every bench and the README's table of CPU time by bench
-       from the CI run (CI, recorded). Still open (pending rows
-       modulator_cpu_time, signoff_time_two_cores and
-       signoff_time_eight_cores): the CI run of 26 December 2026 on commit
-       b7aa2e4 took 7,535 s and 44,256 CPU s on 8 cores, and the 24 whole-modulator runs
-       cost 617 to 1,564 CPU s each on that machine.
+       from the CI run (CI, recorded): @CIRUN@ took @WALL@ s and @CPU@ CPU-s
+       on 8 cores, and its 24 whole-modulator runs took @MODMIN@ to @MODMAX@
+       CPU-s each. @TWOCORES@
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side
@@ -187,9 +187,9 @@ yet and stands in ``signoff/pending``.
        generator's delay, the decision and the end of p1, placed from each
        corner's own clock edges, and start the SR latch in a defined state.
      - Row dc_bit_held_in_p2 at every corner, and ``cpu_s`` and
-       ``d_changes_p2`` of the dc and testmode benches (CI). The dc run
-       meets its CPU target on the schematic, and the testmode transients do
-       not (pending row modulator_cpu_time).
+       ``d_changes_p2`` of the dc and testmode benches (CI). Every
+       whole-modulator run now meets its CPU target on the extracted core
+       (RR6).
    * - CR2
      - Every leaf schematic was a grid of devices joined by net labels, and
        five were typed out by scripts although they are not regular.
@@ -226,10 +226,89 @@ yet and stands in ``signoff/pending``.
      - serious
      - A per-bench table of 12,920 CPU s, with the tester co-simulated only
        in the test run, the drift, offset and substrate windows started
-       from a defined state, and the planted model fault on a bench
-       without the transistor run. The agreement of the model stays in the
-       model bench, because its row names the model bench's figure.
-     - The README's table of CPU time by bench from the CI run (recorded).
-       Still open (pending rows signoff_time_eight_cores and
-       signoff_time_two_cores), with the figures of the CI run of commit
-       b7aa2e4 in the README.
+       from a defined state, and the model's agreement taken in the dc
+       bench, whose transistor run the model bench no longer repeats.
+     - The README's table of CPU time by bench from the CI run (recorded):
+       @CIRUN@ took @WALL@ s and @CPU@ CPU-s on 8 cores, against the 25
+       minutes and 10,500 CPU-s that leave room for the next additions.
+   * - RR1
+     - Both configurations started at once with one run a core each, and
+       the testmode bench started three ngspice runs under one core, so 16
+       to 24 ngspice processes shared 8 cores and the test and
+       outside-short runs took twice the CPU time of the dc runs.
+     - serious
+     - The configurations run one after the other on every core
+       (signoff/run.sh), and every bench starts one ngspice at a time.
+       The script counts the ngspice processes once a second and prints the
+       most it saw.
+     - @CIRUN@: at most @MOST@ ngspice processes at once on 8 cores, and
+       test and outside-short runs of @TESTMIN@ to @TESTMAX@ CPU-s against
+       @DCMIN@ to @DCMAX@ for the dc runs of the same length (recorded).
+   * - RR2
+     - The dc bench and the model bench each ran the same 287-clock deck at
+       every corner.
+     - minor
+     - The dc bench fits the model at its corner, runs the deck once and
+       prints agreement_pct_fs beside error_pct, power_mw and
+       d_changes_p2. The model bench keeps the fits and the SNDR. The
+       project row loop_model_sndr and its bench are retired, because the
+       row sndr judges the same figure from the same fits, and the planted
+       OTA1 bias fault now fails sndr.
+     - Rows model_agreement and sndr at every corner, and the planted fault
+       ota1_bias_diode_narrow (CI).
+   * - RR3
+     - The forced time points and the solver options were never chosen
+       corner by corner, and without some of the points the solver lands on
+       the regenerated latch's other state across a long step.
+     - minor
+     - The settle and reset points alone, with and without device bypass,
+       were run against the whole set at every corner (doc/failures.rst,
+       Forced time points by corner). They changed D in p2 at ss_hot and
+       added 29% of the Newton iterations at ff_cold, so every corner keeps
+       every point, and device bypass, which kept the iterations and changed
+       no D, is taken at every corner (cactra/solver.py).
+     - Rows dc_bit_held_in_p2, testmode_test_bit_held_in_p2 and
+       testmode_short_bit_held_in_p2 at every corner and sample (CI): no
+       clock changed D in p2 in any run of @CIRUN@.
+   * - RR4
+     - The planted faults run after everything else on two cores each, and
+       the OTA1 bias fault reran a bench with a transistor run in a tail
+       of 387 s.
+     - serious
+     - The fault reruns the model bench, which holds only the fits.
+     - The fault phase of the models configuration, from the end of its
+       spec part to its verdict: @TAIL@ s in @CIRUN@, with the model bench
+       at @FAULTMIN@ to @FAULTMAX@ CPU-s a corner (recorded).
+   * - RR5
+     - signoff counts one core for every bench run, and a fixed split of
+       the cores between the configurations leaves the drawn-core
+       configuration's cores idle once its substrate runs end.
+     - serious
+     - Measured on the spec part and fault phase of the run, the
+       configurations in turn on every core take less wall time than a
+       6 and 2 split, and integrator1 in the models configuration's fault
+       phase would need the cores that the three faults hold as they start
+       (README, Sign-off time).
+     - The README's sign-off time, with the wall time of each configuration
+       and the most simulator processes at once (recorded).
+   * - RR6
+     - No option tried at ff_cold brought a 287-clock run under 439 CPU-s,
+       and ff_cold's whole-modulator runs would have taken twice their
+       share of the CPU table.
+     - serious
+     - The settle and reset points alone needed 8.9 Newton iterations a
+       point at ff_cold against 5.9 with every point, so the forced points
+       across the clock generator's delay and the comparator's decision
+       save iterations there. Bypass cut the run to about 200 CPU-s.
+     - Pending row modulator_cpu_time closed: the dc run took @DCTT@ CPU-s
+       at tt and @DCFF@ at ff_cold in @CIRUN@, and @QUIETTT@ and @QUIETFF@
+       with one other run on the machine, and the test and outside-short
+       runs at most @TESTTTMAX@ at tt and @TESTMAX@ at ff_cold (recorded).
+   * - RR7
+     - CPU seconds of one deck moved by up to 24% from one batch to
+       another, more than most of the savings being compared.
+     - minor
+     - Every whole-modulator run prints its accepted time points and Newton
+       iterations beside cpu_s, and options are compared on those counts.
+     - The README's CPU table, with the Newton iterations of each
+       whole-modulator run (recorded).

@@ -2,11 +2,15 @@
 # Sign-off runs in turn
 set -uo pipefail
 
+# Take the cores that this shell may use
+# nproc gives OMP_NUM_THREADS when it is set, as CI sets it for ngspice, so
+# it is asked without it.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 # Count the simulator processes once a second
 # signoff counts one core for each bench run, and every bench starts one
 # ngspice at a time, so the configurations run one after the other on every
 # core and the count should never pass the number of cores.
-cores=$(nproc)
 count_file=$(mktemp)
 echo 0 > "$count_file"
 (
