@@ -204,7 +204,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 26 December 2026 on 10f402e (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 26 December 2026 on c5761f1 (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -220,23 +220,23 @@ Figures of the CI run of 26 December 2026 on 10f402e (configuration cactra), wri
    * - Input-referred offset before correction, sigma
      - tt, sigma of 40 samples
      -
-     - 1.045
+     - 1.211
      -
      - mV
      - sigma at most 2 at tt
      - extracted integrator1
    * - Offset word against the offset with the inputs shorted outside
      - 4 corners, 2 mismatch samples each
-     - 0.4533
-     - 0.4675
-     - 0.4759
+     - 0.4623
+     - 0.4694
+     - 0.4754
      - mV
      - at most 0.5
      - extracted integrator1
    * - Error of a +0.3 V DC input, sinc2 decimated
      - 4 corners
      - 0.02441
-     - 0.02441
+     - 0.06104
      - 0.06104
      - %
      - at most 1 at tt, at most 2
@@ -244,31 +244,31 @@ Figures of the CI run of 26 December 2026 on 10f402e (configuration cactra), wri
    * - Model against transistors at +0.3 V
      - 4 corners
      - 0
-     - 0
      - 0.01221
+     - 0.02441
      - % of full scale
      - at most 0.2
-     - model
+     - model against extracted integrator1
    * - SNDR at -6 dBFS, 1 kHz, 94 Hz to 8 kHz
      - 4 corners
-     - 82.88
-     - 83.09
-     - 84.06
+     - 82.64
+     - 84.17
+     - 84.31
      - dB
      - at least 80, goal at least 86
      - model
    * - Offset shift under a 100 mV pp substrate square wave
      - 4 corners, 2 mismatch samples each
-     - 0.08176
-     - 0.1249
-     - 0.1662
+     - 0.08042
+     - 0.131
+     - 0.188
      - mV
      - at most 0.2, goal at most 0.05
      - extracted integrator1
    * - Supply power
      - tt
      -
-     - 0.4542
+     - 0.4543
      -
      - mW
      - at most 1.4 at tt

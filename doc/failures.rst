@@ -417,8 +417,10 @@ Time reversal of the co-simulation at trtol 7
    and -44) and no clock changed D in p2. The bench now accepts that one
    report, prints how many each run logged, and still stops on any other
    error, and word_check_mv, which offset_word holds, still compares the
-   tester's word with the bitstream. The bench with this change has not
-   been through a whole sign-off run.
+   tester's word with the bitstream. In the CI run of commit c5761f1 the
+   test runs at ss_hot and ss_cold logged two or four such reports each and
+   those at tt and ff_cold none, every tester word equalled the Python sinc2
+   of its bitstream (word_check_mv 0), and both configurations passed.
 
 Device bypass of the whole-modulator decks
    ngspice leaves device bypass off by default. A 41-clock copy of the
@@ -477,8 +479,11 @@ Forced time points by corner
    the iterations within 5% at every corner, cut the CPU time by a fifth to
    a quarter, changed no D, and moved the decimated value by at most 2 LSB
    (0.11 mV). Every corner keeps every forced point with bypass
-   (cactra/solver.py); the crossings, which were not run with bypass, keep
-   the points without it.
+   (cactra/solver.py), and the crossings, which were not run with bypass,
+   keep the points without it. With one ngspice a core, the 287-clock runs
+   of the CI run of commit c5761f1 took 144 to 204 CPU-s in the dc bench and
+   164 to 253 CPU-s in the testmode bench, within the 240 CPU-s at tt and
+   300 at ff_cold of the plan, with no D changed in p2.
 
 Amplifiers
 ----------
@@ -818,6 +823,14 @@ Defined start against the old windows
    better (user guide, Defined start of the drift windows). The defined
    start keeps y1 near zero, and the 0.01 mV agreement of single drifts
    with the old windows is not reached at the corners listed there.
+
+Sign-off cores from nproc
+   The first ``.ci/run`` of the configurations in turn (commit 5cdbaf9, 26
+   December 2026) started ``signoff run`` with ``-j 1``, because .ci/run
+   exports OMP_NUM_THREADS=1 for ngspice and GNU nproc returns that value
+   when it is set. The run was stopped. signoff/run.sh now asks nproc with
+   OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, so it still counts only the
+   cores that the shell may use, as signoff's own default does.
 
 Tester logic
 ------------

@@ -31,22 +31,22 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 26 December 2026 on commit b7aa2e4 (.ci/run on a clean clone with an empty HOME, 8 cores, both configurations; the models configuration failed, see Sign-off time), from the tables of rows that they wrote.
+Figures of the CI run of 26 December 2026 on commit c5761f1 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.2114 | mV | tt, sigma of 40 samples | 1.2114 | 1.2114 | met on the schematic |
-| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 |  | mV |  |  |  | not measured |
+| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47538 | mV | ff_cold sample 1 | 0.46228 | 0.47538 | met on the schematic |
 | +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.061035 | % | tt | 0.061035 | 0.061035 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | tt | 0.048828 | 0.061035 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | tt | 0.024414 | 0.061035 | met on the schematic |
 | input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | met on the schematic |
 | stretch goal of the substrate offset shift | at most 0.05 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | missed on the schematic (stretch) |
 | model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.636 | dB | ss_hot | 82.636 | 84.307 | met on the schematic |
 | stretch goal of the model SNDR | at least 86 | 82.636 | dB | ss_hot | 82.636 | 84.307 | missed on the schematic (stretch) |
-| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45419 | mW | tt | 0.45419 | 0.45419 | met on the schematic |
-| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.024414 | % of full scale | ss_hot | 0.012207 | 0.024414 | met on the schematic |
+| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.4543 | mW | tt | 0.4543 | 0.4543 | met on the schematic |
+| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.024414 | % of full scale | ff_cold | 0 | 0.024414 | met on the schematic |
 | first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 69.18 | deg | ff_cold | 69.18 | 77.177 | met on the schematic |
 | second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
 | supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
@@ -61,9 +61,8 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.163 | dB | ss_hot | 69.163 | 71.942 | met on the schematic |
 | lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
 | clocks of the +0.3 V run whose D changes between the bit sample at the falling clock edge and mid-p2, so that the DAC fed back a bit that the decimator never read | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
-| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine, from the fits of the corner without the +0.3 V transistor run | at least 80 | 82.636 | dB | ss_hot | 82.636 | 84.307 | met on the schematic |
-| clocks of the test-asserted run whose D changes between the bit sample and mid-p2 | at most 0 |  | clocks |  |  |  | not measured |
-| clocks of the outside-short run whose D changes between the bit sample and mid-p2 | at most 0 |  | clocks |  |  |  | not measured |
+| clocks of the test-asserted run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt sample 1 | 0 | 0 | met on the schematic |
+| clocks of the outside-short run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt sample 1 | 0 | 0 | met on the schematic |
 
 Configuration integrator1 (build/signoff/integrator1/spec/table.md):
 
@@ -75,24 +74,24 @@ Configuration integrator1 (build/signoff/integrator1/spec/table.md):
 
 Every row whose bench holds integrator1 simulates its extracted layout:
 the offset and test-mode rows, the substrate rows of both configurations,
-the whole-modulator rows (dc accuracy, power, the bit held in p2), and the
-integrator1 fit and +0.3 V run of the model bench. The
-other blocks in those benches are schematics with estimated wire loads, so
-signoff marks such a row "on the schematic". The OTA loop rows and the
-hold step hold their amplifiers alone on the schematic, OTA1 with the
-integrator1 loads taken from its extraction, and the start-up row holds the
-bias alone. The drift benches start from common modes that each deck
-takes from its own operating point and read 20-clock windows from clock 6
-(doc/drift_start.rst), at reltol 1e-4 in the substrate and testmode drift
-runs (pending row substrate_shift_stretch for the stretch goal). The SNDR and
-model-agreement rows come from the Python model fitted at each corner by the
-model bench, and the tester rows from Icarus and the stock OpenROAD flow.
-In that run the drawn-core configuration ended SIGNOFF PASS and the models
-configuration SIGNOFF FAIL, because the testmode rows of ss_hot and
-ss_cold were not judged (Sign-off time). Each of the four planted faults
-was caught: bias_startup_sense_on_vp and ota1_bias_diode_narrow (on the
-loop_model bench) in the circuits, tester_window_early in the logic, and
-integrator1_rings_shorted in the layout.
+the whole-modulator rows of the dc bench (dc accuracy, power, the bit held
+in p2 and the model's agreement), and the integrator1 fit of the model and
+dc benches. The other blocks in those benches are schematics with estimated
+wire loads, so signoff marks such a row "on the schematic". The OTA loop
+rows and the hold step hold their amplifiers alone on the schematic, OTA1
+with the integrator1 loads taken from its extraction, and the start-up row
+holds the bias alone. The drift benches start from common modes that each
+deck takes from its own operating point and read 20-clock windows from
+clock 6 (doc/drift_start.rst), at reltol 1e-4 in the substrate and testmode
+drift runs (pending row substrate_shift_stretch for the stretch goal). The
+SNDR row comes from the Python model fitted at each corner by the model
+bench, the model-agreement row from the same fits set against the +0.3 V
+transistor run in the dc bench, and the tester rows from Icarus and the
+stock OpenROAD flow. In that run both configurations ended SIGNOFF PASS,
+and each of the four planted faults was caught: bias_startup_sense_on_vp
+and ota1_bias_diode_narrow (on the model bench, row sndr) in the circuits,
+tester_window_early in the logic, and integrator1_rings_shorted in the
+layout.
 
 ## Layout
 
@@ -396,89 +395,115 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
+`make check` runs the two configurations one after the other, each on every
+core that the shell may use (signoff/run.sh). signoff counts one core for
+each bench run, and every bench starts one ngspice at a time: the dc and
+model benches make their fits and the +0.3 V run in turn, and the testmode
+bench its edges, test, outside-short and drift runs. No more simulator
+processes therefore run at once than there are cores. The script counts
+the ngspice processes once a second, and prints the most that it saw and
+the wall time of each configuration.
+
 Every bench prints its CPU time as cpu_s, the user and system time of its
 processes: each deck reads its own ngspice process (benches/cpu.sh), and
 the command benches count themselves and every child that they waited for.
-ngspice's own analysis time, from which the earlier CPU figures came, is
-wall-clock time and grows with the load of the machine (design failures,
-CPU time that was wall-clock time). The table below is written by
-doc/cpu_table.py from the run folders of the run it names. The testmode
-bench adds a row for each of its ngspice runs, which its own row already
-holds.
+ngspice's own analysis time is wall-clock time and grows with the load of
+the machine (design failures, CPU time that was wall-clock time). Every
+whole-modulator run also prints its accepted time points and Newton
+iterations (transistor_points and transistor_iterations in the dc bench,
+test_ and short_ in the testmode bench), because the CPU time of one deck
+moves with the load, and solver options are compared on those counts. The
+table below is written by doc/cpu_table.py from the run folders of the run
+that it names. The dc and testmode benches add a row for each of their
+ngspice runs, which their own rows already hold.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
-CPU time of the CI run of 26 December 2026 on commit b7aa2e4, 7,535 s wall and 44,256 CPU-s by /usr/bin/time, of which the benches printed 33,383 CPU-s.
+CPU time of the CI run of 26 December 2026 on commit c5761f1, 1,234 s wall and 7,845 CPU-s by /usr/bin/time, of which the benches printed 7,756 CPU-s.
 
-| Configuration | Bench and run | Runs | CPU-s a run | CPU-s |
-|---|---|---|---|---|
-| cactra | dc | 4 | 617 to 1113 | 3,061 |
-| cactra | flow | 1 | 379 | 379 |
-| cactra | hold_step | 1 | 6 | 6 |
-| cactra | loop_model | 4 | 304 to 474 | 1,391 |
-| cactra | model | 4 | 1150 to 1905 | 5,551 |
-| cactra | model, transistor run | 4 | 858 to 1211 | 3,988 |
-| cactra | offset | 40 | 63 to 94 | 3,235 |
-| cactra | ota1_loop | 4 | 25 to 132 | 257 |
-| cactra | ota2_loop | 4 | 18 to 85 | 198 |
-| cactra | startup | 4 | 3 | 12 |
-| cactra | substrate | 8 | 267 to 480 | 2,747 |
-| cactra | tester | 1 | 5 | 5 |
-| cactra | testmode | 4 | 2689 to 3576 | 12,232 |
-| cactra | testmode, edges run | 4 | 20 to 26 | 92 |
-| cactra | testmode, test run | 4 | 1174 to 1564 | 5,353 |
-| cactra | testmode, short run | 4 | 1138 to 1544 | 5,191 |
-| cactra | testmode, drift run | 4 | 346 to 440 | 1,577 |
-| cactra | fault bias_startup_sense_on_vp (startup) | 4 | 2 to 3 | 9 |
-| cactra | fault ota1_bias_diode_narrow (loop_model) | 4 | 116 to 351 | 786 |
-| cactra | fault tester_window_early (tester) | 1 | 3 | 3 |
-| cactra | testmode, runs that printed no cpu_s | 4 | | |
-| integrator1 | substrate | 8 | 383 to 500 | 3,512 |
-| | benches in all | | | 33,383 |
+| Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |
+|---|---|---|---|---|---|
+| cactra | dc | 4 | 197 to 339 | 950 | |
+| cactra | dc, transistor run | 4 | 144 to 204 | 650 | 312,080 to 457,915 |
+| cactra | flow | 1 | 115 | 115 | |
+| cactra | hold_step | 1 | 1 | 1 | |
+| cactra | model | 4 | 55 to 133 | 304 | |
+| cactra | offset | 40 | 16 to 19 | 687 | |
+| cactra | ota1_loop | 4 | 5 to 37 | 67 | |
+| cactra | ota2_loop | 4 | 5 to 24 | 59 | |
+| cactra | startup | 4 | 1 | 4 | |
+| cactra | substrate | 8 | 76 to 104 | 731 | |
+| cactra | tester | 1 | 1 | 1 | |
+| cactra | testmode | 8 | 408 to 600 | 3,718 | |
+| cactra | testmode, edges run | 8 | 4 to 5 | 37 | |
+| cactra | testmode, test run | 8 | 169 to 253 | 1,556 | 319,354 to 506,634 |
+| cactra | testmode, short run | 8 | 164 to 247 | 1,511 | 320,569 to 507,612 |
+| cactra | testmode, drift run | 8 | 65 to 93 | 597 | |
+| cactra | fault bias_startup_sense_on_vp (startup) | 4 | 1 | 4 | |
+| cactra | fault ota1_bias_diode_narrow (model) | 4 | 54 to 137 | 306 | |
+| cactra | fault tester_window_early (tester) | 1 | 2 | 2 | |
+| integrator1 | substrate | 8 | 84 to 118 | 807 | |
+| | benches in all | | | 7,756 | |
 <!-- cpu end -->
 
-The run is `.ci/run` on a clean clone of commit b7aa2e4, beside the
-project's shared folder, with an empty HOME on 8 cores, under
-`/usr/bin/time -v`. The two configurations run side by side (`make
-signoff`), and the testmode and model benches run their ngspice runs side
-by side. It ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for
-cactra, and `.ci/run` exited 2. The testmode bench stopped in the four test
-runs at ss_hot and ss_cold on the co-simulation's time-reversal report,
-whose tester words equal the Python sinc2 of their bitstreams (design
-failures, Time reversal of the co-simulation at trtol 7), so their rows
-were not judged. The bench accepts that one report from commit 361e709,
-which has not been through a whole run. For about the first hour, record
-runs of two other session groups shared the machine, and the kernel's
-autogroup scheduling gave them about half of it, so the wall time is longer
-than a run alone would take. The run misses the 25 minutes and 10,500
-CPU-s of its target (pending rows signoff_time_eight_cores and
-signoff_time_two_cores). The figures of the table are each process's own
-time on this machine under a load of 16 to 27 processes, and the testmode
-bench at tt took 2,731 and 2,689 CPU s here against 2,240 and 2,218 s for
-the same decks run at a load of about 12.
+The run is `.ci/run` on a clean clone of commit c5761f1, beside the
+project's shared folder, with an empty HOME on 8 cores and nothing else
+running, under `/usr/bin/time -v`. It ended SIGNOFF PASS for both
+configurations in 1,234 s and 7,845 CPU-s, within the 25 minutes and 10,500
+CPU-s that leave room in the plan's CPU table for chopping and the
+decimator. The models configuration took 1,087 s, of which 886 s went to
+its spec part and 200 s to its planted faults, and the drawn-core
+configuration took 131 s. At most 8 ngspice processes ran at once. The
+287-clock whole-modulator runs took 144 to 204 CPU-s in the dc bench and
+164 to 253 CPU-s in the testmode bench, against the 240 CPU-s at tt and 300
+at ff_cold of the plan. The dc decks at tt and ff_cold, run two at a time
+with nothing else on the machine (`signoff sim signoff/cactra.toml dc
+--corner tt,ff_cold -j 2` on the tree of commit 5cdbaf9), took 154 and 204
+CPU-s, so the load of the whole run added little.
 
-The run holds every row, corner, mismatch sample and window of the run of
-10f402e, and every mismatch sample has new draws, because the merged
-devices draw one value where their fingers drew one each. The figures that
-moved are these:
+The arrangement was chosen from the times of this run and of a `signoff
+run` of each configuration made the same way before it:
 
-| Figure | Run of 10f402e | This run | Why |
+| Arrangement | Wall time of the two configurations |
+|---|---|
+| in turn, each on every core (signoff/run.sh) | 1,087 s and 131 s, 1,218 s in all, at most 8 ngspice processes |
+| side by side, every core each (before) | 3,175 s in the run of d53c703, with 16 to 24 ngspice processes on 8 cores |
+| side by side, 6 cores and 2 | at least 1,306 s, because the models configuration's 6,640 CPU-s of spec benches need 1,106 s on 6 cores before its 200 s of faults, while the drawn-core configuration ends in about 420 s on 2 and its cores then idle |
+| the drawn-core configuration in the fault phase | at most 131 s less, and only once the two short faults have ended, because the three faults hold six cores as they start |
+
+No single bench run sets the time of the spec part. Its longest, the
+testmode bench at ff_cold sample 2, took 600 CPU-s as one process, and
+the spec part's 6,640 CPU-s of benches need 830 s on 8 cores, against the
+886 s that it took. The planted faults then run on two cores each, and the
+OTA1 bias fault reruns the model bench, which holds only the fits, at four
+corners in 200 s. A run pinned to 2 cores was not made; from its CPU time
+it cannot take less than about 65 minutes (pending row
+signoff_time_two_cores).
+
+Every row, corner, mismatch sample and window of the run of d53c703 is
+still run, except the project row loop_model_sndr. That row judged the
+SNDR of a bench that made the model bench's fits without its transistor
+run, and it is retired, because the locked row sndr now judges the same
+figure from the same fits at every corner on the model bench, which holds
+no transistor run. The planted OTA1 bias fault moves that row: 68.82, 57.78
+and 76.45 dB at tt, ss_hot and ss_cold on the patched copy, against 84.17,
+82.64 and 84.31 dB, and 82.39 dB at ff_cold, where it stays above the
+limit. The figures that moved are these:
+
+| Figure | Run of d53c703 | This run | Why |
 |---|---|---|---|
-| offset sigma, 40 samples at tt | 1.045 mV | 1.211 mV | new draws of the merged devices, and the defined start |
-| substrate shift, models configuration | 0.082 to 0.166 mV | 0.080 to 0.188 mV | new draws, and the windows of the defined start |
-| substrate shift, drawn-core configuration | 0.088 to 0.168 mV | 0.081 to 0.177 mV | the same |
-| dc error at tt | 0.024% | 0.061% | the reset sources change the time points, and the decimated value moves by 2 LSB (0.11 mV), within the spread of the run against reltol 1e-4 (design failures, Whole-modulator CPU time) |
-| offset word | 0.454 to 0.476 mV | 0.469 to 0.475 mV at tt and ff_cold, and not judged at ss_hot and ss_cold | new draws, and the drift difference of the defined start (doc/drift_start.rst) |
+| dc error | 0.049 to 0.061% | 0.024 to 0.061% | device bypass: ss_hot decimates 0.29993 V in place of 0.30015 V, 2 LSB, within the 4 LSB that variants changing no D differ by (design failures, Forced time points by corner) |
+| model agreement | 0.012 to 0.024% of full scale | 0 to 0.024% of full scale | the same move at ss_hot |
+| supply power at tt | 0.4542 mW | 0.4543 mW | device bypass |
 
-
-These changes cut the run against the CI run of commit 10f402e:
+These changes cut the run against the run of d53c703 (3,175 s and 21,792
+CPU-s):
 
 | Change | Benches | What it saves |
 |---|---|---|
-| integrator1's extraction with its parallel fingers merged (62 MOSFETs against 195) | every bench that holds integrator1 | about a third of every time point (dc at tt: 652 s of analysis time against 1,004 s, run side by side) |
-| drift windows from a start that each deck sets from its own operating point, from clock 6 (doc/drift_start.rst) | offset, testmode, substrate, model | 26 clocks in place of 61 for the offset bench, 48 in place of 242 for the substrate bench and the two testmode drift runs |
-| one transient with two windows | substrate (quiet, then kicked), testmode (test short, then outside short) | half the runs |
-| the tester co-simulated only in the test run, and xtrtol = 7 there | testmode | about 42% of the time points of each run (70,349 accepted against 121,290) |
-| the model's fits without the transistor run for the planted fault | loop_model, and the fault | the +0.3 V run at every corner of the fault |
+| one ngspice a core, and the configurations in turn | every bench | the test and outside-short runs took 164 to 253 CPU-s each, against 608 to 820 with 16 to 24 processes on 8 cores |
+| one +0.3 V transistor run a corner, in the dc bench | dc, model | the model bench's four transistor runs (1,473 CPU-s), for fits made twice (53 to 135 CPU-s a corner) |
+| device bypass at every corner | dc, test and outside-short runs | about a fifth of each run's CPU time at equal Newton iterations (design failures, Forced time points by corner) |
+| the OTA1 bias fault on the model bench without a transistor run | planted faults | a fault phase of 200 s against 387 s |
 
 The reset sources that keep the SR latch from flipping after p1 (design
 failures, SR latch flipped at trtol 7) add about 15% to the time points of
