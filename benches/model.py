@@ -53,7 +53,7 @@ def simulate(folder, name, deck, extra=()):
     work.mkdir(parents=True, exist_ok=True)
     body = expand(ROOT / "benches" / deck)
     start = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
-    text = [f"* model bench, {name} run at {os.environ['SIGNOFF_CORNER']}",
+    text = [f"* {name} run of benches/{deck} at {os.environ['SIGNOFF_CORNER']}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {STDCELLS}"] + body[1:start] + list(extra) + body[start:]
@@ -151,9 +151,9 @@ def fit_parameters(folder, ota, integrator):
 def transistor_run(folder, parameters):
     """The whole modulator at +0.3 V on transistors, with the model's word beside it."""
     corner = os.environ["SIGNOFF_CORNER"]
-    choice = solver.choice(corner)
-    print(f"dc: {choice.describe()} at {corner}", flush=True)
-    transistors = simulate(folder, "dc", "dc.sp", choice.deck_lines())
+    lines = solver.deck_lines(corner)
+    print(f"dc: solver lines at {corner}: {' '.join(lines) or 'none'}", flush=True)
+    transistors = simulate(folder, "dc", "dc.sp", lines)
     transistor_v = post.dc(transistors)
     values = fit.assignments(transistors / "run.log")
     show("power_mw", fit.figure(values, "power_mw", "dc run"))

@@ -23,13 +23,12 @@ expand() {
 # Decks of one body differ only in their parameter and option lines, so the
 # sample's mismatch draws are the same in each. The body's own lines for the
 # parameters given here are dropped, because a later .param wins in ngspice.
-# The solver lines choose the forced time points and device bypass.
+# The solver lines set device bypass where the corner takes it.
 compose() {
   local name=$1 body=$2 parameters=$3 options=${4:-} tester=${5:-tester_cosim} solver=${6:-}
   local folder=$SIGNOFF_DIR/$name
   local drop='^\.param vlive='
   [[ $parameters != *decide_from* ]] || drop+='|^\.param decide_from='
-  [[ -z $solver ]] || drop+='|^\.param edge_points='
   mkdir -p "$folder"
   {
     echo "* testmode $name run, $SIGNOFF_CORNER sample seed ${SIGNOFF_SEED:-none}"
@@ -96,9 +95,9 @@ if [[ $(wc -w <<< "$windows") -ne 4 ]]; then
 fi
 echo "testmode: forced time points at $windows"
 
-# Choose the forced time points and bypass of this corner
+# Choose device bypass at this corner
 solver=$(python3 -m cactra.solver options "$SIGNOFF_CORNER")
-echo "testmode: solver lines at $SIGNOFF_CORNER:" $solver
+echo "testmode: solver lines at $SIGNOFF_CORNER: ${solver:-none}"
 
 # Run the modulator with the tester, and with the outside short
 # In the outside-short run test stays low, so the tester would only hold

@@ -28,10 +28,9 @@ def show(name, value):
     print(f"{name} = {value:.7g}")
 
 
-def read_bits(name):
-    path = run_folder() / name
+def read_bits(path):
     bits = bitstream.clocked_bits(path, supply())
-    print(f"{Path(name).name}: {bits.size} clocks read")
+    print(f"{path.name}: {bits.size} clocks read")
     return bits
 
 
@@ -50,12 +49,11 @@ def tester_word(path, vdd):
     return unsigned - (1 << WORD_BITS) if bits[-1] else unsigned
 
 
-def changes_in_p2(name):
+def changes_in_p2(path):
     """Count the clocks whose D changes between the bit sample and mid-p2, and list them."""
-    path = run_folder() / name
     clocks = bitstream.changes_before_mid_p2(path, supply())
     if clocks.size:
-        print(f"{Path(name).name}: D changes before mid-p2 in clocks {', '.join(str(clock) for clock in clocks)}")
+        print(f"{path.name}: D changes before mid-p2 in clocks {', '.join(str(clock) for clock in clocks)}")
     return clocks.size
 
 
@@ -95,10 +93,11 @@ def short_input_millivolts():
 
 
 def testmode():
-    test_bits = read_bits("bits_test.txt")
-    short_bits = read_bits("bits_short.txt")
-    show("d_changes_p2_test", changes_in_p2("bits_test.txt"))
-    show("d_changes_p2_short", changes_in_p2("bits_short.txt"))
+    folder = run_folder()
+    test_bits = read_bits(folder / "bits_test.txt")
+    short_bits = read_bits(folder / "bits_short.txt")
+    show("d_changes_p2_test", changes_in_p2(folder / "bits_test.txt"))
+    show("d_changes_p2_short", changes_in_p2(folder / "bits_short.txt"))
     word = tester_word(run_folder() / "word_test.txt", supply())
     print(f"word_test.txt: tester word {word}")
 

@@ -2,43 +2,15 @@
 
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-
-@dataclass(frozen=True)
-class Choice:
-    """Which forced time points a whole-modulator run keeps, and whether ngspice bypasses devices."""
-
-    edge_points: bool
-    bypass: bool
-
-    def deck_lines(self):
-        lines = [f".param edge_points={int(self.edge_points)}"]
-        if self.bypass:
-            lines.append(".option bypass=1")
-        return lines
-
-    def describe(self):
-        points = "rise, decide, settle and reset" if self.edge_points else "settle and reset"
-        return f"forced time points: {points}; device bypass {'on' if self.bypass else 'off'}"
-
-
-# Settings by corner
-# Each was chosen from 287-clock runs of the dc deck at its corner, compared
-# on their counts of Newton iterations. Bypass kept the iterations and cut
-# the CPU time by about a fifth with no D change in p2. The settle and reset
-# points alone cut the iterations at tt, ss_hot and ss_cold but changed D in
-# p2 at ss_hot, and added a third at ff_cold, so every corner keeps every
-# point (doc/failures.rst, Forced time points by corner). A corner that is
-# not listed, such as a crossing, runs without bypass, as it was checked.
-CHOICES = {
-    "tt": Choice(edge_points=True, bypass=True),
-    "ss_hot": Choice(edge_points=True, bypass=True),
-    "ss_cold": Choice(edge_points=True, bypass=True),
-    "ff_cold": Choice(edge_points=True, bypass=True),
-}
-DEFAULT = Choice(edge_points=True, bypass=False)
+# Corners whose runs take device bypass
+# Chosen from 287-clock runs of the dc deck at each corner, compared on their
+# counts of Newton iterations. Bypass kept the iterations, cut the CPU time by
+# about a fifth and changed no D in p2 (doc/failures.rst, Forced time points
+# by corner). A corner that is not listed, such as a crossing, runs without
+# bypass, as it was checked.
+BYPASS_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 COUNTS = {
     "points": "Accepted timepoints",
@@ -47,8 +19,9 @@ COUNTS = {
 }
 
 
-def choice(corner):
-    return CHOICES.get(corner, DEFAULT)
+def deck_lines(corner):
+    """Option lines that a whole-modulator deck takes at a corner."""
+    return [".option bypass=1"] if corner in BYPASS_CORNERS else []
 
 
 def counts(path):
@@ -66,7 +39,7 @@ def counts(path):
 def main(arguments):
     try:
         if len(arguments) == 2 and arguments[0] == "options":
-            print("\n".join(choice(arguments[1]).deck_lines()))
+            print("\n".join(deck_lines(arguments[1])))
         elif len(arguments) == 2 and arguments[0] == "counts":
             for name, value in counts(arguments[1]).items():
                 print(f"{name} = {value}")

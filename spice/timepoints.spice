@@ -8,22 +8,18 @@
 * that follows. The benches move the windows to the clock
 * generator's own edges at each corner before the run, and spread the
 * rise_points and settle_points breakpoints evenly over their windows.
-* With edge_points=0 the rise and decide sources start after the end of any
-* run, so only the settle and reset points are forced (cactra/solver.py).
-.param edge_points=1
-.param edge_start={edge_points ? 0 : 1}
 .param decide_step=0.5n
 .param decide_from=10.5n rise_step=1n settle_from=0.5n settle_step=0.25n
 .csparam rise_points=8
 .csparam settle_points=12
 
 * clock generator delay
-vrise0 rise0 0 pulse(0 1 {edge_start + delay + 1n} {rise_step} {rise_step} {rise_step} {period})
-vrise1 rise1 0 pulse(0 1 {edge_start + delay + 1n + 4*rise_step} {rise_step} {rise_step} {rise_step} {period})
+vrise0 rise0 0 pulse(0 1 {delay + 1n} {rise_step} {rise_step} {rise_step} {period})
+vrise1 rise1 0 pulse(0 1 {delay + 1n + 4*rise_step} {rise_step} {rise_step} {rise_step} {period})
 
 * decision
-vdecide0 decide0 0 pulse(0 1 {edge_start + delay + decide_from} {decide_step} {decide_step} {decide_step} {period})
-vdecide1 decide1 0 pulse(0 1 {edge_start + delay + decide_from + 4*decide_step} {decide_step} {decide_step} {decide_step} {period})
+vdecide0 decide0 0 pulse(0 1 {delay + decide_from} {decide_step} {decide_step} {decide_step} {period})
+vdecide1 decide1 0 pulse(0 1 {delay + decide_from + 4*decide_step} {decide_step} {decide_step} {decide_step} {period})
 
 * end of p1
 vsettle0 settle0 0 pulse(0 1 {delay + period/2 + settle_from} {settle_step} {settle_step} {settle_step} {period})

@@ -53,22 +53,19 @@ def test_missing_file_fails(tmp_path):
 
 
 # Choices
-def test_unlisted_corner_keeps_every_point_without_bypass():
-    choice = solver.choice("x_ss_cold")
-    assert choice == solver.DEFAULT
-    assert choice.deck_lines() == [".param edge_points=1"]
+def test_sign_off_corners_take_bypass():
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        assert solver.deck_lines(corner) == [".option bypass=1"]
 
 
-def test_deck_lines_of_each_setting():
-    assert solver.Choice(edge_points=False, bypass=True).deck_lines() == [".param edge_points=0", ".option bypass=1"]
-    assert solver.Choice(edge_points=True, bypass=False).deck_lines() == [".param edge_points=1"]
+def test_unlisted_corner_runs_without_bypass():
+    assert solver.deck_lines("x_ss_cold") == []
 
 
-def test_every_corner_of_the_limits_has_a_choice():
+def test_every_corner_of_the_limits_is_listed():
     text = (ROOT / "signoff/cactra.limits.toml").read_text()
     corners = [line.split('"')[1] for line in text.splitlines() if line.startswith("name = ")]
-    listed = [corner for corner in corners if corner in solver.CHOICES]
-    assert listed == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert [corner for corner in corners if corner in solver.BYPASS_CORNERS] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 # Command line
@@ -79,8 +76,11 @@ def test_command_line(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
     assert done.stdout.split("\n")[:3] == ["points = 5960", "rejected_points = 1106", "iterations = 28697"]
+    done = subprocess.run([sys.executable, "-m", "cactra.solver", "options", "ff_cold"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.stdout.strip() == ".option bypass=1"
     done = subprocess.run([sys.executable, "-m", "cactra.solver", "options", "x_ff_hot_low"],
                           cwd=ROOT, capture_output=True, text=True)
-    assert done.stdout.strip() == ".param edge_points=1"
+    assert done.returncode == 0 and done.stdout.strip() == ""
     assert solver.main(["counts", str(tmp_path / "none.txt")]) == 1
     assert solver.main(["options"]) == 2
