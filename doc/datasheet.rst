@@ -204,7 +204,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 26 December 2026 on c5761f1 (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1

@@ -82,9 +82,12 @@ yet and stands in ``signoff/pending``.
        once a corner, in the dc bench, and no more ngspice processes run at
        once than there are cores (RR1 to RR7).
      - ``cpu_s`` of every bench and the README's table of CPU time by bench
-       from the CI run (CI, recorded): the CI run of 26 December 2026 on commit c5761f1 took 1,234 s and 7,845 CPU-s
-       on 8 cores, and its 24 whole-modulator runs took 144 to 253
-       CPU-s each. A run pinned to 2 cores was not made, so the pending row signoff_time_two_cores stays open with the estimate of at least 65 minutes that the CPU time gives.
+       from the CI run (CI, recorded): the CI run of 26 December 2026 on
+       commit f43ab88 took 1,212 s and 7,743 CPU-s on 8 cores, and its 24
+       whole-modulator runs took 144 to 251 CPU-s each. A run pinned to 2
+       cores was not made, so the pending row signoff_time_two_cores stays
+       open with the estimate of at least 65 minutes that the CPU time
+       gives.
    * - DR6
      - A constant-gm bias grows Vdsat from ss_cold to ss_hot, so OTA1 kept
        only 0.25 V of swing per side there, and y2 reached 0.45 V per side
@@ -229,8 +232,9 @@ yet and stands in ``signoff/pending``.
        from a defined state, and the model's agreement taken in the dc
        bench, whose transistor run the model bench no longer repeats.
      - The README's table of CPU time by bench from the CI run (recorded):
-       the CI run of 26 December 2026 on commit c5761f1 took 1,234 s and 7,845 CPU-s on 8 cores, against the 25
-       minutes and 10,500 CPU-s that leave room for the next additions.
+       the CI run of 26 December 2026 on commit f43ab88 took 1,212 s and
+       7,743 CPU-s on 8 cores, against the 25 minutes and 10,500 CPU-s that
+       leave room for the next additions.
    * - RR1
      - Both configurations started at once with one run a core each, and
        the testmode bench started three ngspice runs under one core, so 16
@@ -241,9 +245,10 @@ yet and stands in ``signoff/pending``.
        (signoff/run.sh), and every bench starts one ngspice at a time.
        The script counts the ngspice processes once a second and prints the
        most it saw.
-     - the CI run of 26 December 2026 on commit c5761f1: at most 8 ngspice processes at once on 8 cores, and
-       test and outside-short runs of 164 to 253 CPU-s against
-       144 to 204 for the dc runs of the same length (recorded).
+     - The CI run of 26 December 2026 on commit f43ab88: at most 8 ngspice
+       processes at once on 8 cores, and test and outside-short runs of 167
+       to 251 CPU-s against 144 to 202 for the dc runs of the same length
+       (recorded).
    * - RR2
      - The dc bench and the model bench each ran the same 287-clock deck at
        every corner.
@@ -269,7 +274,8 @@ yet and stands in ``signoff/pending``.
        no D, is taken at every corner (cactra/solver.py).
      - Rows dc_bit_held_in_p2, testmode_test_bit_held_in_p2 and
        testmode_short_bit_held_in_p2 at every corner and sample (CI): no
-       clock changed D in p2 in any run of the CI run of 26 December 2026 on commit c5761f1.
+       clock changed D in p2 in any run of the CI run of 26 December 2026
+       on commit f43ab88.
    * - RR4
      - The planted faults run after everything else on two cores each, and
        the OTA1 bias fault reran a bench with a transistor run in a tail
@@ -277,8 +283,9 @@ yet and stands in ``signoff/pending``.
      - serious
      - The fault reruns the model bench, which holds only the fits.
      - The fault phase of the models configuration, from the end of its
-       spec part to its verdict: 200 s in the CI run of 26 December 2026 on commit c5761f1, with the model bench
-       at 54 to 137 CPU-s a corner (recorded).
+       spec part to its verdict: 198 s in the CI run of 26 December 2026 on
+       commit f43ab88, with the model bench at 55 to 134 CPU-s a corner
+       (recorded).
    * - RR5
      - signoff counts one core for every bench run, and a fixed split of
        the cores between the configurations leaves the drawn-core
@@ -301,9 +308,10 @@ yet and stands in ``signoff/pending``.
        across the clock generator's delay and the comparator's decision
        save iterations there. Bypass cut the run to about 200 CPU-s.
      - Pending row modulator_cpu_time closed: the dc run took 152 CPU-s
-       at tt and 204 at ff_cold in the CI run of 26 December 2026 on commit c5761f1, and 154 and 204
-       with one other run on the machine, and the test and outside-short
-       runs at most 182 at tt and 253 at ff_cold (recorded).
+       at tt and 202 at ff_cold in the CI run of 26 December 2026 on commit
+       f43ab88, and 154 and 204 with one other run on the machine, and the
+       test and outside-short runs at most 180 at tt and 251 at ff_cold
+       (recorded).
    * - RR7
      - CPU seconds of one deck moved by up to 24% from one batch to
        another, more than most of the savings being compared.

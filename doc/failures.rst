@@ -417,7 +417,7 @@ Time reversal of the co-simulation at trtol 7
    and -44) and no clock changed D in p2. The bench now accepts that one
    report, prints how many each run logged, and still stops on any other
    error, and word_check_mv, which offset_word holds, still compares the
-   tester's word with the bitstream. In the CI run of commit c5761f1 the
+   tester's word with the bitstream. In the CI run of commit f43ab88 the
    test runs at ss_hot and ss_cold logged two or four such reports each and
    those at tt and ff_cold none, every tester word equalled the Python sinc2
    of its bitstream (word_check_mv 0), and both configurations passed.
@@ -481,8 +481,8 @@ Forced time points by corner
    (0.11 mV). Every corner keeps every forced point with bypass
    (cactra/solver.py), and the crossings, which were not run with bypass,
    keep the points without it. With one ngspice a core, the 287-clock runs
-   of the CI run of commit c5761f1 took 144 to 204 CPU-s in the dc bench and
-   164 to 253 CPU-s in the testmode bench, within the 240 CPU-s at tt and
+   of the CI run of commit f43ab88 took 144 to 202 CPU-s in the dc bench and
+   167 to 251 CPU-s in the testmode bench, within the 240 CPU-s at tt and
    300 at ff_cold of the plan, with no D changed in p2.
 
 Amplifiers

@@ -31,7 +31,7 @@ settling clocks.
 ## Results
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 26 December 2026 on commit c5761f1 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
+Figures of the CI run of 26 December 2026 on commit f43ab88 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
@@ -418,43 +418,43 @@ that it names. The dc and testmode benches add a row for each of their
 ngspice runs, which their own rows already hold.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
-CPU time of the CI run of 26 December 2026 on commit c5761f1, 1,234 s wall and 7,845 CPU-s by /usr/bin/time, of which the benches printed 7,756 CPU-s.
+CPU time of the CI run of 26 December 2026 on commit f43ab88, 1,212 s wall and 7,743 CPU-s by /usr/bin/time, of which the benches printed 7,662 CPU-s.
 
 | Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |
 |---|---|---|---|---|---|
-| cactra | dc | 4 | 197 to 339 | 950 | |
-| cactra | dc, transistor run | 4 | 144 to 204 | 650 | 312,080 to 457,915 |
-| cactra | flow | 1 | 115 | 115 | |
+| cactra | dc | 4 | 196 to 337 | 947 | |
+| cactra | dc, transistor run | 4 | 144 to 202 | 651 | 312,080 to 457,915 |
+| cactra | flow | 1 | 114 | 114 | |
 | cactra | hold_step | 1 | 1 | 1 | |
-| cactra | model | 4 | 55 to 133 | 304 | |
-| cactra | offset | 40 | 16 to 19 | 687 | |
-| cactra | ota1_loop | 4 | 5 to 37 | 67 | |
-| cactra | ota2_loop | 4 | 5 to 24 | 59 | |
+| cactra | model | 4 | 55 to 134 | 303 | |
+| cactra | offset | 40 | 16 to 19 | 693 | |
+| cactra | ota1_loop | 4 | 4 to 37 | 67 | |
+| cactra | ota2_loop | 4 | 5 to 25 | 59 | |
 | cactra | startup | 4 | 1 | 4 | |
-| cactra | substrate | 8 | 76 to 104 | 731 | |
+| cactra | substrate | 8 | 77 to 103 | 731 | |
 | cactra | tester | 1 | 1 | 1 | |
-| cactra | testmode | 8 | 408 to 600 | 3,718 | |
-| cactra | testmode, edges run | 8 | 4 to 5 | 37 | |
-| cactra | testmode, test run | 8 | 169 to 253 | 1,556 | 319,354 to 506,634 |
-| cactra | testmode, short run | 8 | 164 to 247 | 1,511 | 320,569 to 507,612 |
-| cactra | testmode, drift run | 8 | 65 to 93 | 597 | |
+| cactra | testmode | 8 | 408 to 600 | 3,689 | |
+| cactra | testmode, edges run | 8 | 4 to 6 | 39 | |
+| cactra | testmode, test run | 8 | 170 to 251 | 1,536 | 319,354 to 506,634 |
+| cactra | testmode, short run | 8 | 167 to 248 | 1,507 | 320,569 to 507,612 |
+| cactra | testmode, drift run | 8 | 64 to 94 | 590 | |
 | cactra | fault bias_startup_sense_on_vp (startup) | 4 | 1 | 4 | |
-| cactra | fault ota1_bias_diode_narrow (model) | 4 | 54 to 137 | 306 | |
-| cactra | fault tester_window_early (tester) | 1 | 2 | 2 | |
-| integrator1 | substrate | 8 | 84 to 118 | 807 | |
-| | benches in all | | | 7,756 | |
+| cactra | fault ota1_bias_diode_narrow (model) | 4 | 55 to 134 | 304 | |
+| cactra | fault tester_window_early (tester) | 1 | 1 | 1 | |
+| integrator1 | substrate | 8 | 80 to 106 | 742 | |
+| | benches in all | | | 7,662 | |
 <!-- cpu end -->
 
-The run is `.ci/run` on a clean clone of commit c5761f1, beside the
+The run is `.ci/run` on a clean clone of commit f43ab88, beside the
 project's shared folder, with an empty HOME on 8 cores and nothing else
 running, under `/usr/bin/time -v`. It ended SIGNOFF PASS for both
-configurations in 1,234 s and 7,845 CPU-s, within the 25 minutes and 10,500
-CPU-s that leave room in the plan's CPU table for chopping and the
-decimator. The models configuration took 1,087 s, of which 886 s went to
-its spec part and 200 s to its planted faults, and the drawn-core
-configuration took 131 s. At most 8 ngspice processes ran at once. The
-287-clock whole-modulator runs took 144 to 204 CPU-s in the dc bench and
-164 to 253 CPU-s in the testmode bench, against the 240 CPU-s at tt and 300
+configurations in 1,212 s and 7,743 CPU-s (user and system time by
+`/usr/bin/time`), within the 25 minutes and 10,500 CPU-s that leave room
+in the plan's CPU table for chopping and the decimator. The models configuration took 1,079 s, of which 881 s went to
+its spec part and 198 s to its planted faults, and the drawn-core
+configuration took 115 s. At most 8 ngspice processes ran at once. The
+287-clock whole-modulator runs took 144 to 202 CPU-s in the dc bench and
+167 to 251 CPU-s in the testmode bench, against the 240 CPU-s at tt and 300
 at ff_cold of the plan. The dc decks at tt and ff_cold, run two at a time
 with nothing else on the machine (`signoff sim signoff/cactra.toml dc
 --corner tt,ff_cold -j 2` on the tree of commit 5cdbaf9), took 154 and 204
@@ -465,17 +465,17 @@ run` of each configuration made the same way before it:
 
 | Arrangement | Wall time of the two configurations |
 |---|---|
-| in turn, each on every core (signoff/run.sh) | 1,087 s and 131 s, 1,218 s in all, at most 8 ngspice processes |
+| in turn, each on every core (signoff/run.sh) | 1,079 s and 115 s, 1,194 s in all, at most 8 ngspice processes |
 | side by side, every core each (before) | 3,175 s in the run of d53c703, with 16 to 24 ngspice processes on 8 cores |
-| side by side, 6 cores and 2 | at least 1,306 s, because the models configuration's 6,640 CPU-s of spec benches need 1,106 s on 6 cores before its 200 s of faults, while the drawn-core configuration ends in about 420 s on 2 and its cores then idle |
-| the drawn-core configuration in the fault phase | at most 131 s less, and only once the two short faults have ended, because the three faults hold six cores as they start |
+| side by side, 6 cores and 2 | at least 1,300 s, because the models configuration's 6,610 CPU-s of spec benches need 1,102 s on 6 cores before its 198 s of faults, while the drawn-core configuration ends in about 390 s on 2 and its cores then idle |
+| the drawn-core configuration in the fault phase | at most 115 s less, and only once the two short faults have ended, because the three faults hold six cores as they start |
 
 No single bench run sets the time of the spec part. Its longest, the
 testmode bench at ff_cold sample 2, took 600 CPU-s as one process, and
-the spec part's 6,640 CPU-s of benches need 830 s on 8 cores, against the
-886 s that it took. The planted faults then run on two cores each, and the
+the spec part's 6,610 CPU-s of benches need 826 s on 8 cores, against the
+881 s that it took. The planted faults then run on two cores each, and the
 OTA1 bias fault reruns the model bench, which holds only the fits, at four
-corners in 200 s. A run pinned to 2 cores was not made; from its CPU time
+corners in 198 s. A run pinned to 2 cores was not made; from its CPU time
 it cannot take less than about 65 minutes (pending row
 signoff_time_two_cores).
 
@@ -500,10 +500,10 @@ CPU-s):
 
 | Change | Benches | What it saves |
 |---|---|---|
-| one ngspice a core, and the configurations in turn | every bench | the test and outside-short runs took 164 to 253 CPU-s each, against 608 to 820 with 16 to 24 processes on 8 cores |
-| one +0.3 V transistor run a corner, in the dc bench | dc, model | the model bench's four transistor runs (1,473 CPU-s), for fits made twice (53 to 135 CPU-s a corner) |
+| one ngspice a core, and the configurations in turn | every bench | the test and outside-short runs took 167 to 251 CPU-s each, against 608 to 820 with 16 to 24 processes on 8 cores |
+| one +0.3 V transistor run a corner, in the dc bench | dc, model | the model bench's four transistor runs (1,473 CPU-s), for fits made twice (52 to 135 CPU-s a corner) |
 | device bypass at every corner | dc, test and outside-short runs | about a fifth of each run's CPU time at equal Newton iterations (design failures, Forced time points by corner) |
-| the OTA1 bias fault on the model bench without a transistor run | planted faults | a fault phase of 200 s against 387 s |
+| the OTA1 bias fault on the model bench without a transistor run | planted faults | a fault phase of 198 s against 387 s |
 
 The reset sources that keep the SR latch from flipping after p1 (design
 failures, SR latch flipped at trtol 7) add about 15% to the time points of
