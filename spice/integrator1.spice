@@ -5,7 +5,7 @@
 * its body on vdnw, so no device of this level has the substrate as its body.
 .subckt integrator1 vinp vinn refp refn cm cmi cmo outp outn
 + p1 p1b p2 p2b p1e p1eb p2e p2eb inen inenb tsten tstenb rpen rpenb rnen rnenb
-+ ib vdda vssa vssq vdnw vsub
++ ch ch_n chb chb_n ib vdda vssa vssq vdnw vsub
 
 * input and test switches
 xinp vinp bp inen inenb vssq vdnw tg_sample
@@ -30,7 +30,14 @@ xtop2n tn sp p2e p2eb vssq vdnw tg_top
 * capacitor arrays
 xcaps tp bp tn bn sp outn sn outp vssq caps1
 
-* amplifier and common-mode feedback
-xota sp sn outp outn cmfb vbcm ib vdda vssa vssq vdnw ota1
+* amplifier between its choppers
+* Both choppers swap together, so the loop keeps its sign and OTA1's offset
+* and flicker noise leave at fs/2. The output chopper sits at the outputs,
+* so that the folded cascode's sources and sinks are chopped too.
+xchin sp sn gp gn ch ch_n chb chb_n vssq vdnw chopper_in
+xota gp gn oa ob cmfb vbcm ib vdda vssa vssq vdnw ota1
+xchout oa ob outp outn ch ch_n chb chb_n vssq vdnw chopper_out
+
+* common-mode feedback
 xcmfb outp outn cmfb vbcm cmo p1 p1b p2 p2b vdda vssa vssq vdnw cmfb1
 .ends integrator1
