@@ -30,8 +30,12 @@ crn refn 0 100n
 vck ck 0 pulse(0 {vdd} {delay} 1n 1n {period/2 - 1n} {period})
 rck ck clk 50
 
+* chop pin, set by the bench
+vchop cstim 0 {chop * vdd}
+rchop cstim chop 1k
+
 * modulator, normal mode
-xdut vinp vinn refp refn clk 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
+xdut vinp vinn refp refn clk 0 chop bitstream vdda 0 vddd 0 0 vdnw 0 cactra
 
 * bitstream load
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1

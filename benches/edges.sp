@@ -30,7 +30,7 @@ vck ck 0 pulse(0 {vdd} {delay} 1n 1n {period/2 - 1n} {period})
 rck ck clk 50
 
 * modulator, normal mode, and the bitstream load
-xdut vinp vinn refp refn clk 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
+xdut vinp vinn refp refn clk 0 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
 xload bitstream 0 0 vddd vddd bout sky130_fd_sc_hd__buf_1
 
 .option klu

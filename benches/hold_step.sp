@@ -2,7 +2,7 @@ ota1 hold-phase step in the p1 integrator network
 
 * 5 mV a side in series with the OTA's inputs moves y1 by about 10 mV, small
 * against the swing.
-.param hold_step=5m
+.param hold_step=5m chstate=0
 .include $ROOT/benches/ota1_p1.spice
 
 .nodeset v(sp_1)={vdd/2} v(sn_1)={vdd/2} v(yp_1)={vdd/2} v(yn_1)={vdd/2}

@@ -45,16 +45,20 @@ vd dstim 0 pulse(0 {vdd} {delay + 10n} 1n 1n {period - 1n} {2 * period})
 xbd dstim 0 0 vddd vddd d sky130_fd_sc_hd__buf_2
 vt tstim 0 {tst * vdd}
 xbt tstim 0 0 vddd vddd short sky130_fd_sc_hd__buf_2
+vc cstim 0 {chop * vdd}
+xbc cstim 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
 
 * blocks
 xbias refp refn cm cmi cmo ib1 ib2 vdda 0 vsub bias
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddd 0 vsub clockgen
+xchop p2eb chop ch ch_n chb chb_n vddd 0 vsub chopgen
 xsel d p1 p2 short inen inenb tsten tstenb rpen rpenb rnen rnenb vddd 0 vsub dacsel
 xint1 vinp vinn refp refn cm cmi cmo y1p y1n
 + p1 p1b p2 p2b p1e p1eb p2e p2eb inen inenb tsten tstenb rpen rpenb rnen rnenb
-+ ib1 vdda 0 vssq vdnw vsub integrator1
++ ch ch_n chb chb_n ib1 vdda 0 vssq vdnw vsub integrator1
 xint2 y1p y1n refp refn cm cmi cmo y2p y2n
 + p1 p1b p2 p2b p1e p1eb p2e p2eb rpen rpenb rnen rnenb
 + ib2 vdda 0 vsub integrator2
 xwell vssq vdnw vsub int1_wells
 xwclk p1 p1b p1e p1eb p2 p2b p2e p2eb d vsub clock_loads
+xwch ch ch_n chb chb_n vsub chop_loads

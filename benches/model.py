@@ -148,18 +148,23 @@ def fit_parameters(folder, ota, integrator):
     return parameters
 
 
-def transistor_run(folder, parameters):
-    """The whole modulator at +0.3 V on transistors, with the model's word beside it."""
+def transistor_run(folder, chop=False):
+    """The whole modulator at +0.3 V on transistors, and its decimated word."""
     corner = os.environ["SIGNOFF_CORNER"]
     lines = solver.deck_lines(corner)
     print(f"dc: solver lines at {corner}: {' '.join(lines) or 'none'}", flush=True)
-    transistors = simulate(folder, "dc", "dc.sp", lines)
+    transistors = simulate(folder, "dc", "dc.sp", lines + [f".param chop={int(chop)}"])
     transistor_v = post.dc(transistors)
     values = fit.assignments(transistors / "run.log")
     show("power_mw", fit.figure(values, "power_mw", "dc run"))
     show("cpu_transistor_s", fit.figure(values, "cpu_s", "dc run"))
     for name, value in solver.counts(transistors / "rusage.txt").items():
         show(f"transistor_{name}", value)
+    return transistor_v
+
+
+def agreement(parameters, transistor_v):
+    """The model's word beside the transistors' at +0.3 V."""
     model_v = model.decimated_dc(parameters, DC_INPUT_V)
     show("transistor_dc_v", transistor_v)
     show("model_dc_v", model_v)
@@ -168,24 +173,36 @@ def transistor_run(folder, parameters):
 
 def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if arguments not in ([], ["--dc"]):
-        raise BenchError(f"usage: benches/model.py [--dc], not {' '.join(arguments)}")
+    if arguments not in ([], ["--dc"], ["--dc-chop"]):
+        raise BenchError(f"usage: benches/model.py [--dc | --dc-chop], not {' '.join(arguments)}")
 
-    # Fit the model at this corner
-    # signoff counts one core for each bench run, so the runs go one at a time.
-    ota = simulate(folder, "ota", "model_ota.sp")
-    integrator = simulate(folder, "int1", "model_int1.sp")
-    parameters = fit_parameters(folder, ota, integrator)
-
-    # Run the modulator on transistors, or the model's spectrum
-    if arguments == ["--dc"]:
-        transistor_run(folder, parameters)
+    # Run the chopped modulator alone, since no model figure is set beside it
+    if arguments == ["--dc-chop"]:
+        transistor_run(folder, chop=True)
     else:
-        print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
-              "kT/C of both phases and the closed-loop noise bandwidth", flush=True)
-        show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
-        show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
-        show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
+        # Fit the model at this corner
+        # signoff counts one core for each bench run, so the runs go one at a time.
+        ota = simulate(folder, "ota", "model_ota.sp")
+        integrator = simulate(folder, "int1", "model_int1.sp")
+        parameters = fit_parameters(folder, ota, integrator)
+
+        # Run the modulator on transistors, or the model's spectrum
+        if arguments == ["--dc"]:
+            agreement(parameters, transistor_run(folder))
+        else:
+            # Take the residual offset of chopping from integrator1 at this corner
+            # The offset deck's figure assumes a1 = 1/4, so it is rescaled to the fit.
+            chopped = simulate(folder, "int1_chop", "offset_chop.sp")
+            offset_mv = fit.figure(fit.assignments(chopped / "run.log"), "offset_mv", "int1_chop run")
+            residual = offset_mv * 1e-3 * model.A1 / parameters.a1
+            show("residual_uv", residual * 1e6)
+
+            print("model: the noise of the clocked circuit is an estimate from .noise of each OTA, "
+                  "kT/C of both phases and the closed-loop noise bandwidth", flush=True)
+            show("sqnr_ideal_db", model.sndr_db(model.Parameters.ideal(), noise=False))
+            show("sndr_no_flicker_db", model.sndr_db(parameters, seed=SEED, flicker=False, substrate_vpp=0.1))
+            show("sndr_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1))
+            show("sndr_chop_db", model.sndr_db(parameters, seed=SEED, substrate_vpp=0.1, residual_v=residual))
 
     # Count the bench's own CPU time and that of its ngspice runs
     used = os.times()

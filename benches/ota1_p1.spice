@@ -20,17 +20,29 @@ vin vin_src 0 0.9
 rinp vin_src vinp 1k
 rinn vin_src vinn 1k
 
+* chopper phases held in one state
+* chstate = 1 closes the straight pair (ch), 0 the crossed pair (chb), which
+* is the state while chopping is off.
+vch ch 0 {vdd * chstate}
+vchn ch_n 0 {vdd * (1 - chstate)}
+vchb chb 0 {vdd * (1 - chstate)}
+vchbn chb_n 0 {vdd * chstate}
+
 * p1 network: Cs1 samples the input, Cs2 of integrator2 hangs on y1
+* The loop is broken at OTA1's outputs, ahead of the output chopper, so that
+* both choppers' resistance stays in the loop.
 * The step sources in series with the OTA's inputs carry the hold-phase step
 * of hold_step, and are 0 V in every other deck.
 vsp_1 sp_1 spo_1 dc 0 pulse(0 {hold_step} 20n 0.2n 0.2n 1 2)
 vsn_1 sno_1 sn_1 dc 0 pulse(0 {hold_step} 20n 0.2n 0.2n 1 2)
-xota_1 spo_1 sno_1 ap_1 an_1 cmfb_1 vbcm_1 ib_1 vdda 0 0 vdnw ota1
+xchin_1 spo_1 sno_1 gp_1 gn_1 ch ch_n chb chb_n 0 vdnw chopper_in
+xota_1 gp_1 gn_1 ap_1 an_1 cmfb_1 vbcm_1 ib_1 vdda 0 0 vdnw ota1
 iib_1 vdda ib_1 {ibias}
-vvp_1 yp_1 ap_1 dc 0 ac 0
-vvn_1 yn_1 an_1 dc 0 ac 0
+vvp_1 qp_1 ap_1 dc 0 ac 0
+vvn_1 qn_1 an_1 dc 0 ac 0
 iip_1 0 ap_1 dc 0 ac 0
 iin_1 0 an_1 dc 0 ac 0
+xchout_1 qp_1 qn_1 yp_1 yn_1 ch ch_n chb chb_n 0 vdnw chopper_out
 xcmfb_1 yp_1 yn_1 cmfb_1 vbcm_1 cmo vddd 0 0 vddd vdda 0 0 vdnw cmfb1
 xcaps_1 tp_1 bp_1 tn_1 bn_1 sp_1 yn_1 sn_1 yp_1 0 caps1
 xinp_1 bp_1 vinp vddd 0 0 vdnw tg_sample

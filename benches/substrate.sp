@@ -1,5 +1,5 @@
 * substrate: integrator1 offset shift under a substrate square wave
-.param vlive=0 tst=0 asub=0 tsub=0
+.param vlive=0 tst=0 asub=0 tsub=0 chop=0
 .include $ROOT/benches/int1_blocks.spice
 .include $ROOT/benches/int1_fixture.spice
 .include $ROOT/benches/int1_start.spice

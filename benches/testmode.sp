@@ -45,7 +45,7 @@ rtest tstim test 1k
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 2n 0 5n 0 6n {vdd})
 
 * modulator and tester
-xdut vinp vinn refp refn clk short bitstream vdda 0 vddd 0 0 vdnw 0 cactra
+xdut vinp vinn refp refn clk short 0 bitstream vdda 0 vddd 0 0 vdnw 0 cactra
 xtester clk test rst_n bitstream short w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + word_valid vddd 0 0 tester_cosim
 

@@ -156,23 +156,33 @@ def flicker_sequence(k_v2, clocks, rng):
     return np.fft.irfft(spectrum_, n=clocks)
 
 
-def noise_sequences(parameters, clocks, seed, flicker=True):
+def chopper_sign(clocks):
+    """The sign of chopped OTA1 in every clock, +1 and -1 in turn."""
+    return 1.0 - 2.0 * (np.arange(clocks) % 2)
+
+
+def noise_sequences(parameters, clocks, seed, flicker=True, chop=False):
     """Input-referred noise of integrators 1 and 2 in every clock.
 
     kT/C of both phases adds 2kT/Cs per side, 4kT/Cs differential. The OTA's
     white noise is sampled at the end of p2 through the closed loop, so its
     variance is its density times the closed-loop noise bandwidth; flicker
-    lies in band and is taken as it is.
+    lies in band and is taken as it is. Chopping turns OTA1's flicker noise
+    over every other clock, which moves it to fs/2.
     """
     rng = np.random.default_rng(seed)
     temperature = parameters.temp_c + KELVIN
     sequences = []
-    for cs, white, k, enbw in ((parameters.cs1_f, parameters.white1_v2_hz, parameters.flicker1_v2, parameters.enbw1_hz),
-                               (parameters.cs2_f, parameters.white2_v2_hz, parameters.flicker2_v2, parameters.enbw2_hz)):
+    for stage, (cs, white, k, enbw) in enumerate(
+            ((parameters.cs1_f, parameters.white1_v2_hz, parameters.flicker1_v2, parameters.enbw1_hz),
+             (parameters.cs2_f, parameters.white2_v2_hz, parameters.flicker2_v2, parameters.enbw2_hz)), start=1):
         sigma = math.sqrt(4 * BOLTZMANN * temperature / cs + white * enbw)
         sequence = sigma * rng.standard_normal(clocks)
         if flicker and k > 0:
-            sequence = sequence + flicker_sequence(k, clocks, rng)
+            wander = flicker_sequence(k, clocks, rng)
+            if chop and stage == 1:
+                wander = wander * chopper_sign(clocks)
+            sequence = sequence + wander
         sequences.append(sequence)
     return sequences
 
@@ -191,21 +201,27 @@ def integrate(y, q, load, gain):
     return min(max(y_next, -gain.swing), gain.swing)
 
 
-def run(parameters, u, seed=1, noise=True, flicker=True, substrate_vpp=0.0):
+def run(parameters, u, seed=1, noise=True, flicker=True, substrate_vpp=0.0, residual_v=None):
     """Bitstream (0/1) of the loop for an input u in volts, one value a clock.
 
     Both integrators delay: in clock n, v = sgn(y2), and
     y1' from y1 with q1 = a1 (u + vos + ksub vsub + e1 - v Vref),
     y2' from y2 with q2 = a2 (y1 + e2) - a2b v Vref.
+    With residual_v given, OTA1 is chopped: its offset vos alternates in sign
+    every clock, and residual_v, the part that no chopper encloses, stays.
     """
     u = np.asarray(u, dtype=float)
     clocks = u.size
+    chop = residual_v is not None
     if noise:
-        e1, e2 = noise_sequences(parameters, clocks, seed, flicker)
+        e1, e2 = noise_sequences(parameters, clocks, seed, flicker, chop)
     else:
         e1 = e2 = np.zeros(clocks)
-    shift = parameters.offset_v + parameters.substrate_v_per_v * substrate_vpp
-    x1 = u + shift + e1
+    if chop:
+        offset = parameters.offset_v * chopper_sign(clocks) + residual_v
+    else:
+        offset = parameters.offset_v
+    x1 = u + offset + parameters.substrate_v_per_v * substrate_vpp + e1
     load1 = 1 + parameters.a1 + parameters.p1
     load2 = 1 + parameters.a2 + parameters.a2b + parameters.p2
     gain1, gain2 = parameters.gain1, parameters.gain2
@@ -229,8 +245,8 @@ def sine(level_dbfs, clocks=spectrum.SAMPLES):
     return amplitude * np.sin(2 * np.pi * spectrum.SIGNAL_BIN * n / clocks)
 
 
-def sndr_db(parameters, level_dbfs=-6.0, seed=1, noise=True, flicker=True, substrate_vpp=0.0):
-    bits = run(parameters, sine(level_dbfs), seed, noise, flicker, substrate_vpp)
+def sndr_db(parameters, level_dbfs=-6.0, seed=1, noise=True, flicker=True, substrate_vpp=0.0, residual_v=None):
+    bits = run(parameters, sine(level_dbfs), seed, noise, flicker, substrate_vpp, residual_v)
     return spectrum.sndr_db(bits[WARMUP:])
 
 

@@ -584,6 +584,37 @@ SNDR of one tone at moderate gain
    and 10 dB, where the leak of 0.08 lies well outside the band edge of
    0.0245 rad, at least 15 dB below it.
 
+Chopped OTA1
+------------
+
+The entries of this section are from ``signoff sim`` runs of the offset_chop
+and ota1_loop benches on integrator1's schematic, 26 December 2026.
+
+Chopper swap at the start of p1
+   The first chopped offset runs, with the chopper phases swapped a few ns
+   after p1 rose, read 3.5 to 10 mV on three mismatch samples, several times
+   the unchopped offset. y1 moved by 2.8 and 4.8 mV in every p1, with the
+   same sign in both chopper states. At the rise of p1 the refresh capacitors
+   of cmfb1 join the outputs and kick y1 by an amount that follows y1, and the
+   summing nodes followed by up to 70 mV differential for about 15 ns. The
+   input chopper swapped inside that transient, so OTA1's gate charge was
+   exchanged across 70 mV instead of the offset, and because D and the
+   chopper both alternate at fs/2, the charge had the same sign in every
+   clock. The divide-by-two is now clocked by the fall of p2e, so the swap
+   ends in the gap before p1 rises, while the summing nodes hold only Ci1 and
+   OTA1's offset. The same sample then read -0.070 mV.
+
+Output chopper length
+   The first netlist of chopper_out gave its PMOS a length of 0.15 um, and
+   ngspice stopped with "could not find a valid modelname", because the kit's
+   lvt PMOS has no bin shorter than 0.35 um. The PMOS are 8/0.35.
+
+Loop margin with the choppers
+   The choppers' on-resistance in series with OTA1's gates and outputs
+   lowered the p1 margin from 72.7 to 65.3 degrees at tt and to 65.0 degrees
+   at ff_cold, in either chopper state. It stays above 60 degrees, and the
+   chopper was not widened, since a wider input chopper injects more charge.
+
 Bias, clocks and comparator
 ---------------------------
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from cactra import model, spectrum
+from cactra import decimate, model, spectrum
 
 
 def constant_gain(gain_db, swing=1.5):
@@ -96,6 +96,42 @@ def test_noise_draws_repeat_with_their_seed():
 
 
 # Parameter files
+# Chopping of OTA1
+def with_offset(parameters, volts):
+    record = json.loads(parameters.to_json())
+    record["offset_v"] = volts
+    return model.Parameters.from_json(json.dumps(record))
+
+
+def test_chopper_sign_alternates_from_plus():
+    assert model.chopper_sign(5).tolist() == [1, -1, 1, -1, 1]
+
+
+def test_chopping_takes_the_offset_out_of_the_word():
+    parameters = with_offset(model.Parameters.ideal(), 3e-3)
+    bits = model.run(parameters, np.full(287, 0.3), noise=False)
+    assert decimate.decimated_volts(bits) == pytest.approx(0.303, abs=2e-4)
+    chopped = model.run(parameters, np.full(287, 0.3), noise=False, residual_v=0.0)
+    assert decimate.decimated_volts(chopped) == pytest.approx(0.3, abs=2e-4)
+
+
+def test_residual_offset_stays_in_the_word():
+    parameters = with_offset(model.Parameters.ideal(), 3e-3)
+    for residual in (-1e-3, 1e-3):
+        bits = model.run(parameters, np.full(287, 0.3), noise=False, residual_v=residual)
+        assert decimate.decimated_volts(bits) == pytest.approx(0.3 + residual, abs=2e-4)
+
+
+def test_chopping_moves_flicker_noise_out_of_band():
+    parameters = model.Parameters.ideal()
+    record = json.loads(parameters.to_json())
+    record["flicker1_v2"] = 1e-8
+    loud = model.Parameters.from_json(json.dumps(record))
+    plain = model.sndr_db(loud, seed=3)
+    chopped = model.sndr_db(loud, seed=3, residual_v=0.0)
+    assert chopped > plain + 6
+
+
 def test_parameters_survive_a_round_trip():
     parameters = with_gain(model.Parameters.ideal(), 70)
     again = model.Parameters.from_json(parameters.to_json())
