@@ -109,12 +109,12 @@ array set mos {
     mn4     {nfet_01v8_lvt 5 4 1 vbpc ib vssa}
     mn2     {nfet_01v8_lvt 12.5 4 1 vbcm vbcm vssa}
     mn3b    {nfet_01v8_lvt 7.5 0.7 1 vbnc vbnc nbias}
-    minp_a  {nfet_01v8_lvt 8 2 4 tail sp foldn}
-    minp_b  {nfet_01v8_lvt 8 2 4 tail sp foldn}
-    minn_a  {nfet_01v8_lvt 8 2 4 tail sn foldp}
-    minn_b  {nfet_01v8_lvt 8 2 4 tail sn foldp}
-    mncp    {nfet_01v8_lvt 6 0.7 8 sinkp vbnc outp}
-    mncn    {nfet_01v8_lvt 6 0.7 8 sinkn vbnc outn}
+    minp_a  {nfet_01v8_lvt 8 2 4 tail gp foldn}
+    minp_b  {nfet_01v8_lvt 8 2 4 tail gp foldn}
+    minn_a  {nfet_01v8_lvt 8 2 4 tail gn foldp}
+    minn_b  {nfet_01v8_lvt 8 2 4 tail gn foldp}
+    mncp    {nfet_01v8_lvt 6 0.7 8 sinkp vbnc oa}
+    mncn    {nfet_01v8_lvt 6 0.7 8 sinkn vbnc ob}
     mb0     {nfet_01v8_lvt 10 4 1 ib ib vssa}
     mn1     {nfet_01v8_lvt 5 4 1 vbp ib vssa}
     mn3a    {nfet_01v8_lvt 1.6 4 1 nbias vbnc vssa}
@@ -149,22 +149,42 @@ array set mos {
     mp4b    {pfet_01v8 10 0.7 1 vbpc vbpc pbias}
     mtp     {pfet_01v8 10 2 32 vdda vbp foldp}
     mtn     {pfet_01v8 10 2 32 vdda vbp foldn}
-    mcp     {pfet_01v8 8 0.7 8 foldp vbpc outp}
-    mcn     {pfet_01v8 8 0.7 8 foldn vbpc outn}
+    mcp     {pfet_01v8 8 0.7 8 foldp vbpc oa}
+    mcn     {pfet_01v8 8 0.7 8 foldn vbpc ob}
+    chin_a_n  {nfet_01v8_lvt 2 0.15 1 sp ch gp}
+    chin_b_n  {nfet_01v8_lvt 2 0.15 1 sn ch gn}
+    chin_c_n  {nfet_01v8_lvt 2 0.15 1 sp chb gn}
+    chin_d_n  {nfet_01v8_lvt 2 0.15 1 sn chb gp}
+    chin_a_p  {pfet_01v8_lvt 4 0.35 1 sp ch_n gp}
+    chin_b_p  {pfet_01v8_lvt 4 0.35 1 sn ch_n gn}
+    chin_c_p  {pfet_01v8_lvt 4 0.35 1 sp chb_n gn}
+    chin_d_p  {pfet_01v8_lvt 4 0.35 1 sn chb_n gp}
+    chout_a_n {nfet_01v8_lvt 4 0.15 1 oa ch outp}
+    chout_b_n {nfet_01v8_lvt 4 0.15 1 ob ch outn}
+    chout_c_n {nfet_01v8_lvt 4 0.15 1 oa chb outn}
+    chout_d_n {nfet_01v8_lvt 4 0.15 1 ob chb outp}
+    chout_a_p {pfet_01v8_lvt 8 0.15 1 oa ch_n outp}
+    chout_b_p {pfet_01v8_lvt 8 0.15 1 ob ch_n outn}
+    chout_c_p {pfet_01v8_lvt 8 0.15 1 oa chb_n outn}
+    chout_d_p {pfet_01v8_lvt 8 0.15 1 ob chb_n outp}
 }
 
 # Rows as mirrored pairs from the axis outwards
 # The input pair takes the inner four places as A B B A, so the halves of
 # XMINP and XMINN share one centroid on the axis (Chapter 4, MOSFET Layout
-# Design, section 4.1).
+# Design, section 4.1). Each chopper sits beside the OTA1 devices that it
+# serves, its two halves mirrored about the axis.
 set nrow {
-    {minn_a minn_b} {minp_a minp_b} {mt_a mt_b} {mn2 mb0} {mn4 mn1}
-    {mn3b mn3a} {mncp mncn} {msp msn} {top1p_n top1n_n} {top2p_n top2n_n}
+    {minn_a minn_b} {minp_a minp_b} {chin_a_n chin_b_n} {chin_c_n chin_d_n}
+    {mt_a mt_b} {mn2 mb0} {mn4 mn1} {mn3b mn3a} {mncp mncn}
+    {chout_a_n chout_b_n} {chout_c_n chout_d_n} {msp msn}
+    {top1p_n top1n_n} {top2p_n top2n_n}
     {inp_n inn_n} {tstp_n tstn_n} {rpp_n rpn_n} {rnp_n rnn_n}
     {s1p_n s1n_n} {s2p_n s2n_n} {s3p_n s3n_n} {s4p_n s4n_n}
 }
 set prow {
-    {mp1 mp2} {mp3 mp4b} {mp4a {}} {mcp mcn} {mtp mtn}
+    {chin_a_p chin_b_p} {chin_c_p chin_d_p} {mp1 mp2} {mp3 mp4b} {mp4a {}}
+    {mcp mcn} {chout_a_p chout_b_p} {chout_c_p chout_d_p} {mtp mtn}
     {top1p_p top1n_p} {top2p_p top2n_p}
     {inp_p inn_p} {tstp_p tstn_p} {rpp_p rpn_p} {rnp_p rnn_p}
     {s1p_p s1n_p} {s2p_p s2n_p} {s3p_p s3n_p} {s4p_p s4n_p}
@@ -266,11 +286,21 @@ proc placerow {row edge side} {
 
 # Rows and channels
 # The NMOS diffusions end at y = 0 under the lower channel, and the PMOS
-# diffusions start above the upper channel.
+# diffusions start above the upper channel. Both channels lie over the
+# isolated p-well and its metal1 shield.
 # The tracks of each differential pair mirror about cmi, so both halves of
 # a pair see the same neighbours, and outp runs beside sn (and outn beside
-# sp) as Ci does.
-set pairs {bp bn tp tn outp outn sn sp foldp foldn vinp vinn refp refn topp topn botp botn sinkp sinkn}
+# sp) as Ci does. The chopper phases take the outer tracks, away from the
+# summing nodes and OTA1's gates.
+set pairs {
+    bp bn tp tn outp outn sn sp gn gp foldp foldn oa ob vinp vinn refp refn
+    topp topn botp botn sinkp sinkn
+}
+set twinnet [dict create]
+foreach {left right} $pairs {
+    dict set twinnet $left $right
+    dict set twinnet $right $left
+}
 proc mirrored {shared} {
     global pairs
     set lower [list]
@@ -281,14 +311,14 @@ proc mirrored {shared} {
     }
     return [concat $shared $lower cmi $upper]
 }
-set norder [mirrored {vssq vssa tail ib nbias vbnc vbcm vbpc vbp cmfb cmo cm inen tsten rpen rnen p1e p2e p1 p2}]
-set porder [mirrored {vdda pbias vbp vbpc vbnc vbcm cmfb cmo cm inenb tstenb rpenb rnenb p1eb p2eb p1b p2b}]
+set norder [mirrored {vssq ch chb vssa tail ib nbias vbnc vbcm vbpc vbp cmfb cmo cm inen tsten rpen rnen p1e p2e p1 p2}]
+set porder [mirrored {vdda ch_n chb_n pbias vbp vbpc vbnc vbcm cmfb cmo cm inenb tstenb rpenb rnenb p1eb p2eb p1b p2b}]
 set ntrack0 3.0
 set ntrack1 [expr {$ntrack0 + [llength $norder] - 1}]
-set boundary [expr {$ntrack1 + 1.5}]
-set ptrack0 [expr {$boundary + 1.5}]
+set ptrack0 [expr {$ntrack1 + 3.0}]
 set ptrack1 [expr {$ptrack0 + [llength $porder] - 1}]
-set pedge [expr {$ptrack1 + 2.0}]
+set pedge [expr {$ptrack1 + 3.0}]
+set wellsplit [expr {$ptrack1 + 0.5}]
 proc tracky {channel net} {
     global norder porder ntrack0 ptrack0
     if {$channel eq "n"} {
@@ -302,70 +332,49 @@ proc tracky {channel net} {
     return [expr {$y0 + $index}]
 }
 
+# Far end of a riser that serves one net of a pair
+# A riser runs on to its twin's track when that lies further, so both
+# halves of a pair carry the same length of metal3.
+proc farend {channel net yt} {
+    global twinnet
+    if {![dict exists $twinnet $net]} {return $yt}
+    set ytwin [tracky $channel [dict get $twinnet $net]]
+    return [expr {$channel eq "n" ? max($yt, $ytwin) : min($yt, $ytwin)}]
+}
+
 puts "integrator1: placing devices"
 set nhalf [placerow $nrow 0.0 n]
 set phalf [placerow $prow $pedge p]
 set half [expr {max($nhalf + 3.5, $phalf)}]
-
-# Wells and guard rings
-# Every NMOS sits in one isolated p-well, ringed by its own P+ tap on vssq,
-# inside a deep n-well whose n-well ring is on vdnw, and a P+ ring on vsub
-# surrounds both (From the Inverter to the ADC: Why the Guard Ring Deserves
-# an Article of Its Own, section 3.2).
 set pbottom -15.2
 set ptop [expr {$pedge + 25.0 + 0.6}]
-set dx0 [expr {-$half - 4.0}]
-set dx1 [expr {$half + 4.0}]
-set dy0 [expr {$pbottom - 4.0}]
-set dy1 [expr {$ptop + 4.0}]
-rect dnwell $dx0 $dy0 $dx1 $dy1
-rect pwell [expr {$dx0 + 1.6}] [expr {$dy0 + 1.6}] [expr {$dx1 - 1.6}] $boundary
-rect nwell [expr {$dx0 - 0.5}] $boundary [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}]
-frame nwell [expr {$dx0 - 0.5}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}] 2.1
-
 set ix0 [expr {-$nhalf - 3.5}]
 set ix1 [expr {$nhalf + 3.5}]
-tapring $ix0 $pbottom $ix1 2.2 psd psc
 
-tapring [expr {$dx0 - 0.3}] [expr {$dy0 - 0.3}] [expr {$dx1 + 0.3}] [expr {$dy1 + 0.3}] nsd nsc
-
-set ox0 [expr {$dx0 - 3.0}]
-set oy0 [expr {$dy0 - 3.0}]
-set ox1 [expr {$dx1 + 3.0}]
-set oy1 [expr {$dy1 + 3.0}]
-tapring $ox0 $oy0 $ox1 $oy1 psd psc
-
-# Tap the n-well beside the PMOS row
-# Every P+ diffusion must lie within 15 um of an N+ tap, which the deep
-# n-well's ring alone cannot give a 25 um tall row.
-tapbar [expr {-$phalf}] [expr {$pedge - 2.0}] $phalf [expr {$pedge - 1.0}] nsd nsc
-tapbar [expr {-$phalf}] [expr {$ptop + 0.4}] $phalf [expr {$ptop + 1.4}] nsd nsc
-
-tag vssq m1 [expr {$ix0 + 0.1}] 0.0
-tag vdnw m1 [expr {$dx0 - 0.2}] 0.0
-tag vsub m1 [expr {$ox0 + 0.1}] 0.0
-
-# Tie the inner ring to its track at both ends
-foreach x [list [expr {$ix0 + 0.5}] [expr {$ix1 - 0.5}]] {
-    cut via1 $x 1.7 0.26 0.26
-    cut via2 $x 1.7 0.4 0.4
-    drop n vssq $x 1.7
-}
-
-# Capacitor arrays
-# Cs1 and Ci1 of both sides share one common-centroid array of 11 x 11 um
-# MIM units inside a ring of dummies, in the order of the caps1 netlist
-# (Chapter 4, Special Layout Rules for RF, section 4.2). Bottom plates drop
-# on metal3 to metal2 tracks under each row, and top plates reach metal3
-# tracks left of each column on metal4. Every other metal3 keeps 1.4 um
-# from a plate, because the kit asks 1.2 um from the bottom plate and
-# 1.34 um from the top plate.
-puts "integrator1: placing capacitors"
+# Find the nets that need both channels
+# The capacitor array drops on the lower channel, and the common-mode
+# feedback capacitors on the upper one.
 array set capnet {
     cspt tp cspb bp csnt tn csnb bn cipt sp cipb outn cint sn cinb outp vdum vssq
 }
-set tops {cipt cspt vdum csnt cint}
-set bottoms {cipb cspb vdum csnb cinb}
+set nnets [list]
+set pnets [list cmfb outp outn topp botp topn botn]
+foreach item $drops {
+    lassign $item channel net
+    if {$channel eq "n"} {lappend nnets $net} else {lappend pnets $net}
+}
+foreach net [array names capnet] {lappend nnets $capnet($net)}
+set joined [list]
+foreach net $norder {
+    if {$net in $nnets && $net in $pnets} {lappend joined $net}
+}
+
+# Capacitor array geometry
+# Cs1 and Ci1 of both sides share one common-centroid array of 11 x 11 um
+# MIM units inside a ring of dummies, in the order of the caps1 netlist
+# (Chapter 4, Special Layout Rules for RF, section 4.2). It sits left of
+# the rows, beyond the join band and the bottom-plate buses, inside the
+# deep n-well.
 set units [dict create]
 set netlist [open build/caps1.spice]
 foreach line [split [read $netlist] \n] {
@@ -387,10 +396,107 @@ set gapx 7.2
 set gapy 7.2
 set pitchx [expr {$capx + $gapx}]
 set pitchy [expr {$capy + $gapy}]
-set ax1 [expr {$ox0 - 38.0 - 5 * 1.0}]
+set xjoin0 [expr {$ix0 - 2.0}]
+set xjoinlast [expr {$xjoin0 - ([llength $joined] - 1) * 1.0}]
+set xbus [expr {$xjoinlast - 8.0 - 4.0}]
+set ax1 [expr {$xbus - 1.6}]
 set ax0 [expr {$ax1 - $cols * $pitchx + $gapx}]
 set ay1 -2.0
 set ay0 [expr {$ay1 - $rows * $pitchy + $gapy}]
+
+# Wells and guard rings
+# Every NMOS sits in one isolated p-well, ringed by its own P+ tap on vssq,
+# inside a deep n-well whose n-well ring is on vdnw, and a P+ ring on vsub
+# surrounds both (From the Inverter to the ADC: Why the Guard Ring Deserves
+# an Article of Its Own, section 3.2). The deep n-well is an L: the rows and
+# channels across the top, and the capacitor array below on the left. The
+# p-well fills it up to the PMOS row's n-well, which reaches the ring on the
+# right and at the top.
+set dx0 [expr {$ax0 - 9.5}]
+set dx1 [expr {$half + 4.0}]
+set dy0 [expr {$pbottom - 4.0}]
+set dy1 [expr {$ptop + 4.0}]
+set dxarray [expr {$xbus + 4.0 + 4.5}]
+set dyarray [expr {$ay0 - 9.5}]
+set deep [list $dx0 $dyarray $dxarray $dy0 $dx1 $dy1]
+set nwx0 [expr {-$phalf - 2.0}]
+
+# Offset an L outline outwards
+proc grow {shape d} {
+    lassign $shape x0 y0 xa yc x1 y1
+    return [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$xa + $d}] [expr {$yc - $d}] \
+        [expr {$x1 + $d}] [expr {$y1 + $d}]]
+}
+
+# Paint the band between insets a and b of an L outline
+proc lframe {layer shape a b} {
+    lassign $shape x0 y0 xa yc x1 y1
+    rect $layer [expr {$x0 + $a}] [expr {$y0 + $a}] [expr {$x0 + $b}] [expr {$y1 - $a}]
+    rect $layer [expr {$x0 + $a}] [expr {$y1 - $b}] [expr {$x1 - $a}] [expr {$y1 - $a}]
+    rect $layer [expr {$x1 - $b}] [expr {$yc + $a}] [expr {$x1 - $a}] [expr {$y1 - $a}]
+    rect $layer [expr {$x0 + $a}] [expr {$y0 + $a}] [expr {$xa - $a}] [expr {$y0 + $b}]
+    rect $layer [expr {$xa - $b}] [expr {$y0 + $a}] [expr {$xa - $a}] [expr {$yc + $b}]
+    rect $layer [expr {$xa - $b}] [expr {$yc + $a}] [expr {$x1 - $a}] [expr {$yc + $b}]
+}
+
+proc ltapring {shape diff contact} {
+    lframe $diff $shape 0.0 1.0
+    lframe $contact $shape 0.3 0.7
+    lframe li $shape 0.0 1.0
+    lframe mcon $shape 0.3 0.7
+    lframe m1 $shape 0.0 1.0
+}
+
+rect dnwell $dx0 $dyarray $dxarray [expr {$dy0 + 5.0}]
+rect dnwell $dx0 $dy0 $dx1 $dy1
+rect pwell [expr {$dx0 + 1.6}] [expr {$dyarray + 1.6}] [expr {$dxarray - 1.6}] [expr {$dy0 + 5.0}]
+rect pwell [expr {$dx0 + 1.6}] [expr {$dy0 + 1.6}] [expr {$dx1 - 1.6}] $wellsplit
+rect pwell [expr {$dx0 + 1.6}] $wellsplit $nwx0 [expr {$dy1 - 1.6}]
+rect nwell $nwx0 $wellsplit [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}]
+lframe nwell [grow $deep 0.5] 0.0 2.1
+
+tapring $ix0 $pbottom $ix1 2.2 psd psc
+
+ltapring [grow $deep 0.3] nsd nsc
+
+set outer [grow $deep 3.0]
+lassign $outer ox0 oy0 oxa oyc ox1 oy1
+ltapring $outer psd psc
+
+# Tap the n-well beside the PMOS row
+# Every P+ diffusion must lie within 15 um of an N+ tap, which the deep
+# n-well's ring alone cannot give a 25 um tall row.
+tapbar [expr {-$phalf}] [expr {$pedge - 2.0}] $phalf [expr {$pedge - 1.0}] nsd nsc
+tapbar [expr {-$phalf}] [expr {$ptop + 0.4}] $phalf [expr {$ptop + 1.4}] nsd nsc
+
+tag vssq m1 [expr {$ix0 + 0.1}] 0.0
+tag vdnw m1 [expr {$dx0 - 0.2}] 0.0
+tag vsub m1 [expr {$ox0 + 0.1}] 0.0
+
+# Shield the array and the channels on metal1
+# The shield lies over the isolated p-well, 2 um inside the deep n-well's
+# edge, and meets the top of the inner ring, so it is vssq and shares no
+# metal with vdnw or vsub. It stops short of the PMOS tap bars and leaves
+# the NMOS row, the only other metal1 below the channels, to the ring.
+rect m1 [expr {$dx0 + 2.0}] [expr {$dyarray + 2.0}] [expr {$dxarray - 2.0}] 2.2
+rect m1 [expr {$dx0 + 2.0}] 2.2 [expr {$dx1 - 2.0}] [expr {$ptrack1 + 0.3}]
+rect m1 [expr {$dx0 + 2.0}] [expr {$ptrack1 + 0.3}] [expr {$nwx0 - 0.5}] [expr {$dy1 - 2.0}]
+
+# Tie the inner ring to its track at both ends
+foreach x [list [expr {$ix0 + 0.5}] [expr {$ix1 - 0.5}]] {
+    cut via1 $x 1.7 0.26 0.26
+    cut via2 $x 1.7 0.4 0.4
+    drop n vssq $x 1.7
+}
+
+# Capacitor arrays
+# Bottom plates drop on metal3 to metal2 tracks under each row, and top
+# plates reach metal3 tracks left of each column on metal4. Every other
+# metal3 keeps 1.4 um from a plate, because the kit asks 1.2 um from the
+# bottom plate and 1.34 um from the top plate.
+puts "integrator1: placing capacitors"
+set tops {cipt cspt vdum csnt cint}
+set bottoms {cipb cspb vdum csnb cinb}
 set capparams {w 11 l 11 nx 1 ny 1 dummy 0 square 0}
 
 for {set r 0} {$r < $rows} {incr r} {
@@ -433,7 +539,6 @@ proc firstunit {keys plate net} {
     return ""
 }
 
-set xbus [expr {$ax1 + 1.6}]
 for {set c 0} {$c < $cols} {incr c} {
     set left [expr {$ax0 + $c * $pitchx}]
     set column {}
@@ -444,7 +549,7 @@ for {set c 0} {$c < $cols} {incr c} {
         set xt [expr {$left - 1.6 - [lsearch -exact $tops $net] * 1.0}]
         set yt [tracky n $capnet($net)]
         set y0 [expr {$ay0 + $lowest * $pitchy + $capy / 2.0 - 0.3}]
-        rect m3 [expr {$xt - 0.2}] $y0 [expr {$xt + 0.2}] [expr {$yt + 0.2}]
+        rect m3 [expr {$xt - 0.2}] $y0 [expr {$xt + 0.2}] [expr {[farend n $capnet($net) $yt] + 0.2}]
         cut via2 $xt $yt 0.4 0.8
         drop n $capnet($net) $xt $yt
     }
@@ -468,12 +573,18 @@ for {set r 0} {$r < $rows} {incr r} {
         cut via2 $xb $yb 0.4 0.8
     }
 }
+
+# Start each bus at the lower end of its pair
+foreach net $bottoms {
+    set k [lsearch -exact $bottoms $net]
+    set busbottom($net) [expr {$ay0 + $lowrow($net) * $pitchy - 1.6 - $k - 0.2}]
+}
 foreach net $bottoms {
     set k [lsearch -exact $bottoms $net]
     set xb [expr {$xbus + $k * 1.0}]
     set yt [tracky n $capnet($net)]
-    set y0 [expr {$ay0 + $lowrow($net) * $pitchy - 1.6 - $k - 0.2}]
-    rect m3 [expr {$xb - 0.2}] $y0 [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+    set y0 [expr {min($busbottom($net), $busbottom([dict get $twin $net]))}]
+    rect m3 [expr {$xb - 0.2}] $y0 [expr {$xb + 0.2}] [expr {[farend n $capnet($net) $yt] + 0.2}]
     cut via2 $xb $yt 0.4 0.8
     drop n $capnet($net) $xb $yt
 }
@@ -492,11 +603,11 @@ foreach pair $cmfbcaps {
     rect m4 [expr {$cx - 5.8}] [expr {$cy - 0.3}] [expr {$xt - 0.2}] [expr {$cy + 0.3}]
     cut via3 $xt $cy 0.4 0.8
     set yt [tracky p $top]
-    rect m3 [expr {$xt - 0.2}] [expr {$cy + 0.3}] [expr {$xt + 0.2}] [expr {$yt - 0.2}]
+    rect m3 [expr {$xt - 0.2}] [expr {$cy + 0.3}] [expr {$xt + 0.2}] [expr {[farend p $top $yt] - 0.2}]
     cut via2 $xt $yt 0.4 0.8
     drop p $top $xt $yt
     set yt [tracky p $bottom]
-    rect m3 [expr {$cx - 0.3}] [expr {$mbase + 0.2}] [expr {$cx + 0.3}] [expr {$yt - 0.2}]
+    rect m3 [expr {$cx - 0.3}] [expr {$mbase + 0.2}] [expr {$cx + 0.3}] [expr {[farend p $bottom $yt] - 0.2}]
     cut via2 $cx $yt 0.8 0.4
     drop p $bottom $cx $yt
     incr k
@@ -504,24 +615,16 @@ foreach pair $cmfbcaps {
 
 # Join the channels for nets on both
 puts "integrator1: routing channels"
-set nnets [list]
-set pnets [list]
-foreach item $drops {
-    lassign $item channel net
-    if {$channel eq "n"} {lappend nnets $net} else {lappend pnets $net}
-}
-set xjoin [expr {$ox0 - 2.0}]
-foreach net $norder {
-    if {[lsearch -exact $nnets $net] >= 0 && [lsearch -exact $pnets $net] >= 0} {
-        set y0 [tracky n $net]
-        set y1 [tracky p $net]
-        rect m3 [expr {$xjoin - 0.2}] [expr {$y0 - 0.2}] [expr {$xjoin + 0.2}] [expr {$y1 + 0.2}]
-        cut via2 $xjoin $y0 0.4 0.8
-        cut via2 $xjoin $y1 0.4 0.8
-        drop n $net $xjoin $y0
-        drop p $net $xjoin $y1
-        set xjoin [expr {$xjoin - 1.0}]
-    }
+set xjoin $xjoin0
+foreach net $joined {
+    set y0 [tracky n $net]
+    set y1 [tracky p $net]
+    rect m3 [expr {$xjoin - 0.2}] [expr {$y0 - 0.2}] [expr {$xjoin + 0.2}] [expr {$y1 + 0.2}]
+    cut via2 $xjoin $y0 0.4 0.8
+    cut via2 $xjoin $y1 0.4 0.8
+    drop n $net $xjoin $y0
+    drop p $net $xjoin $y1
+    set xjoin [expr {$xjoin - 1.0}]
 }
 if {$xjoin < $xbus + 6.0} {error "join band overlaps the capacitor buses"}
 
@@ -530,7 +633,8 @@ foreach item $drops {
     lassign $item channel net x y
     set yt [tracky $channel $net]
     if {abs($yt - $y) > 0.01} {
-        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$yt + ($yt > $y ? 0.2 : -0.2)}]
+        set yfar [farend $channel $net $yt]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$yfar + ($yfar > $y ? 0.2 : -0.2)}]
         cut via2 $x $yt 0.4 0.8
     }
     lappend span($channel,$net) $x
@@ -557,7 +661,7 @@ foreach key [array names span] {
 # Port labels
 set ports {
     vinp vinn refp refn cm cmi cmo outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
-    inen inenb tsten tstenb rpen rpenb rnen rnenb ib vdda vssa
+    inen inenb tsten tstenb rpen rpenb rnen rnenb ch ch_n chb chb_n ib vdda vssa
 }
 foreach net $ports {
     set channel [expr {[info exists first($net,n)] ? "n" : "p"}]
@@ -573,14 +677,36 @@ proc well {what x0 y0 x1 y1 {width {}}} {
     if {$width ne ""} {append line [format ", width %.2f um" $width]}
     puts $line
 }
-well "deep n-well" $dx0 $dy0 $dx1 $dy1
-well "isolated p-well" [expr {$dx0 + 1.6}] [expr {$dy0 + 1.6}] [expr {$dx1 - 1.6}] $boundary
+
+# Report an L by its bounding box, which has its perimeter
+proc lwell {what shape {width {}}} {
+    lassign $shape x0 y0 xa yc x1 y1
+    set area [expr {($x1 - $x0) * ($y1 - $yc) + ($xa - $x0) * ($yc - $y0)}]
+    set line [format "integrator1: %-16s %8.2f x %6.2f um, area %9.1f um2, perimeter %7.1f um" \
+        $what [expr {$x1 - $x0}] [expr {$y1 - $y0}] $area [expr {2 * ($x1 - $x0 + $y1 - $y0)}]]
+    append line [format ", notch %.2f x %.2f um" [expr {$x1 - $xa}] [expr {$yc - $y0}]]
+    if {$width ne ""} {append line [format ", width %.2f um" $width]}
+    puts $line
+}
+
+set pwellshape [grow $deep -1.6]
+lassign $pwellshape px0 py0 pxa pyc px1 py1
+set pwellarea [expr {($px1 - $px0) * ($wellsplit - $pyc) + ($pxa - $px0) * ($pyc - $py0) \
+    + ($nwx0 - $px0) * ($py1 - $wellsplit)}]
+lwell "deep n-well" $deep
+puts [format "integrator1: %-16s %8.2f x %6.2f um, area %9.1f um2, perimeter %7.1f um, PMOS n-well from x = %.2f and y = %.2f" \
+    "isolated p-well" [expr {$px1 - $px0}] [expr {$py1 - $py0}] $pwellarea \
+    [expr {2 * ($px1 - $px0 + $py1 - $py0)}] $nwx0 $wellsplit]
 well "inner ring" $ix0 $pbottom $ix1 2.2 1.0
-well "n-well ring" [expr {$dx0 - 0.5}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.5}] [expr {$dy1 + 0.5}] 2.1
-well "n-well tap" [expr {$dx0 - 0.3}] [expr {$dy0 - 0.3}] [expr {$dx1 + 0.3}] [expr {$dy1 + 0.3}] 1.0
-well "outer ring" $ox0 $oy0 $ox1 $oy1 1.0
+lwell "n-well ring" [grow $deep 0.5] 2.1
+lwell "n-well tap" [grow $deep 0.3] 1.0
+lwell "outer ring" $outer 1.0
 well "NMOS slots" [expr {-$nhalf}] -12.5 $nhalf 0.0
 well "PMOS slots" [expr {-$phalf}] $pedge $phalf [expr {$pedge + 25.0}]
+puts [format "integrator1: deep n-well x = %.2f to %.2f, y = %.2f to %.2f, array part right edge x = %.2f, rows part bottom y = %.2f" \
+    $dx0 $dx1 $dyarray $dy1 $dxarray $dy0]
+puts [format "integrator1: channels n y = %.1f to %.1f, p y = %.1f to %.1f, PMOS edge y = %.1f, array x = %.2f to %.2f, y = %.2f to %.2f" \
+    $ntrack0 $ntrack1 $ptrack0 $ptrack1 $pedge $ax0 $ax1 $ay0 $ay1]
 
 puts "integrator1: writing build/integrator1.gds"
 select top cell
