@@ -715,31 +715,31 @@ quit -noprompt
 
 # Well geometry for the substrate bench
 #
-# Printed by this script at 173a041 (make build/integrator1.gds), with the
-# diffusion extents read from its GDS. The axis of the rows is x = 0, and
-# the NMOS diffusions end at y = 0.
+# Printed by this script at e70a90b (make build/integrator1.gds). The axis
+# of the rows is x = 0, and the NMOS diffusions end at y = 0. The deep
+# n-well and its rings are L-shaped: the bounding box is given, less a notch
+# at the lower right, and the perimeter of such an L equals its box's.
 #
-#   region           outer (um)        width   inner (um)        area (um2)  perimeter (um)
-#   deep n-well      335.38 x 133.80   -       -                 44873.8     938.4
-#   isolated p-well  332.18 x  62.10   -       -                 20628.4     788.6
-#   inner P+ ring    327.38 x  17.40   1.00    325.38 x  15.40   -           689.6 (outer)
-#   n-well ring      336.38 x 134.80   2.10    332.18 x 130.60   -           942.4 (outer)
-#   N+ tap in it     335.98 x 134.40   1.00    333.98 x 132.40   -           940.8 (outer)
-#   outer P+ ring    341.38 x 139.80   1.00    339.38 x 137.80   -           962.4 (outer)
+#   region           outer (um)        width   notch (um)        area (um2)  perimeter (um)
+#   deep n-well      630.94 x 336.50   -       397.88 x 189.70   136833.5    1934.9
+#   isolated p-well  627.74 x 333.30   -       -                 123076.6    1922.1
+#   inner P+ ring    359.38 x  17.40   1.00    -                 -            753.6 (outer)
+#   n-well ring      631.94 x 337.50   2.10    397.88 x 189.70   -           1938.9 (outer)
+#   N+ tap in it     631.54 x 337.10   1.00    397.88 x 189.70   -           1937.3 (outer)
+#   outer P+ ring    636.94 x 342.50   1.00    397.88 x 189.70   -           1958.9 (outer)
 #
-# The deep n-well spans x = -167.69 to 167.69 and y = -19.2 to 114.6, and
-# the isolated p-well x = -166.09 to 166.09 and y = -17.6 to 44.5. The NMOS
-# diffusions fill x = -158.56 to 158.56 and y = -12.5 to 0, and the inner
-# ring's inner edge lies 1.2 um above them, 1.7 um below the widest one
-# (12.5 um) and 4.1 um beyond the row's ends. The p-well runs on above the
-# ring to y = 44.5 under the lower channel, with no device or tap there.
-# The PMOS diffusions fill x = -148.26 to 148.26 and y = 85.0 to 110.0 in the
-# n-well, between N+ tap bars 1.0 um tall at y = 83.0 and y = 111.0 that
-# span x = -149.79 to 149.79. The capacitor arrays lie outside the outer
-# ring, over the substrate.
+# The deep n-well spans x = -447.25 to 183.69 and y = -19.2 to 127.6 across
+# the rows and channels, and on the left it runs down to y = -208.9 under
+# the capacitor array, as far right as x = -214.19. The isolated p-well
+# fills it 1.6 um inside its edge, except the PMOS row's n-well, which
+# starts at y = 95.5 and x = -167.79 and meets the ring on the right and at
+# the top. The NMOS slots fill x = -176.19 to 176.19 and y = -12.5 to 0
+# inside the inner ring (357.38 x 15.40 um inside). The PMOS slots fill
+# x = -165.79 to 165.79 and y = 98.0 to 123.0, between N+ tap bars at
+# y = 96.0 and y = 124.0. The array fills x = -437.75 to -224.29 and
+# y = -199.40 to -2.00.
 #
-# Magic's extraction at 4db8a67 (signoff extract) holds only capacitors between
-# the three well nets: vdnw to vsub 5.52 pF (the deep n-well's area at
-# 120 aF/um2), vdnw to vssq 2.50 pF (the p-well's area at about the same
-# rate) and vssq to vsub 0.38 pF of wiring. It has no diode and no resistor
-# between them.
+# Magic's extraction at e70a90b (signoff extract) holds only capacitors
+# between the three well nets: vdnw to vsub 16.69 pF (the deep n-well's
+# area at about 120 aF/um2), vdnw to vssq 6.39 pF (the p-well's area) and
+# vssq to vsub 1.32 pF. It has no diode and no resistor between them.

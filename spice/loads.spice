@@ -6,36 +6,55 @@
 
 * integrator1 OTA side
 * Taken from Magic's extraction of the drawn integrator1 (signoff extract of
-* commit 85063c9), rounded to one value a side, with the plate-to-plate
-* fringe that Magic adds to every MIM unit across Ci and Cs.
-.subckt int1_loads sp sn outp outn vsub
-cwsp sp vsub 97f
-cwsn sn vsub 97f
-cwop outp vsub 217f
-cwon outn vsub 217f
-cfip sp outn 429f
-cfin sn outp 429f
+* commit e70a90b), one value a net, with the plate-to-plate fringe that Magic
+* adds to every MIM unit across Ci. The array and the tracks lie over the
+* vssq shield, so most of each load now goes to vssq.
+.subckt int1_loads sp sn gp gn oa ob outp outn vssq vsub
+cqsp sp vssq 343f
+cqsn sn vssq 355f
+cqgp gp vssq 84.7f
+cqgn gn vssq 84.4f
+cqoa oa vssq 92.9f
+cqob ob vssq 94.2f
+cqop outp vssq 754f
+cqon outn vssq 739f
+cwsp sp vsub 12.6f
+cwsn sn vsub 16.4f
+cwgp gp vsub 0.44f
+cwgn gn vsub 0.43f
+cwoa oa vsub 0.58f
+cwob ob vsub 0.58f
+cwop outp vsub 20.8f
+cwon outn vsub 17.0f
+cfip sp outn 433f
+cfin sn outp 433f
 .ends int1_loads
 
 * integrator1 capacitor plates
-.subckt int1_plates tp tn bp bn vsub
-cwtp tp vsub 33f
-cwtn tn vsub 33f
-cwbp bp vsub 47f
-cwbn bn vsub 47f
-cfsp tp bp 135f
-cfsn tn bn 135f
+.subckt int1_plates tp tn bp bn vssq vsub
+cqtp tp vssq 273f
+cqtn tn vssq 274f
+cqbp bp vssq 400f
+cqbn bn vssq 405f
+cwtp tp vsub 1.19f
+cwtn tn vsub 1.67f
+cwbp bp vsub 0.56f
+cwbn bn vsub 0.62f
+cfsp tp bp 139f
+cfsn tn bn 138f
 .ends int1_plates
 
 * integrator1 wells
 * Magic extracts the drawn wells as plain area capacitors only (vdnw to vsub
-* 5.52 pF, vdnw to vssq 2.50 pF), so every deck that holds integrator1 adds
-* the kit's junctions, sized from the drawn isolated p-well (332.18 x 62.10 um)
-* and deep n-well (335.38 x 133.80 um). The extracted capacitors stay, so the
-* junction capacitance is counted about twice, which overstates the coupling.
+* 16.69 pF, vdnw to vssq 6.39 pF in the extraction above), so every deck that
+* holds integrator1 adds the kit's junctions, sized from the wells that
+* layout/integrator1.tcl prints: the isolated p-well (area 123076.6 um2,
+* perimeter 1922.1 um) and the L-shaped deep n-well (136833.5 um2, 1934.9 um).
+* The extracted capacitors stay, so the junction capacitance is counted about
+* twice, which overstates the coupling.
 .subckt int1_wells vssq vdnw vsub
-xpw vssq vdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=20628.4 perim=788.6
-xdnw vsub vdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=44873.8 perim=938.4
+xpw vssq vdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=123076.6 perim=1922.1
+xdnw vsub vdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=136833.5 perim=1934.9
 .ends int1_wells
 
 * integrator2 OTA side

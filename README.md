@@ -97,24 +97,56 @@ layout.
 
 The first integrator is drawn by layout/integrator1.tcl, which places the
 kit's own devices in Magic and writes build/integrator1.gds. Every NMOS of
-the integrator (switches, OTA1 and its common-mode feedback) sits in one
-isolated p-well inside a deep n-well. A P+ ring ties the p-well to vssq, an
-n-well ring ties the deep n-well to vdnw, and a P+ ring on vsub surrounds
-both, with no metal shared between vssq and vsub. The PMOS sit in the n-well
-on vdnw. The input pair and the tail are split into halves placed A B B A,
-and the tracks of each differential pair are mirrored. Cs1 and Ci1 of both
-sides form one common-centroid array of 11 um MIM units inside a ring of
-dummies, placed outside the rings over the substrate.
+the integrator (switches, choppers, OTA1 and its common-mode feedback) sits
+in one isolated p-well inside a deep n-well. A P+ ring ties the p-well to
+vssq, an n-well ring ties the deep n-well to vdnw, and a P+ ring on vsub
+surrounds both, with no metal shared between vssq and vsub. The PMOS sit in
+the n-well on vdnw. The input pair and the tail are split into halves placed
+A B B A. The input chopper sits beside the input pair and the output chopper
+beside the output cascodes, each in both rows, with its two halves mirrored
+about the axis.
+
+The rows lie on the right, with the lower channel above the NMOS row and the
+upper channel below the PMOS row. Cs1 and Ci1 of both sides form one
+common-centroid array of 11 um MIM units inside a ring of dummies, placed
+below the channels on the left, so the deep n-well and both of its rings
+are L-shaped. The array, the channels, the join band between them and the
+common-mode feedback capacitors lie over a metal1 shield that covers the
+p-well outside the rows and joins the inner ring, so it is vssq. The tracks
+of each differential pair mirror about cmi, share one extent, and their
+risers run to the farther of the pair's two tracks, so both halves carry the
+same length of metal. The chopper phases (ch, chb on the lower channel and
+ch_n, chb_n on the upper one) take the outer tracks, away from sp, sn, gp
+and gn.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-The plot is written by doc/plot_layout.py from the GDS. The configuration
-signoff/integrator1.toml holds the core to zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, to an LVS match in which vssq, vdnw
-and vsub are pins, and to the substrate row on its extracted netlist. Its
-planted fault ties the inner ring's track to the outer ring, which LVS must
-catch. Magic extracts the wells only as plain capacitors, so every deck that
-holds integrator1 adds the kit's well junctions, sized from the drawn wells
+The plot is written by doc/plot_layout.py from the GDS of commit e70a90b
+(`make build/integrator1.gds`). The layout is 636.94 x 342.50 um over the
+outer ring. The configuration signoff/integrator1.toml holds the core to
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an
+LVS match in which vssq, vdnw and vsub are pins, and to the substrate row on
+its extracted netlist. Its planted fault ties the inner ring's track to the
+outer ring, which LVS must catch.
+
+The extraction of e70a90b (`signoff extract`) gives these capacitances
+from each net to the two grounds, against vsub before the array moved
+inside the rings. What remains to vsub is kept by Magic whether or not the
+shield lies under the array, and most of it is on the array's column tracks
+and bottom-plate wiring.
+
+| Net | to vsub (fF) | to vssq (fF) | to vsub before (fF) |
+|---|---|---|---|
+| sp, sn | 12.6, 16.4 | 343, 355 | 96.0, 98.4 |
+| gp, gn | 0.44, 0.43 | 84.7, 84.4 | |
+| oa, ob | 0.58, 0.58 | 92.9, 94.2 | |
+| outp, outn | 20.8, 17.0 | 754, 739 | 223, 211 |
+| tp, tn | 1.19, 1.67 | 273, 274 | 31.0, 34.0 |
+| bp, bn | 0.56, 0.62 | 400, 405 | |
+
+Magic extracts the wells only as plain capacitors (vdnw to vsub 16.69 pF,
+vdnw to vssq 6.39 pF, vssq to vsub 1.32 pF), so every deck that holds
+integrator1 adds the kit's well junctions, sized from the drawn wells
 (spice/loads.spice), and the ring and well resistances come from the drawn
 geometry (spice/substrate.spice).
 
@@ -123,7 +155,7 @@ geometry (spice/substrate.spice).
 The extracted integrator1 that every deck simulates is
 build/integrator1_merged.spice, which `make` writes after the GDS. The
 extraction that `signoff extract` writes gives each finger of a multi-finger
-device as a separate MOSFET, 195 where the schematic has 62.
+device as a separate MOSFET, 211 where the schematic has 78.
 layout/merge_fingers.py joins the fingers that share model, gate, bulk, w, l
 and their pair of source and drain nets into one instance with m and mult
 both set to the finger count. The
