@@ -957,3 +957,12 @@ Unequal parasitics of the two halves
    429.3 fF across Ci on both sides, tp and tn 431.3 and 433.0 fF, bp and bn
    450.2 and 450.7 fF, and outp and outn 928.5 and 910.4 fF in total (32 fF
    apart at 173a041).
+
+Chopper PMOS length in the device table
+   The output chopper's PMOS became 8/0.35 um in the schematic (29e94f2),
+   while the device table of the layout script still gave them 8/0.15 um.
+   The kit's generator draws a pfet_01v8_lvt no shorter than 0.35 um, so
+   the drawn devices were 8/0.35 and LVS matched at e70a90b, but the script
+   placed the strap vias of those four devices for a 0.44 um stripe pitch
+   where the stripes lie 0.64 um apart, 0.1 um off each stripe. DRC did not
+   flag it. The table now gives 0.35 um, the length that is drawn.

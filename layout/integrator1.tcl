@@ -163,10 +163,10 @@ array set mos {
     chout_b_n {nfet_01v8_lvt 4 0.15 1 ob ch outn}
     chout_c_n {nfet_01v8_lvt 4 0.15 1 oa chb outn}
     chout_d_n {nfet_01v8_lvt 4 0.15 1 ob chb outp}
-    chout_a_p {pfet_01v8_lvt 8 0.15 1 oa ch_n outp}
-    chout_b_p {pfet_01v8_lvt 8 0.15 1 ob ch_n outn}
-    chout_c_p {pfet_01v8_lvt 8 0.15 1 oa chb_n outn}
-    chout_d_p {pfet_01v8_lvt 8 0.15 1 ob chb_n outp}
+    chout_a_p {pfet_01v8_lvt 8 0.35 1 oa ch_n outp}
+    chout_b_p {pfet_01v8_lvt 8 0.35 1 ob ch_n outn}
+    chout_c_p {pfet_01v8_lvt 8 0.35 1 oa chb_n outn}
+    chout_d_p {pfet_01v8_lvt 8 0.35 1 ob chb_n outp}
 }
 
 # Rows as mirrored pairs from the axis outwards

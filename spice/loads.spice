@@ -22,7 +22,7 @@ cwsp sp vsub 12.6f
 cwsn sn vsub 16.4f
 cwgp gp vsub 0.44f
 cwgn gn vsub 0.43f
-cwoa oa vsub 0.58f
+cwoa oa vsub 0.57f
 cwob ob vsub 0.58f
 cwop outp vsub 20.8f
 cwon outn vsub 17.0f
