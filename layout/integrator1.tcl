@@ -715,7 +715,7 @@ quit -noprompt
 
 # Well geometry for the substrate bench
 #
-# Printed by this script at e70a90b (make build/integrator1.gds). The axis
+# Printed by this script at dfa97c2 (make build/integrator1.gds). The axis
 # of the rows is x = 0, and the NMOS diffusions end at y = 0. The deep
 # n-well and its rings are L-shaped: the bounding box is given, less a notch
 # at the lower right, and the perimeter of such an L equals its box's.
@@ -739,7 +739,7 @@ quit -noprompt
 # y = 96.0 and y = 124.0. The array fills x = -437.75 to -224.29 and
 # y = -199.40 to -2.00.
 #
-# Magic's extraction at e70a90b (signoff extract) holds only capacitors
+# Magic's extraction at dfa97c2 (signoff extract) holds only capacitors
 # between the three well nets: vdnw to vsub 16.69 pF (the deep n-well's
 # area at about 120 aF/um2), vdnw to vssq 6.39 pF (the p-well's area) and
 # vssq to vsub 1.32 pF. It has no diode and no resistor between them.

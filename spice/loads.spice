@@ -6,7 +6,7 @@
 
 * integrator1 OTA side
 * Taken from Magic's extraction of the drawn integrator1 (signoff extract of
-* commit e70a90b), one value a net, with the plate-to-plate fringe that Magic
+* commit dfa97c2), one value a net, with the plate-to-plate fringe that Magic
 * adds to every MIM unit across Ci. The array and the tracks lie over the
 * vssq shield, so most of each load now goes to vssq.
 .subckt int1_loads sp sn gp gn oa ob outp outn vssq vsub

@@ -121,7 +121,7 @@ and gn.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-The plot is written by doc/plot_layout.py from the GDS of commit e70a90b
+The plot is written by doc/plot_layout.py from the GDS of commit dfa97c2
 (`make build/integrator1.gds`). The layout is 636.94 x 342.50 um over the
 outer ring. The configuration signoff/integrator1.toml holds the core to
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an
@@ -129,7 +129,7 @@ LVS match in which vssq, vdnw and vsub are pins, and to the substrate row on
 its extracted netlist. Its planted fault ties the inner ring's track to the
 outer ring, which LVS must catch.
 
-The extraction of e70a90b (`signoff extract`) gives these capacitances
+The extraction of dfa97c2 (`signoff extract`) gives these capacitances
 from each net to the two grounds, against vsub before the array moved
 inside the rings. What remains to vsub is kept by Magic whether or not the
 shield lies under the array, and most of it is on the array's column tracks
@@ -139,7 +139,7 @@ and bottom-plate wiring.
 |---|---|---|---|
 | sp, sn | 12.6, 16.4 | 343, 355 | 96.0, 98.4 |
 | gp, gn | 0.44, 0.43 | 84.7, 84.4 | |
-| oa, ob | 0.58, 0.58 | 92.9, 94.2 | |
+| oa, ob | 0.57, 0.58 | 92.9, 94.2 | |
 | outp, outn | 20.8, 17.0 | 754, 739 | 223, 211 |
 | tp, tn | 1.19, 1.67 | 273, 274 | 31.0, 34.0 |
 | bp, bn | 0.56, 0.62 | 400, 405 | |
