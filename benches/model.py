@@ -68,8 +68,9 @@ def simulate(folder, name, deck, extra=()):
     return work
 
 
-def wire_capacitance(subcircuit, element):
-    """A summing node's estimated wiring capacitance from spice/loads.spice."""
+def wire_capacitance(subcircuit, *elements):
+    """A summing node's wiring capacitance from spice/loads.spice, the sum of its elements."""
+    found = {}
     inside = False
     for line in (ROOT / "spice/loads.spice").read_text().splitlines():
         words = line.lower().split()
@@ -77,9 +78,12 @@ def wire_capacitance(subcircuit, element):
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0] == element:
-            return float(words[3].rstrip("f")) * 1e-15
-    raise BenchError(f"spice/loads.spice has no {element} in {subcircuit}")
+        elif inside and words and words[0] in elements:
+            found[words[0]] = float(words[3].rstrip("f")) * 1e-15
+    missing = [element for element in elements if element not in found]
+    if missing:
+        raise BenchError(f"spice/loads.spice has no {', '.join(missing)} in {subcircuit}")
+    return sum(found.values())
 
 
 def fit_parameters(folder, ota, integrator):
@@ -123,7 +127,7 @@ def fit_parameters(folder, ota, integrator):
         raise BenchError(f"caps2 holds {units}, and every one of Cs2, Ci2 and Cd2 is needed")
     a2, a2b = sampling / integrating, dac / integrating
 
-    p1 = wire_capacitance("int1_loads", "cwsp") / CI1
+    p1 = wire_capacitance("int1_loads", "cqsp", "cwsp") / CI1
     p2 = wire_capacitance("int2_loads", "cwsp") / CI2
     beta1 = 1 / (1 + a1 + p1)
     beta2 = 1 / (1 + a2 + a2b + p2)

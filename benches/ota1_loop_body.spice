@@ -29,8 +29,8 @@ xtcp_2 tp_2 cmi 0 vddd 0 vdnw tg_top
 xtsp2_2 tp_2 sn_2 vddd 0 0 vdnw tg_top
 xtcn_2 tn_2 cmi 0 vddd 0 vdnw tg_top
 xtsn2_2 tn_2 sp_2 vddd 0 0 vdnw tg_top
-xw_2 sp_2 sn_2 yp_2 yn_2 0 int1_loads
-xwc_2 tp_2 tn_2 bp_2 bn_2 0 int1_plates
+xw_2 sp_2 sn_2 gp_2 gn_2 ap_2 an_2 yp_2 yn_2 0 0 int1_loads
+xwc_2 tp_2 tn_2 bp_2 bn_2 0 0 int1_plates
 
 * integrator2 in p2, Cs2 bottom plate at cm and y1 on the open switches
 xsmp_2 yp_2 b2p_2 0 vddd 0 vdda tg_sample

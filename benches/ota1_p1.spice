@@ -57,8 +57,8 @@ xtcp_1 tp_1 cmi vddd 0 0 vdnw tg_top
 xtsp2_1 tp_1 sn_1 0 vddd 0 vdnw tg_top
 xtcn_1 tn_1 cmi vddd 0 0 vdnw tg_top
 xtsn2_1 tn_1 sp_1 0 vddd 0 vdnw tg_top
-xw_1 sp_1 sn_1 yp_1 yn_1 0 int1_loads
-xwc_1 tp_1 tn_1 bp_1 bn_1 0 int1_plates
+xw_1 sp_1 sn_1 gp_1 gn_1 ap_1 an_1 yp_1 yn_1 0 0 int1_loads
+xwc_1 tp_1 tn_1 bp_1 bn_1 0 0 int1_plates
 
 * integrator2 sampling y1, its summing nodes held at cmi
 xsmp_1 yp_1 b2p_1 vddd 0 0 vdda tg_sample

@@ -151,14 +151,14 @@ array set mos {
     mtn     {pfet_01v8 10 2 32 vdda vbp foldn}
     mcp     {pfet_01v8 8 0.7 8 foldp vbpc oa}
     mcn     {pfet_01v8 8 0.7 8 foldn vbpc ob}
-    chin_a_n  {nfet_01v8_lvt 2 0.15 1 sp ch gp}
-    chin_b_n  {nfet_01v8_lvt 2 0.15 1 sn ch gn}
-    chin_c_n  {nfet_01v8_lvt 2 0.15 1 sp chb gn}
-    chin_d_n  {nfet_01v8_lvt 2 0.15 1 sn chb gp}
-    chin_a_p  {pfet_01v8_lvt 4 0.35 1 sp ch_n gp}
-    chin_b_p  {pfet_01v8_lvt 4 0.35 1 sn ch_n gn}
-    chin_c_p  {pfet_01v8_lvt 4 0.35 1 sp chb_n gn}
-    chin_d_p  {pfet_01v8_lvt 4 0.35 1 sn chb_n gp}
+    chin_a_n  {nfet_01v8_lvt 8 0.15 1 sp ch gp}
+    chin_b_n  {nfet_01v8_lvt 8 0.15 1 sn ch gn}
+    chin_c_n  {nfet_01v8_lvt 8 0.15 1 sp chb gn}
+    chin_d_n  {nfet_01v8_lvt 8 0.15 1 sn chb gp}
+    chin_a_p  {pfet_01v8_lvt 16 0.35 1 sp ch_n gp}
+    chin_b_p  {pfet_01v8_lvt 16 0.35 1 sn ch_n gn}
+    chin_c_p  {pfet_01v8_lvt 16 0.35 1 sp chb_n gn}
+    chin_d_p  {pfet_01v8_lvt 16 0.35 1 sn chb_n gp}
     chout_a_n {nfet_01v8_lvt 4 0.15 1 oa ch outp}
     chout_b_n {nfet_01v8_lvt 4 0.15 1 ob ch outn}
     chout_c_n {nfet_01v8_lvt 4 0.15 1 oa chb outn}
