@@ -103,5 +103,5 @@ C {devices/lab_pin.sym} 1880 0 0 1 {name=lMBn lab=vbn}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=lMBp lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MBN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 1 {name=MBP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {NMOS 8/0.15: OTA1's gates\nkeep 60 degrees at ss_cold, where a\n2 um switch at cmi cost 13 degrees} -100 380 0 0 0.2 0.2 {}
+T {NMOS 8/0.15: the loop keeps 68.6 degrees\nat ss_cold, where 2/0.15 at cmi\nleft 47 degrees} -100 380 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS, to carry\ncmi when the NMOS is weak at 1.62 V\nand to cancel its channel charge} 1000 380 0 0 0.2 0.2 {}

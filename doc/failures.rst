@@ -610,10 +610,15 @@ Output chopper length
    lvt PMOS has no bin shorter than 0.35 um. The PMOS are 8/0.35.
 
 Loop margin with the choppers
-   The choppers' on-resistance in series with OTA1's gates and outputs
-   lowered the p1 margin from 72.7 to 65.3 degrees at tt and to 65.0 degrees
-   at ff_cold, in either chopper state. It stays above 60 degrees, and the
-   chopper was not widened, since a wider input chopper injects more charge.
+   With an input chopper of tg_top's size (NMOS 2/0.15, PMOS 4/0.35) and the
+   loads of the redrawn extraction, OTA1's p1 margin was 71.4 degrees at tt
+   but 47.0 degrees at ss_cold, and the hold step overshot by 19.6%. At
+   1.62 V the switch passes cmi (0.81 V) with little overdrive on either
+   device, and its resistance with the input pair's gate capacitance adds a
+   pole inside the loop. Widening the output chopper four times gave 50.6
+   degrees, widening the input chopper two, three and four times gave 60.2,
+   66.0 and 68.6 degrees. The input chopper is NMOS 8/0.15 and PMOS 16/0.35,
+   one finger each, so the layout's rows keep their routing.
 
 Bias, clocks and comparator
 ---------------------------
