@@ -4,12 +4,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := tg_sample tg_top chopper_in chopper_out caps1 caps2 ota1 ota2 cmfb1 cmfb2 comparator srlatch clockgen dacsel bias
+CELLS := tg_sample tg_top chopper_in chopper_out caps1 caps2 ota1 ota2 cmfb1 cmfb2 comparator srlatch clockgen chopgen dacsel bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records start-records plots datasheet records negated_word_run known_answer_run tolerance_run clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records start-records plots datasheet records negated_word_run known_answer_run tolerance_run chop-mode clean
 
 all: netlists logic layout
 
@@ -123,6 +123,18 @@ build/records/start/%.done: all
 	@mkdir -p build/records/start
 	signoff sim start/cactra.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
 		--samples 2 -j 1 --out build/records/start/$*
+	@touch $@
+
+# Run the chop mode-change bench at every corner, outside CI
+# Each corner takes about 40 CPU-s, too long for CI, and its table of rows is
+# written to build/records/chop_mode/CORNER/spec/table.md.
+CHOP_MODE_CORNERS := tt ss_hot ss_cold ff_cold
+
+chop-mode: $(CHOP_MODE_CORNERS:%=build/records/chop_mode/%.done)
+
+build/records/chop_mode/%.done: netlists
+	@mkdir -p build/records/chop_mode
+	signoff sim mode/cactra.toml chop_mode --corner $* --out build/records/chop_mode/$*
 	@touch $@
 
 # Draw the datasheet plots and fill its table from a sign-off run, outside CI

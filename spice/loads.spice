@@ -68,3 +68,13 @@ cwp2e p2e vsub 40f
 cwp2eb p2eb vsub 40f
 cwd d vsub 30f
 .ends clock_loads
+
+* chopper phase routes
+* About 400 um each on met2, from the chopper clock beside the clock
+* generator to the input and output choppers on both sides of OTA1.
+.subckt chop_loads ch ch_n chb chb_n vsub
+cwch ch vsub 40f
+cwchn ch_n vsub 40f
+cwchb chb vsub 40f
+cwchbn chb_n vsub 40f
+.ends chop_loads
