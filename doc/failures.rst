@@ -614,8 +614,34 @@ Comparator memory
    latch's state-dependent input capacitance loaded the regenerating nodes
    unequally. Both outputs now have equal two-inverter buffers.
 
+Chopper phases too close
+   The first chopper clock had three dlygate4sd3_1 in each delay line of its
+   non-overlap, and the chopgen bench at tt read 0.99 ns with both pairs off
+   (runs of 26 December 2026, not kept). One cell delays by about 0.38 ns at
+   tt and 0.25 ns at ff_cold, and the gap is measured from the last gate of
+   the leaving pair within 10% of its rail to the first gate of the arriving
+   pair 10% off its rail, which loses about 0.1 ns of each line. Ten cells
+   gave 2.20 ns at ff_cold, and each line now holds twelve.
+
 Bench mechanics
 ---------------
+
+Divide-by-two flipped on long steps
+   The chopgen bench at tt counted 10 swaps where its clocks gave 8, with
+   tran's step at most 2 ns and signoff's start-up file. Twice the
+   divide-by-two flop changed state as p1 fell, 0.23 us after its own clock
+   edge, and two swaps ended 2 ns before p2e rose. The same deck with steps of
+   at most 0.2 ns or 1 ns, or with trtol 1, counted 8, so the flop's slave
+   latch was carried to its other state across one long step, as with the
+   SR latch (SR latch flipped at trtol 7). Both chopper decks now step at
+   most 1 ns (29 CPU-s at tt), the least cost of the three. A first deck that
+   gave tran a 0.1 ns print step took 110 CPU-s, because ngspice then holds
+   every step to 0.1 ns.
+
+Figure lost between two analyses
+   The chop_mode deck printed no chop_lead_ns, because it kept the figure
+   as a vector of the first transient, which the second transient's plot
+   does not see. It now keeps the figure in a variable.
 
 Drift window before the common mode settles
    The first corner run of the drift benches read 56 mV of offset at ss_hot

@@ -153,3 +153,115 @@ readings is 0.301 mV at both samples. The words of the short run moved by
 +0.22 mV and -0.33 mV on sample 1 and by the same amounts on sample 2
 against the runs with no input (-1.208 and 0.110 mV), which is within the
 quantization residue of two words taken from different states.
+
+Records of the chop mode change
+===============================
+
+The chopper clock retimes chop through two flip-flops on the rising clock
+edge and toggles its divide-by-two on the rising edge of p1, so a change of
+chop should move the choppers only early in p1. benches/chop_mode.sp shows
+that at every corner with the clock generator, the chopper clock, both
+choppers and the modulator's switches on the clock phases. A first
+transient finds where p2e begins to fall after the clock's rising edge at
+the corner, and every later edge of chop is placed 0.2 ns before that
+point. The deck then holds chop high from clock 3 to clock 8, raises a
+pulse in mid-p2 of clock 12 that ends just after the edge of clock 13, and
+raises one just after the edge of clock 17 that ends before clock 18. The
+last two are shorter than a clock, so the first must give one swap pair
+and the second none.
+
+The deck counts the crossings of each phase at 10%, 50% and 90% of the
+supply, and models the two flip-flops and the divide-by-two from the level
+of chop at each rising clock edge to get the swaps expected. A swap that
+starts or ends with p2e or p2eb off its rail is counted inside p2, and a
+swap with no p2 since the one before is counted as doubled. It takes
+about 40 to 100 CPU-s a corner, so it runs outside CI from mode/cactra.toml,
+which adds it to signoff/cactra.toml with four rows: no swap inside p2,
+none doubled, no partial swap, and the swaps counted equal to those
+expected. Run it with ``make -j2 chop-mode``, which writes each corner into
+build/records/chop_mode/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - chop_lead_ns
+     - time from the clock's rising edge (50%) to each edge of chop
+   * - swaps, swaps_expected
+     - swaps counted, and those that the clock edges give
+   * - swap_count_error
+     - swaps less swaps_expected
+   * - swaps_in_p2, doubled_swaps
+     - swaps inside p2, and swaps with no p2 since the one before
+   * - partial_swaps
+     - most crossings of one phase beyond the swaps counted
+   * - gap_ns, swap_after_p2e_ns, p1_left_ns
+     - as the chopgen bench prints them
+
+The figures below are from ``make -j2 chop-mode`` of 26 December 2026 on
+commit 5b4f99a. Every row was met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - chop_lead_ns
+     - swaps
+     - expected
+     - in p2
+     - doubled
+     - partial
+     - gap_ns
+     - swap_after_p2e_ns
+     - p1_left_ns
+     - cpu_s
+   * - tt
+     - 0.287
+     - 8
+     - 8
+     - 0
+     - 0
+     - 0
+     - 3.981
+     - 8.896
+     - 238.73
+     - 48.3
+   * - ss_hot
+     - 0.526
+     - 8
+     - 8
+     - 0
+     - 0
+     - 0
+     - 3.685
+     - 14.082
+     - 236.51
+     - 46.8
+   * - ss_cold
+     - 0.623
+     - 8
+     - 8
+     - 0
+     - 0
+     - 0
+     - 3.247
+     - 14.06
+     - 236.6
+     - 45.8
+   * - ff_cold
+     - 0.108
+     - 8
+     - 8
+     - 0
+     - 0
+     - 0
+     - 2.65
+     - 7.029
+     - 240.16
+     - 97.1
+
+At ff_cold chop changes 0.11 ns after the clock's edge, close to the
+sampling instant of the first flip-flop, and the count still matched the
+model. The cpu_s figures are from two runs side by side with other work
+on the machine.

@@ -208,6 +208,7 @@ make check
 | `make -j4 model-records` | runs the model and dc benches at every corner into build/records/model/ and writes doc/model_records.rst, outside CI |
 | `make -j3 start-records` | runs the old drift windows against those of the defined start at every corner on samples 1 and 2, outside CI, into build/records/start/, and writes doc/drift_start_table.rst |
 | `make -j3 records` | runs the two recorded runs of the testmode bench of doc/records.rst (`negated_word_run` and `known_answer_run`) at tt, outside CI, into build/records/ |
+| `make -j2 chop-mode` | runs the chop mode-change bench of mode/cactra.toml at every corner, outside CI, into build/records/chop_mode/ (doc/records.rst) |
 
 `make check` is the test command of CI (`.ci/run`). `signoff` is a tool the
 project needs and does not contain. Its last line is the verdict, and only
