@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := tg_sample tg_top chopper_in chopper_out caps1 caps2 ota1 ota2 cmfb1 cmfb2 comparator srlatch clockgen chopgen dacsel bias
+CELLS := tg_sample tg_top chopper_in chopper_out chop_latch caps1 caps2 ota1 ota2 cmfb1 cmfb2 comparator srlatch clockgen chopgen dacsel bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -22,7 +22,7 @@ logic: build/tester.vvp
 # otherwise exit with no netlist.
 build/%.spice: cells/%.sch | build
 	@mkdir -p $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 		-o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 

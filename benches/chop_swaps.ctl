@@ -23,18 +23,22 @@ foreach phase ch ch_n chb chb_n
 end
 
 * Model the retiming and the divide-by-two from the clock edges
+* The master latch takes the next state in p1 from the enable of that clock,
+* and the slave passes it on at the fall of p2e after the next rising edge.
 let clock_count = floor((sim_end - clock_start) / period)
 let state = 0
 let enable = 0
+let held = 0
 let sampled = 0
 let swaps_expected = 0
 let edge = 1
 while edge le clock_count
   meas tran edge_time when v(clk)=$&half rise=$&edge > /dev/null
   meas tran chop_level find v(chop) at=$&edge_time > /dev/null
+  let next = held
   let enable = sampled
   let sampled = chop_level gt half
-  let next = enable and not state
+  let held = enable and not next
   if next ne state
     if edge_time gt count_from
       let swaps_expected = swaps_expected + 1
@@ -48,6 +52,7 @@ end
 let gap_ns = 1e3
 let swap_after_p2e_ns = 1e3
 let p1_left_ns = 1e3
+let before_p1_ns = 1e3
 let swaps_in_p2 = 0
 let doubled_swaps = 0
 let previous_on = 0
@@ -101,6 +106,12 @@ while swap le timed
   let off = (p2e_off + p2eb_off + abs(p2e_off - p2eb_off)) / 2
   if (swap_start - off) * 1e9 lt swap_after_p2e_ns
     let swap_after_p2e_ns = (swap_start - off) * 1e9
+  end
+
+  * Find the rise of p1 that follows the swap
+  meas tran p1_on when v(p1)=$&low_level rise=1 td=$&swap_start > /dev/null
+  if (p1_on - swap_end) * 1e9 lt before_p1_ns
+    let before_p1_ns = (p1_on - swap_end) * 1e9
   end
 
   * Find the next rise of p2e after the swap has settled

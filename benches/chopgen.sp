@@ -42,7 +42,7 @@ xcmfb2 mid mid mid mid mid p1 p1b p2 p2b vdda 0 0 cmfb2
 xsel 0 p1 p2 0 inen inenb tsten tstenb rpen rpenb rnen rnenb vddd 0 0 dacsel
 
 * chopper clock and both choppers, terminals at mid-supply
-xdut clk p1 chop ch ch_n chb chb_n vddd 0 0 chopgen
+xdut clk p1 chop ch ch_n chb chb_n vddd 0 0 p2 p2eb chopgen
 xchin mid mid mid mid ch ch_n chb chb_n 0 vdda chopper_in
 xchout mid mid mid mid ch ch_n chb chb_n 0 vdda chopper_out
 xwchop ch ch_n chb chb_n 0 chop_loads
@@ -75,6 +75,7 @@ let swap_count_error = swaps - swaps_expected
 echo "gap_ns = $&gap_ns"
 echo "swap_after_p2e_ns = $&swap_after_p2e_ns"
 echo "p1_left_ns = $&p1_left_ns"
+echo "before_p1_ns = $&before_p1_ns"
 echo "swaps = $&swaps"
 echo "swaps_expected = $&swaps_expected"
 echo "swap_count_error = $&swap_count_error"

@@ -587,8 +587,9 @@ SNDR of one tone at moderate gain
 Chopped OTA1
 ------------
 
-The entries of this section are from ``signoff sim`` runs of the offset_chop
-and ota1_loop benches on integrator1's schematic, 26 December 2026.
+The entries of this section are from ``signoff sim`` runs of the offset_chop,
+ota1_loop and chopgen benches, 26 December 2026, with the schematic of
+integrator1 until it was drawn again.
 
 Chopper swap at the start of p1
    The first chopped offset runs, with the chopper phases swapped a few ns
@@ -600,14 +601,55 @@ Chopper swap at the start of p1
    input chopper swapped inside that transient, so OTA1's gate charge was
    exchanged across 70 mV instead of the offset, and because D and the
    chopper both alternate at fs/2, the charge had the same sign in every
-   clock. The divide-by-two is now clocked by the fall of p2e, so the swap
-   ends in the gap before p1 rises, while the summing nodes hold only Ci1 and
-   OTA1's offset. The same sample then read -0.070 mV.
+   clock. The divide-by-two now passes its next state on between the fall of
+   p2e and the fall of p2, so the swap ends in the gap before p1 rises, while
+   the summing nodes hold only Ci1 and OTA1's offset. The same sample then
+   read -0.070 mV with a chopper clock of that timing.
 
 Output chopper length
    The first netlist of chopper_out gave its PMOS a length of 0.15 um, and
    ngspice stopped with "could not find a valid modelname", because the kit's
    lvt PMOS has no bin shorter than 0.35 um. The PMOS are 8/0.35.
+
+Chopper phases too close
+   The first chopper clock had three dlygate4sd3_1 in each delay line of its
+   non-overlap, and the chopgen bench at tt read 0.99 ns with both pairs off
+   (runs of 26 December 2026, not kept). One cell delays by about 0.38 ns at
+   tt and 0.25 ns at ff_cold, and the gap is measured from the last gate of
+   the leaving pair within 10% of its rail to the first gate of the arriving
+   pair 10% off its rail, which loses about 0.1 ns of each line. Ten cells
+   gave 2.20 ns at ff_cold, and each line now holds twelve.
+
+Divide-by-two flipped by the simulator
+   The divide-by-two first used the kit's standard-cell flip-flops and
+   latches (dfxtp_1, dfxbp_1, dlxtp_1). With signoff's start-up file and the
+   default tolerance they changed their held state on clock edges elsewhere:
+   the chopgen bench counted 10 swaps for 8 with steps of up to 2 ns, sample
+   15 of the chopped offset bench read -3.27 mV against -0.007 mV in the same
+   deck run without the start-up file, and at ss_cold a dlxtp_1 holding 1 in
+   its closed state fell to 0 in one step as p2 rose. A latch of kit
+   transmission gates and inverters did the same at ff_cold, where its held
+   node went from 0 to 1.19 V within one 0.25 ns step at the rise of p2 with
+   neither of its gate signals moving. The same ff_cold deck counted the
+   right swaps with gear integration or with reltol 1e-4, and still counted
+   10 with 20 fF added on the held nodes, so the flip is the solver's and not
+   the circuit's. In those latches the held node is joined to its driver only
+   through a gate that is on, and a Newton step that turns that gate off for
+   an iteration leaves the node floating. chop_latch is now a gated
+   set-reset latch of NAND gates, whose held nodes are always driven by a
+   gate output, and every latch of chopgen is one of them. The chopgen bench
+   then counted 8 of 8 at all four corners. The chopper decks keep tran's
+   step at most 1 ns (29 CPU-s at tt), which the first standard-cell flop
+   also needed.
+
+Slave latch opened at the rise of p2
+   With the new latches the chopgen bench at ss_cold still showed two swaps
+   that began as p2 rose. p2 and p2e rise on the same edge of the clock
+   generator, and p2eb falls after p2 has risen, so the AND of p2 and p2eb
+   that opens the slave pulsed at the start of p2, when the master already
+   held the next state. p2 now reaches that AND through two dlygate4sd3_1,
+   which hold the slave shut until p2eb has fallen and lengthen its window by
+   about 0.5 to 1 ns before p1.
 
 Loop margin with the choppers
    With an input chopper of tg_top's size (NMOS 2/0.15, PMOS 4/0.35) and the
@@ -650,29 +692,8 @@ Comparator memory
    latch's state-dependent input capacitance loaded the regenerating nodes
    unequally. Both outputs now have equal two-inverter buffers.
 
-Chopper phases too close
-   The first chopper clock had three dlygate4sd3_1 in each delay line of its
-   non-overlap, and the chopgen bench at tt read 0.99 ns with both pairs off
-   (runs of 26 December 2026, not kept). One cell delays by about 0.38 ns at
-   tt and 0.25 ns at ff_cold, and the gap is measured from the last gate of
-   the leaving pair within 10% of its rail to the first gate of the arriving
-   pair 10% off its rail, which loses about 0.1 ns of each line. Ten cells
-   gave 2.20 ns at ff_cold, and each line now holds twelve.
-
 Bench mechanics
 ---------------
-
-Divide-by-two flipped on long steps
-   The chopgen bench at tt counted 10 swaps where its clocks gave 8, with
-   tran's step at most 2 ns and signoff's start-up file. Twice the
-   divide-by-two flop changed state as p1 fell, 0.23 us after its own clock
-   edge, and two swaps ended 2 ns before p2e rose. The same deck with steps of
-   at most 0.2 ns or 1 ns, or with trtol 1, counted 8, so the flop's slave
-   latch was carried to its other state across one long step, as with the
-   SR latch (SR latch flipped at trtol 7). Both chopper decks now step at
-   most 1 ns (29 CPU-s at tt), the least cost of the three. A first deck that
-   gave tran a 0.1 ns print step took 110 CPU-s, because ngspice then holds
-   every step to 0.1 ns.
 
 Figure lost between two analyses
    The chop_mode deck printed no chop_lead_ns, because it kept the figure
