@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records start-records plots datasheet records negated_word_run known_answer_run tolerance_run chop-mode clean
+.PHONY: all netlists logic layout sim tester check test signoff crossings flow model-records start-records plots datasheet records negated_word_run known_answer_run tolerance_run isolation_run chop-mode clean
 
 all: netlists logic layout
 
@@ -177,6 +177,10 @@ TOLERANCE_PRODUCT ?=
 
 tolerance_run: all
 	bash tests/records/tolerance.sh $(TOLERANCE_CORNER) $(TOLERANCE_PRODUCT)
+
+# Compare the substrate shift without the isolation, outside CI
+isolation_run: all
+	bash tests/records/isolation.sh
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ xcmfb2 mid mid mid mid mid p1 p1b p2 p2b vdda 0 0 cmfb2
 xsel 0 p1 p2 0 inen inenb tsten tstenb rpen rpenb rnen rnenb vddd 0 0 dacsel
 
 * chopper clock and both choppers, terminals at mid-supply
-xdut clk p1 chop ch ch_n chb chb_n vddd 0 0 p2 p2eb chopgen
+xdut clk p1 chop ch ch_n chb chb_n vddd 0 0 p2 p2eb p1b chopgen
 xchin mid mid mid mid ch ch_n chb chb_n 0 vdda chopper_in
 xchout mid mid mid mid ch ch_n chb chb_n 0 vdda chopper_out
 xwchop ch ch_n chb chb_n 0 chop_loads

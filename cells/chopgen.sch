@@ -13,8 +13,6 @@ T {inv_2: 8 T-gate gates and 40 fF of route,
 about 0.1 pF on ch_n, in 0.1 to 0.3 ns.
 inv_1 gives ch one stage more than ch_n,
 which the measured gap includes.} 1660 250 0 0 0.2 0.2 {}
-T {12 dlygate4sd3_1, about 0.3 ns each at ff_cold: at least 2 ns with both pairs off there, with margin} 20 -480 0 0 0.2 0.2 {}
-T {Same line for the other pair} 20 450 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -60 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -300 -100 0 0 {name=p2 lab=p1}
 C {devices/ipin.sym} -300 10 0 0 {name=p3 lab=chop}
@@ -34,32 +32,6 @@ C {sky130_stdcells/inv_1.sym} 1880 200 0 0 {name=xsplitch VGND=vssd VNB=vsub VPB
 C {sky130_stdcells/inv_2.sym} 2020 200 0 0 {name=xdrivech VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_2.sym} 2020 100 0 0 {name=xdrivechn VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l3 lab=chb}
-C {sky130_stdcells/dlygate4sd3_1.sym} 100 -400 0 0 {name=xdelaychb1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 220 -400 0 0 {name=xdelaychb2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 340 -400 0 0 {name=xdelaychb3 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 460 -400 0 0 {name=xdelaychb4 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 580 -400 0 0 {name=xdelaychb5 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 -400 0 0 {name=xdelaychb6 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 820 -400 0 0 {name=xdelaychb7 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 940 -400 0 0 {name=xdelaychb8 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1060 -400 0 0 {name=xdelaychb9 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1180 -400 0 0 {name=xdelaychb10 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1300 -400 0 0 {name=xdelaychb11 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1420 -400 0 0 {name=xdelaychb12 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1500 -400 0 1 {name=l4 lab=chb_late}
-C {sky130_stdcells/dlygate4sd3_1.sym} 100 400 0 0 {name=xdelaych1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 220 400 0 0 {name=xdelaych2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 340 400 0 0 {name=xdelaych3 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 460 400 0 0 {name=xdelaych4 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 580 400 0 0 {name=xdelaych5 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 400 0 0 {name=xdelaych6 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 820 400 0 0 {name=xdelaych7 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 940 400 0 0 {name=xdelaych8 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1060 400 0 0 {name=xdelaych9 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1180 400 0 0 {name=xdelaych10 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1300 400 0 0 {name=xdelaych11 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1420 400 0 0 {name=xdelaych12 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1500 400 0 1 {name=l6 lab=ch_late}
 N -300 -540 -200 -540 {}
 N -300 540 -200 540 {}
 N -300 580 -200 580 {}
@@ -79,32 +51,6 @@ N 1800 100 1980 100 {}
 N 1920 200 1980 200 {lab=ch_start_n}
 N 2060 200 2180 200 {}
 N 2060 100 2180 100 {}
-N 20 -400 60 -400 {}
-N 140 -400 180 -400 {}
-N 260 -400 300 -400 {}
-N 380 -400 420 -400 {}
-N 500 -400 540 -400 {}
-N 620 -400 660 -400 {}
-N 740 -400 780 -400 {}
-N 860 -400 900 -400 {}
-N 980 -400 1020 -400 {}
-N 1100 -400 1140 -400 {}
-N 1220 -400 1260 -400 {}
-N 1340 -400 1380 -400 {}
-N 1460 -400 1500 -400 {}
-N 20 400 60 400 {}
-N 140 400 180 400 {}
-N 260 400 300 400 {}
-N 380 400 420 400 {}
-N 500 400 540 400 {}
-N 620 400 660 400 {}
-N 740 400 780 400 {}
-N 860 400 900 400 {}
-N 980 400 1020 400 {}
-N 1100 400 1140 400 {}
-N 1220 400 1260 400 {}
-N 1340 400 1380 400 {}
-N 1460 400 1500 400 {}
 C {devices/ipin.sym} -300 -140 0 0 {name=p11 lab=p2}
 C {devices/ipin.sym} -300 -180 0 0 {name=p12 lab=p2eb}
 T {Two flip-flops on the rising clock edge retime chop,
@@ -152,9 +98,9 @@ N 1320 -170 1640 -170 {lab=state}
 N 1280 20 1340 20 {lab=state_n}
 N 1340 20 1340 130 {lab=state_n}
 N 1340 130 1640 130 {lab=state_n}
-N 1340 130 1340 290 {lab=state_n}
-N 1340 290 680 290 {lab=state_n}
-N 680 290 680 20 {lab=state_n}
+N 1340 130 1340 320 {lab=state_n}
+N 1340 320 680 320 {lab=state_n}
+N 680 320 680 20 {lab=state_n}
 N 680 20 700 20 {lab=state_n}
 C {devices/lab_pin.sym} 1600 -130 0 0 {name=lg18_1600_130 lab=ch_late}
 N 1600 -130 1640 -130 {}
@@ -179,22 +125,67 @@ C {devices/lab_pin.sym} 1200 -60 0 0 {name=lg35_1200_60 lab=vddd}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=lg36_1180_60 lab=vssd}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=lg37_1220_60 lab=vsub}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l5 lab=ch}
-T {The slave opens two delay cells after p2eb rises, so that p2eb is at its rail\nwhen a swap starts, and p2 takes four, so that it rises after p2eb has\nfallen at the start of p2, where the undelayed pair opened the slave for a glitch} 640 600 0 0 0.2 0.2 {}
+T {The slave opens one delay cell after p2eb rises, so that p2eb is at its rail\nwhen a swap starts, and p2 takes two, so that it rises after p2eb has\nfallen at the start of p2, where the undelayed pair opened the slave for a glitch} 640 600 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 740 700 0 0 {name=xp2delay1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/dlygate4sd3_1.sym} 860 700 0 0 {name=xp2delay2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 680 700 0 0 {name=lp2in lab=p2}
 C {devices/lab_pin.sym} 1160 700 0 1 {name=lp2out lab=p2_late}
 N 680 700 700 700 {}
 N 780 700 820 700 {lab=p2_mid}
-N 900 700 940 700 {lab=p2_mid2}
-N 1020 700 1060 700 {lab=p2_mid3}
-N 1140 700 1160 700 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 980 700 0 0 {name=xp2delay3 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1100 700 0 0 {name=xp2delay4 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+N 900 700 1160 700 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 740 780 0 0 {name=xp2bdelay1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlygate4sd3_1.sym} 860 780 0 0 {name=xp2bdelay2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 680 780 0 0 {name=lp2bin lab=p2eb}
 C {devices/lab_pin.sym} 920 780 0 1 {name=lp2bout lab=p2eb_late}
 N 680 780 700 780 {}
-N 780 780 820 780 {lab=p2eb_mid}
-N 900 780 920 780 {}
+N 780 780 920 780 {}
+T {RC delay lines: res_high_po 0.35 x 45 um (about 41 kOhm) into a\n7.6 um MIM square, then two inv_1. A pair turns on about 2.5 ns\nafter the other has passed its line at ff_cold, and the cells cost\nfar less simulation time than a chain of delay gates} 20 -560 0 0 0.2 0.2 {}
+N 20 -400 160 -400 {lab=chb}
+C {sky130_fd_pr/res_high_po_0p35.sym} 190 -400 3 0 {name=Rlinechb
+L=45.0
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 190 -380 190 -350 {}
+C {devices/lab_pin.sym} 190 -350 0 1 {name=llinechbb lab=vsub}
+N 220 -400 300 -400 {lab=chb_line}
+N 300 -400 300 -370 {lab=chb_line}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -340 0 0 {name=Clinechb model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+N 300 -310 300 -290 {}
+C {devices/lab_pin.sym} 300 -290 0 1 {name=llinechbc lab=vssd}
+N 300 -400 360 -400 {lab=chb_line}
+C {sky130_stdcells/inv_1.sym} 400 -400 0 0 {name=xlinechb1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+N 440 -400 480 -400 {lab=chb_line_n}
+C {sky130_stdcells/inv_1.sym} 520 -400 0 0 {name=xlinechb2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+N 560 -400 600 -400 {}
+C {devices/lab_pin.sym} 600 -400 0 1 {name=llinechbout lab=chb_late}
+N 20 400 160 400 {lab=ch}
+C {sky130_fd_pr/res_high_po_0p35.sym} 190 400 3 0 {name=Rlinech
+L=45.0
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 190 420 190 450 {}
+C {devices/lab_pin.sym} 190 450 0 1 {name=llinechb lab=vsub}
+N 220 400 300 400 {lab=ch_line}
+N 300 400 300 430 {lab=ch_line}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 460 0 0 {name=Clinech model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+N 300 490 300 510 {}
+C {devices/lab_pin.sym} 300 510 0 1 {name=llinechc lab=vssd}
+N 300 400 360 400 {lab=ch_line}
+C {sky130_stdcells/inv_1.sym} 400 400 0 0 {name=xlinech1 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+N 440 400 480 400 {lab=ch_line_n}
+C {sky130_stdcells/inv_1.sym} 520 400 0 0 {name=xlinech2 VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+N 560 400 600 400 {}
+C {devices/lab_pin.sym} 600 400 0 1 {name=llinechout lab=ch_late}
+C {devices/ipin.sym} -300 -220 0 0 {name=p13 lab=p1b}
+C {devices/lab_pin.sym} -180 20 0 0 {name=lgb1 lab=clk}
+C {devices/lab_pin.sym} 40 20 0 0 {name=lgb2 lab=clkb}
+C {devices/lab_pin.sym} 260 20 0 0 {name=lgb3 lab=clk}
+C {devices/lab_pin.sym} 480 20 0 0 {name=lgb4 lab=clkb}
+C {devices/lab_pin.sym} 900 20 0 0 {name=lgb5 lab=p1b}
+C {sky130_stdcells/nand2_1.sym} 980 260 0 0 {name=xslaveclose VGND=vssd VNB=vsub VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 920 240 0 0 {name=lgb6 lab=p2_late}
+C {devices/lab_pin.sym} 920 280 0 0 {name=lgb7 lab=p2eb_late}
+N 1040 260 1100 260 {lab=slave_close}
+N 1100 260 1100 20 {lab=slave_close}
+N 1100 20 1120 20 {lab=slave_close}

@@ -27,12 +27,13 @@ capacitor ratio.
 ::
 
    vinp -1k-+                  integrator1 (deep n-well, p-well on vssq)       integrator2
-   vinn -1k-+-> input TG -+-> Cs1 2 pF -> top TG -> OTA1 + SC CMFB -- y1 --> Cs2/Cd2 -> OTA2 + SC CMFB -- y2 --+
+   vinn -1k-+-> input TG -+-> Cs1 2 pF -> top TG -> chop OTA1 chop -- y1 --> Cs2/Cd2 -> OTA2 + SC CMFB -- y2 --+
                  test TG -+   (bottom-plate sampled)    Ci1 8 pF                     Ci2 1 pF                   |
    refp, refn -> ref TG --+                                                                                     v
                     ^                                                                 StrongARM -> SR latch -> bitstream
                     +------------------- DAC select (D, p2) <-----------------------------------------------------+
    clk -> clockgen: p1, p1e, p2, p2e and complements      bias: beta multiplier with start-up, cm, cmi, cmo
+   chop -> chopgen: two flip-flops on clk, divide-by-two after p2e falls -> ch, chb (non-overlapping) to both choppers
    test, rst_n -> tester: short -> test TG, 32-clock wait, sinc2 word over 255 clocks -> word[15:0], word_valid
 
 Pins
@@ -56,6 +57,9 @@ Pins
    * - test
      - in
      - test mode, active high
+   * - chop
+     - in
+     - chopping of OTA1 at fs/2, active high, may change at any time
    * - rst_n
      - in
      - power-on reset of the tester logic, active low

@@ -627,20 +627,31 @@ Divide-by-two flipped by the simulator
    the chopgen bench counted 10 swaps for 8 with steps of up to 2 ns, sample
    15 of the chopped offset bench read -3.27 mV against -0.007 mV in the same
    deck run without the start-up file, and at ss_cold a dlxtp_1 holding 1 in
-   its closed state fell to 0 in one step as p2 rose. A latch of kit
+   its closed state fell to 0 in one step as p2 rose. A static latch of kit
    transmission gates and inverters did the same at ff_cold, where its held
    node went from 0 to 1.19 V within one 0.25 ns step at the rise of p2 with
-   neither of its gate signals moving. The same ff_cold deck counted the
-   right swaps with gear integration or with reltol 1e-4, and still counted
-   10 with 20 fF added on the held nodes, so the flip is the solver's and not
-   the circuit's. In those latches the held node is joined to its driver only
-   through a gate that is on, and a Newton step that turns that gate off for
-   an iteration leaves the node floating. chop_latch is now a gated
-   set-reset latch of NAND gates, whose held nodes are always driven by a
-   gate output, and every latch of chopgen is one of them. The chopgen bench
-   then counted 8 of 8 at all four corners. The chopper decks keep tran's
-   step at most 1 ns (29 CPU-s at tt), which the first standard-cell flop
-   also needed.
+   neither of its gate signals moving. That ff_cold deck counted the right
+   swaps with gear integration or with reltol 1e-4, and still counted 10
+   with 20 fF added on the held nodes, so the flip is the solver's, which
+   lands on the other state of a regenerative loop across a long step. A
+   gated set-reset latch of NAND gates, whose held nodes are always driven,
+   passed at tt, ss_hot and ss_cold but lost its 1 at ff_cold as its own
+   enable fell. chop_latch is now a dynamic latch: a transmission gate onto
+   20 fF of MIM and two inverters, with no feedback loop that the solver can
+   flip. Each latch is rewritten every clock, so leakage does not matter,
+   and the capacitor keeps the kick of the gate's clock edges under about
+   60 mV. The chopgen bench then counted 8 of 8 at all four corners. The
+   chopper decks keep tran's step at most 1 ns (29 CPU-s at tt), which the
+   first standard-cell flop also needed.
+
+Cost of the chopper clock in every deck
+   The chopper clock with two lines of twelve dlygate4sd3_1 and static
+   latches held about 330 transistors. In the offset deck of sample 1 at tt
+   with chop low it added 2,133 of 3,740 equations and took 77 CPU-s, where
+   the same deck with the chopper phases held by sources took 30 CPU-s for
+   about the same time points (7,380 against 6,776). The delay lines are now
+   res_high_po (0.35 x 45 um) into a 7.6 um MIM square and two inv_1 each,
+   and the latches have six transistors each.
 
 Slave latch opened at the rise of p2
    With the new latches the chopgen bench at ss_cold still showed two swaps

@@ -10,7 +10,7 @@ xbias refp refn cm cmi cmo ib1 ib2 vdda vssa vsub bias
 
 * clocks
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddd vssd vsub clockgen
-xchop clk p1 chop ch ch_n chb chb_n vddd vssd vsub p2 p2eb chopgen
+xchop clk p1 chop ch ch_n chb chb_n vddd vssd vsub p2 p2eb p1b chopgen
 xsel bitstream p1 p2 short inen inenb tsten tstenb rpen rpenb rnen rnenb vddd vssd vsub dacsel
 
 * integrators
