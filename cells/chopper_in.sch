@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 360 0 0 1 {name=lMAh lab=ch_n}
 C {devices/lab_pin.sym} 80 0 0 1 {name=lMAn lab=vbn}
 C {devices/lab_pin.sym} 220 0 0 0 {name=lMAp lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MAN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 1 {name=MAP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 1 {name=MAP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 620 -100 750 -100 {}
 N 750 -100 880 -100 {}
 N 620 -30 620 -100 {}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 960 0 0 1 {name=lMCh lab=chb_n}
 C {devices/lab_pin.sym} 680 0 0 1 {name=lMCn lab=vbn}
 C {devices/lab_pin.sym} 820 0 0 0 {name=lMCp lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MCN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 1 {name=MCP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 1 {name=MCP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1220 -100 1350 -100 {}
 N 1350 -100 1480 -100 {}
 N 1220 -30 1220 -100 {}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1560 0 0 1 {name=lMDh lab=chb_n}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=lMDn lab=vbn}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=lMDp lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MDN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 1 {name=MDP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 1 {name=MDP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1820 -100 1950 -100 {}
 N 1950 -100 2080 -100 {}
 N 1820 -30 1820 -100 {}
@@ -102,6 +102,6 @@ C {devices/lab_pin.sym} 2160 0 0 1 {name=lMBh lab=ch_n}
 C {devices/lab_pin.sym} 1880 0 0 1 {name=lMBn lab=vbn}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=lMBp lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MBN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 1 {name=MBP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 1 {name=MBP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {NMOS 8/0.15: the loop keeps 68.6 degrees\nat ss_cold, where 2/0.15 at cmi\nleft 47 degrees} -100 380 0 0 0.2 0.2 {}
-T {PMOS twice the NMOS, to carry\ncmi when the NMOS is weak at 1.62 V\nand to cancel its channel charge} 1000 380 0 0 0.2 0.2 {}
+T {PMOS 4/0.35: its channel charge\nmatches the NMOS, since the residual\nof chopping follows the chopper} 1000 380 0 0 0.2 0.2 {}

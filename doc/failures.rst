@@ -673,6 +673,23 @@ Loop margin with the choppers
    66.0 and 68.6 degrees. The input chopper is NMOS 8/0.15 and PMOS 16/0.35,
    one finger each, so the layout's rows keep their routing.
 
+Residual offset of the input chopper
+   With the final chopper clock, the chopped offset bench on the extracted
+   core read 0.0936 mV sigma over its 20 samples at tt (mean 0.117 mV), just
+   inside its 0.1 mV row and twice the 50 uV budget. Two trials on patched
+   copies of the extraction and of the schematic showed which term leads:
+   the input chopper at a quarter of its size (2/0.15 and 4/0.35) gave
+   0.0583 mV, and tg_top at half its size 0.0891 mV. Taking each term as
+   growing with its switches' width, the input chopper gave about 76 uV of
+   the spread, the top-plate switches about 33 uV and the rest about 44 uV.
+   The input chopper's PMOS (16/0.35) held about five times the channel
+   charge of its NMOS (8/0.15), and the NMOS carries most of the
+   conductance at cmi, so the PMOS is now 4/0.35, which matches the NMOS's
+   channel charge and lowers OTA1's margin at ss_cold from 68.6 to 66.4
+   degrees. The bench then read 0.059 mV sigma (mean 0.092 mV). The 50 uV
+   budget is still missed by that much, and the nominal core alone reads
+   about 0.1 mV, so most of what stays is systematic.
+
 Bias, clocks and comparator
 ---------------------------
 

@@ -155,10 +155,10 @@ array set mos {
     chin_b_n  {nfet_01v8_lvt 8 0.15 1 sn ch gn}
     chin_c_n  {nfet_01v8_lvt 8 0.15 1 sp chb gn}
     chin_d_n  {nfet_01v8_lvt 8 0.15 1 sn chb gp}
-    chin_a_p  {pfet_01v8_lvt 16 0.35 1 sp ch_n gp}
-    chin_b_p  {pfet_01v8_lvt 16 0.35 1 sn ch_n gn}
-    chin_c_p  {pfet_01v8_lvt 16 0.35 1 sp chb_n gn}
-    chin_d_p  {pfet_01v8_lvt 16 0.35 1 sn chb_n gp}
+    chin_a_p  {pfet_01v8_lvt 4 0.35 1 sp ch_n gp}
+    chin_b_p  {pfet_01v8_lvt 4 0.35 1 sn ch_n gn}
+    chin_c_p  {pfet_01v8_lvt 4 0.35 1 sp chb_n gn}
+    chin_d_p  {pfet_01v8_lvt 4 0.35 1 sn chb_n gp}
     chout_a_n {nfet_01v8_lvt 4 0.15 1 oa ch outp}
     chout_b_n {nfet_01v8_lvt 4 0.15 1 ob ch outn}
     chout_c_n {nfet_01v8_lvt 4 0.15 1 oa chb outn}

@@ -5,23 +5,24 @@
 * serve the OTA1 loop benches, which hold OTA1 alone on its schematic.
 
 * integrator1 OTA side
-* Taken from Magic's extraction of the drawn integrator1 (signoff extract of
-* commit dfa97c2), one value a net, with the plate-to-plate fringe that Magic
-* adds to every MIM unit across Ci. The array and the tracks lie over the
-* vssq shield, so most of each load now goes to vssq.
+* Taken from Magic's extraction of the drawn integrator1 (make layout on
+* commit 6d914af, input chopper 8/0.15 and 16/0.35), one value a net, with
+* the plate-to-plate fringe that Magic adds to every MIM unit across Ci. The
+* array and the tracks lie over the vssq shield, so most of each load now
+* goes to vssq.
 .subckt int1_loads sp sn gp gn oa ob outp outn vssq vsub
-cqsp sp vssq 343f
-cqsn sn vssq 355f
-cqgp gp vssq 84.7f
-cqgn gn vssq 84.4f
+cqsp sp vssq 343.5f
+cqsn sn vssq 355.9f
+cqgp gp vssq 85.5f
+cqgn gn vssq 85.2f
 cqoa oa vssq 92.9f
 cqob ob vssq 94.2f
 cqop outp vssq 754f
 cqon outn vssq 739f
-cwsp sp vsub 12.6f
-cwsn sn vsub 16.4f
-cwgp gp vsub 0.44f
-cwgn gn vsub 0.43f
+cwsp sp vsub 12.5f
+cwsn sn vsub 16.2f
+cwgp gp vsub 0.27f
+cwgn gn vsub 0.27f
 cwoa oa vsub 0.57f
 cwob ob vsub 0.58f
 cwop outp vsub 20.8f
