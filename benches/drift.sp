@@ -1,6 +1,7 @@
 * drift: integrator1 drift with the test short, then with the outside short
-.param vlive=0.7 tst=1 asub=0 tsub=0 vshort=0 chop=0
+.param vlive=0.7 tst=1 asub=0 tsub=0 vshort=0
 .include $ROOT/benches/int1_fixture.spice
+.include $ROOT/benches/int1_chop_held.spice
 .include $ROOT/benches/int1_start.spice
 
 * testmode.sh runs this deck with its own parameter line: vlive is the live

@@ -45,13 +45,10 @@ vd dstim 0 pulse(0 {vdd} {delay + 10n} 1n 1n {period - 1n} {2 * period})
 xbd dstim 0 0 vddd vddd d sky130_fd_sc_hd__buf_2
 vt tstim 0 {tst * vdd}
 xbt tstim 0 0 vddd vddd short sky130_fd_sc_hd__buf_2
-vc cstim 0 {chop * vdd}
-xbc cstim 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
 
 * blocks
 xbias refp refn cm cmi cmo ib1 ib2 vdda 0 vsub bias
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddd 0 vsub clockgen
-xchop clk p1 chop ch ch_n chb chb_n vddd 0 vsub p2 p2eb p1b chopgen
 xsel d p1 p2 short inen inenb tsten tstenb rpen rpenb rnen rnenb vddd 0 vsub dacsel
 xint1 vinp vinn refp refn cm cmi cmo y1p y1n
 + p1 p1b p2 p2b p1e p1eb p2e p2eb inen inenb tsten tstenb rpen rpenb rnen rnenb

@@ -1,6 +1,7 @@
 model fit: integrator1 charge step, offset and substrate coupling
-.param vlive=0 tst=0 asub=0 tsub=0 chop=0
+.param vlive=0 tst=0 asub=0 tsub=0
 .include $ROOT/benches/int1_fixture.spice
+.include $ROOT/benches/int1_chop_held.spice
 .include $ROOT/benches/int1_start.spice
 
 * D alternates, so the DAC's charge cancels over an even count of clocks and

@@ -1,7 +1,8 @@
 * substrate: integrator1 offset shift under a substrate square wave
-.param vlive=0 tst=0 asub=0 tsub=0 chop=0
+.param vlive=0 tst=0 asub=0 tsub=0
 .include $ROOT/benches/int1_blocks.spice
 .include $ROOT/benches/int1_fixture.spice
+.include $ROOT/benches/int1_chop_held.spice
 .include $ROOT/benches/int1_start.spice
 
 * Take both drifts at reltol 1e-4, because the default tolerance moves one

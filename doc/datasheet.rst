@@ -487,6 +487,38 @@ reading keeps an error of that size. One sinc2 word also carries about
 83 µV rms of quantization error. You can assert
 test again at any time for a fresh word from a fresh window.
 
+Chopping
+--------
+
+Hold chop high to chop the first OTA at fs/2. Its offset and flicker noise
+then leave the band as a square wave at fs/2, which your sinc2 decimator
+removes when it weights an even number of clocks, as the tester's does.
+What stays is the charge that the top-plate switches and the input chopper
+inject the same way every clock, listed in the table above as the offset
+with OTA1 chopped. chop may change at any time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - chop sampled
+     - at each rising edge of clk, through two flip-flops
+   * - first swap
+     - at the fall of p2e after the second rising edge of clk that follows
+       the first edge that sees chop high
+   * - each later swap
+     - at every fall of p2e, ending before p1 rises
+   * - chopping stopped
+     - from the fall of p2e after the second rising edge of clk that
+       follows the first edge that sees chop low, the choppers stay in
+       their off state (ch low, chb high)
+
+A chop pulse that no rising edge of clk sees has no effect, and one that a
+single edge sees gives one pair of swaps. Discard the first sinc2 word that
+spans a change of chop, since its clocks see two offsets. You can use the
+offset word with chopping on as well: it then reads the residual.
+
 Layout
 ------
 

@@ -5,7 +5,8 @@ The plan of the modulator was reviewed before design work by reading and
 desk calculation, with small numeric models of the ideal loop and no circuit
 simulation. A second reading of the plan added the cases R1 to R6, and a
 reading of the first circuit, its netlists and a repeated run added CR1 to
-CR4, a reading of the additions beyond the specification added BR5, and
+CR4, a reading of the additions beyond the specification added BR1, BR5 and
+BR6, and
 measurements on the run of commit d53c703 added RR1 to RR7. Each finding
 below gives the failing case, its severity, the fix, and the test or run
 that covers it. "CI" means the check runs in ``signoff run``
@@ -235,6 +236,29 @@ yet and stands in ``signoff/pending``.
        the CI run of 26 December 2026 on commit f43ab88 took 1,212 s and
        7,743 CPU-s on 8 cores, against the 25 minutes and 10,500 CPU-s that
        leave room for the next additions.
+   * - BR1
+     - The chopped residual left out the top-plate switches, whose charge
+       lands on the summing nodes the same way every clock, and a chopper at
+       the folding nodes would leave the sources and sinks of OTA1 unchopped.
+     - serious
+     - The output chopper sits at outp and outn. The residual is budgeted as
+       the top-plate switches and the input chopper, 35 uV each, and the
+       input chopper's PMOS carries the channel charge of its NMOS.
+     - The row offset_chop_sigma at tt on 20 samples (CI), and trials with
+       each term's switches narrowed (recorded in the README, Chopped OTA1):
+       about 76 uV from the input chopper and 33 uV from the top-plate
+       switches before the PMOS was matched. The 50 uV budget is missed.
+   * - BR6
+     - chop gated straight onto the chopper phases could swap while Cs1's
+       top plates are still on the summing nodes, and a pulse shorter than
+       a clock would swap twice.
+     - minor
+     - chop is retimed by two flip-flops on clk, and the divide-by-two moves
+       only in the window from the fall of p2e to the fall of p2, before p1
+       rises.
+     - The chopgen rows at every corner (CI), and the mode-change run
+       ``make -j2 chop-mode`` at every corner (recorded in
+       doc/records.rst).
    * - RR1
      - Both configurations started at once with one run a core each, and
        the testmode bench started three ngspice runs under one core, so 16

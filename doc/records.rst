@@ -158,28 +158,28 @@ Records of the chop mode change
 ===============================
 
 The chopper clock retimes chop through two flip-flops on the rising clock
-edge and toggles its divide-by-two on the rising edge of p1, so a change of
-chop should move the choppers only early in p1. benches/chop_mode.sp shows
-that at every corner with the clock generator, the chopper clock, both
-choppers and the modulator's switches on the clock phases. A first
-transient finds where p2e begins to fall after the clock's rising edge at
-the corner, and every later edge of chop is placed 0.2 ns before that
-point. The deck then holds chop high from clock 3 to clock 8, raises a
-pulse in mid-p2 of clock 12 that ends just after the edge of clock 13, and
-raises one just after the edge of clock 17 that ends before clock 18. The
-last two are shorter than a clock, so the first must give one swap pair
-and the second none.
+edge, and its divide-by-two passes each new state on in the window from the
+fall of p2e to the fall of p2, so a change of chop should move the choppers
+only in the gap before p1. benches/chop_mode.sp shows that at every corner
+with the clock generator, the chopper clock, both choppers and the
+modulator's switches on the clock phases. A first transient finds where p2e
+begins to fall after the clock's rising edge at the corner, and every later
+edge of chop is placed 0.2 ns before that point. The deck then holds chop
+high from clock 3 to clock 8, raises a pulse in mid-p2 of clock 12 that ends
+just after the edge of clock 13, and raises one just after the edge of clock
+17 that ends before clock 18. The last two are shorter than a clock, so the
+first must give one swap pair and the second none.
 
 The deck counts the crossings of each phase at 10%, 50% and 90% of the
-supply, and models the two flip-flops and the divide-by-two from the level
-of chop at each rising clock edge to get the swaps expected. A swap that
-starts or ends with p2e or p2eb off its rail is counted inside p2, and a
-swap with no p2 since the one before is counted as doubled. It takes
-about 40 to 100 CPU-s a corner, so it runs outside CI from mode/cactra.toml,
-which adds it to signoff/cactra.toml with four rows: no swap inside p2,
-none doubled, no partial swap, and the swaps counted equal to those
-expected. Run it with ``make -j2 chop-mode``, which writes each corner into
-build/records/chop_mode/.
+supply, and models the two flip-flops, the master latch in p1 and the slave
+after the next rising edge from the level of chop at each rising clock edge
+to get the swaps expected. A swap that starts or ends with p2e or p2eb off
+its rail is counted inside p2, and a swap with no p2 since the one before is
+counted as doubled. It takes about 50 to 120 CPU-s a corner, so it runs
+outside CI from mode/cactra.toml, which adds it to signoff/cactra.toml with
+four rows: no swap inside p2, none doubled, no partial swap, and the swaps
+counted equal to those expected. Run it with ``make -j2 chop-mode``, which
+writes each corner into build/records/chop_mode/.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +199,9 @@ build/records/chop_mode/.
    * - gap_ns, swap_after_p2e_ns, p1_left_ns
      - as the chopgen bench prints them
 
-The figures below are from ``make -j2 chop-mode`` of 26 December 2026 on
-commit 5b4f99a. Every row was met at every corner.
+The figures below are from ``make -j2 chop-mode`` of 27 December 2026 on
+commit f440807, two corners side by side with other runs on the machine. Every
+row was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -217,16 +218,16 @@ commit 5b4f99a. Every row was met at every corner.
      - p1_left_ns
      - cpu_s
    * - tt
-     - 0.287
+     - 0.2686
      - 8
      - 8
      - 0
      - 0
      - 0
-     - 3.981
-     - 8.896
-     - 238.73
-     - 48.3
+     - 4.265
+     - 0.734
+     - 246.2
+     - 31.09
    * - ss_hot
      - 0.526
      - 8
@@ -234,34 +235,33 @@ commit 5b4f99a. Every row was met at every corner.
      - 0
      - 0
      - 0
-     - 3.685
-     - 14.082
-     - 236.51
-     - 46.8
+     - 6.212
+     - 0.923
+     - 247.7
+     - 30.07
    * - ss_cold
-     - 0.623
+     - 0.6238
      - 8
      - 8
      - 0
      - 0
      - 0
-     - 3.247
-     - 14.06
-     - 236.6
-     - 45.8
+     - 7.789
+     - 0.847
+     - 246.3
+     - 27.68
    * - ff_cold
-     - 0.108
+     - 0.1071
      - 8
      - 8
      - 0
      - 0
      - 0
-     - 2.65
-     - 7.029
-     - 240.16
-     - 97.1
+     - 2.485
+     - 0.514
+     - 245.8
+     - 61.85
 
 At ff_cold chop changes 0.11 ns after the clock's edge, close to the
 sampling instant of the first flip-flop, and the count still matched the
-model. The cpu_s figures are from two runs side by side with other work
-on the machine.
+model.

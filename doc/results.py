@@ -24,7 +24,7 @@ CONFIGURATION = Path("signoff/cactra.toml")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # Benches whose decks hold the extracted integrator1 beside schematic blocks
-EXTRACTED_BENCHES = {"offset", "testmode", "dc", "substrate"}
+EXTRACTED_BENCHES = {"offset", "offset_chop", "testmode", "dc", "dc_chop", "substrate"}
 
 # Figures that set the model against a transistor run
 COMPARED_FIGURES = {"dc.agreement_pct_fs"}
@@ -32,21 +32,27 @@ COMPARED_FIGURES = {"dc.agreement_pct_fs"}
 # Datasheet lines, in order: figure, parameter
 CHARACTERISTICS = [
     ("offset.offset_mv", "Input-referred offset before correction, sigma"),
+    ("offset_chop.offset_mv", "Input-referred offset with OTA1 chopped, sigma"),
     ("testmode.word_error_mv", "Offset word against the offset with the inputs shorted outside"),
     ("dc.error_pct", "Error of a +0.3 V DC input, sinc2 decimated"),
+    ("dc_chop.error_pct", "Error of a +0.3 V DC input with OTA1 chopped"),
     ("dc.agreement_pct_fs", "Model against transistors at +0.3 V"),
     ("model.sndr_db", "SNDR at -6 dBFS, 1 kHz, 94 Hz to 8 kHz"),
+    ("model.sndr_chop_db", "SNDR at -6 dBFS with OTA1 chopped"),
     ("substrate.shift_mv", "Offset shift under a 100 mV pp substrate square wave"),
     ("dc.power_mw", "Supply power"),
     ("startup.start_us", "Bias start-up from a supply ramp"),
     ("dc.d_changes_p2", "Clocks whose fed-back bit changes in p2"),
     ("ota1_loop.pm_deg", "OTA1 phase margin, lower of p1 and p2"),
+    ("ota1_loop_ch.pm_deg", "OTA1 phase margin, choppers in their straight state"),
     ("ota2_loop.pm_deg", "OTA2 phase margin, lower of p1 and p2"),
     ("ota1_loop.cm_pm_deg", "OTA1 common-mode loop phase margin"),
     ("ota2_loop.cm_pm_deg", "OTA2 common-mode loop phase margin"),
     ("hold_step.overshoot_pct", "OTA1 hold-phase step overshoot"),
     ("ota1_loop.gain_min_db", "OTA1 DC gain over +-0.32 V per side"),
     ("ota2_loop.gain_min_db", "OTA2 DC gain over +-0.25 V per side"),
+    ("chopgen.gap_ns", "Time with both chopper pairs off at a swap"),
+    ("chopgen.before_p1_ns", "End of a swap ahead of the rise of p1"),
 ]
 
 

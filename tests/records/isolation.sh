@@ -22,7 +22,9 @@ grep -q '^rpw vssq vsub ' "$copy/benches/int1_fixture.spice" \
   || { echo "isolation: the copy's fixture still returns vssq to ground"; exit 1; }
 make -C "$copy" all
 
-# Run the substrate bench of the drawn core on both
+# Run the substrate bench of the drawn core on both, all four at once
+# Each signoff sim starts its two samples together, so the eight runs
+# need eight cores.
 for corner in "${corners[@]}"; do
   for side in product copy; do
     folder=$root/build/records/isolation_${side}_$corner
@@ -30,7 +32,15 @@ for corner in "${corners[@]}"; do
     [[ $side == copy ]] && where=$copy
     echo "isolation: signoff sim signoff/integrator1.toml substrate --corner $corner --samples 2 on the $side"
     (cd "$where" && signoff sim signoff/integrator1.toml substrate --corner "$corner" --samples 2 -j 2 --out "$folder") \
-      > "$folder.log" 2>&1 || true
+      > "$folder.log" 2>&1 &
+  done
+done
+wait
+
+# Print each sample's shift
+for corner in "${corners[@]}"; do
+  for side in product copy; do
+    folder=$root/build/records/isolation_${side}_$corner
     for sample in 1 2; do
       log=$folder/spec/substrate/${corner}_sample_$sample/run.log
       value=$(awk '$1 == "shift_mv" && $2 == "=" { print $3 }' "$log" 2>/dev/null || true)

@@ -14,12 +14,13 @@ integrator.
 
 ```
 vinp -1k-+                  integrator1 (deep n-well, p-well on vssq)        integrator2
-vinn -1k-+-> input TG -+-> Cs1 2 pF -> top TG -> OTA1 + SC CMFB -- y1 --> Cs2/Cd2 -> OTA2 + SC CMFB -- y2 --+
+vinn -1k-+-> input TG -+-> Cs1 2 pF -> top TG -> chop OTA1 chop -- y1 --> Cs2/Cd2 -> OTA2 + SC CMFB -- y2 --+
               test TG -+   (bottom-plate sampled)    Ci1 8 pF                      Ci2 1 pF                   |
 refp, refn -> ref TG --+                                                                                      v
                  ^                                                                   StrongARM -> SR latch -> bitstream
                  +------------------- DAC select (D, p2) <------------------------------------------------------+
 clk -> clockgen: p1, p1e, p2, p2e and complements       bias: beta multiplier with start-up, cm, cmi, cmo
+chop -> chopgen: two flip-flops on clk, divide-by-two after p2e falls -> ch, chb (non-overlapping) to both choppers
 test, rst_n -> tester (SystemVerilog): short -> test TG, 32-clock wait, sinc2 word over 255 clocks -> word[15:0], word_valid
 ```
 
@@ -182,6 +183,54 @@ equations against 2,303 and took 652 s of ngspice analysis time against
 that was wall-clock time), with the same power, decimated value and error. A mismatch sample draws other values for a
 merged device than for its separate fingers, so the figure of one sample
 moves by about the spread between samples.
+
+## Chopped OTA1
+
+Raise chop and OTA1 is chopped at fs/2. An input chopper between the summing
+nodes (sp, sn) and OTA1's gates and an output chopper between OTA1's outputs
+and outp, outn swap together, so the loop keeps its sign and OTA1's offset
+and flicker noise leave as a square wave at fs/2. The sinc2 word has a zero
+there wherever its window starts, and so does any decimator of even
+decimation, so the wave leaves no DC in a word. The output chopper sits at
+the outputs rather than at the folding nodes, so the folded cascode's
+sources and sinks are chopped too. Every chopper NMOS sits in the isolated
+p-well on vssq, and each chopper is four T-gates (cells/chopper_in.sch,
+cells/chopper_out.sch).
+
+The chopper clock (cells/chopgen.sch) retimes chop through two flip-flops on
+the rising edge of clk. Its divide-by-two is a master latch that takes the
+next state in p1 and a slave that passes it on in the window from the fall
+of p2e to the fall of p2, so a swap ends in the gap before p1 rises. In
+that gap the top plates of Cs1 are off the summing nodes, which hold only
+Ci1 and OTA1's gates, and cmfb1 has not yet joined its refresh capacitors to
+the outputs, whose kick at the rise of p1 moves the summing nodes by tens of
+mV (design failures, Chopper swap at the start of p1). A non-overlap of two
+NOR gates with RC delay lines keeps both pairs off between the two phases
+ch and chb, and ch is held low and chb high while chopping is off. The
+latches are dynamic, because static latches flipped their state in ngspice
+at the default tolerance (design failures, Divide-by-two flipped by the
+simulator).
+
+What no chopper encloses stays as offset: the charge injection and
+feedthrough of the top-plate switches and of the input chopper, which land
+on the summing nodes the same way every clock. Trials on patched copies of
+the extraction gave these terms (signoff sim offset_chop at tt, 20 samples,
+26 and 27 December 2026):
+
+| Variant of the extracted core | Residual sigma (mV) |
+|---|---|
+| input chopper 8/0.15 and 16/0.35, tg_top 2/0.15 and 4/0.35 | 0.0936 |
+| the same with the input chopper at a quarter of its width | 0.0583 |
+| the same with tg_top at half its width | 0.0891 |
+| input chopper 8/0.15 and 4/0.35 (the product) | 0.059 |
+
+So the input chopper led with about 76 uV, against 33 uV from the top-plate
+switches, until its PMOS was made to carry the NMOS's channel charge. The
+plan's budget of 35 uV a term and 50 uV in all is still missed, and the
+nominal core alone reads about 0.16 mV, so most of what stays is
+systematic.
+
+CHOP_RESULTS
 
 ## Tester flow
 
@@ -396,6 +445,7 @@ in place of 159, gives the same weights, so it is no fault.
 | refp, refn | in | bench reference, 1.35 V and 0.45 V, so refp - refn sets ±0.9 V full scale |
 | clk | in | 2.048 MHz, 1 ns edges |
 | test | in | test mode, active high |
+| chop | in | chopping of OTA1 at fs/2, active high, may change at any time |
 | rst_n | in | reset of the tester logic, active low |
 | bitstream | out | D, valid from 10 ns after the rising edge of p1 |
 | word[15:0] | out | offset word, two's complement, 1 LSB = 0.9 V / 16384 = 54.9 µV |
