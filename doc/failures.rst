@@ -690,6 +690,29 @@ Residual offset of the input chopper
    budget is still missed by that much, and the nominal core alone reads
    about 0.1 mV, so most of what stays is systematic.
 
+Chop parameter lost in the composed drift deck
+   The first testmode run after the chop pin reached the fixture stopped in
+   its drift run on "Expression err: chop*vdd", because benches/testmode.sh
+   drops the deck's own parameter line and writes its own, which had no
+   chop. The unchopped fixture decks now hold the chopper phases off through
+   kit buffers (benches/int1_chop_held.spice) and need no chop parameter;
+   only the chopped offset deck carries the chopper clock.
+
+Substrate bench time on the redrawn core
+   The substrate deck of tt sample 1 on the redrawn core took 470 CPU-s
+   with the chopper clock and 380 to 390 CPU-s with the chopper phases held,
+   against 77 to 106 CPU-s on the old core, for 88,391 accepted and 42,679
+   rejected time points in 48 clocks. Cut to its first 26 clocks, the deck
+   took 12,435 time points with the substrate wave off and 62,187 with it
+   on from clock 9, and 12,576 with it on and the deep n-well's ps2dn
+   junction taken out of the deck (pw2dn left in). The junctions of
+   spice/loads.spice stand in for those that Magic does not extract, and
+   with the array inside the rings the deep n-well grew from 44,874 to
+   136,834 um2, so each 1 ns edge of the wave now drives a junction three
+   times as large at reltol 1e-4. Neither the junction model nor the
+   tolerance was changed, and the time stays over the plan's CPU table
+   (signoff/pending, signoff_cpu_table).
+
 Bias, clocks and comparator
 ---------------------------
 

@@ -6,7 +6,7 @@
 
 * integrator1 OTA side
 * Taken from Magic's extraction of the drawn integrator1 (make layout on
-* commit 6d914af, input chopper 8/0.15 and 16/0.35), one value a net, with
+* commit f440807, input chopper 8/0.15 and 4/0.35), one value a net, with
 * the plate-to-plate fringe that Magic adds to every MIM unit across Ci. The
 * array and the tracks lie over the vssq shield, so most of each load now
 * goes to vssq.
@@ -19,10 +19,10 @@ cqoa oa vssq 92.9f
 cqob ob vssq 94.2f
 cqop outp vssq 754f
 cqon outn vssq 739f
-cwsp sp vsub 12.5f
-cwsn sn vsub 16.2f
-cwgp gp vsub 0.27f
-cwgn gn vsub 0.27f
+cwsp sp vsub 12.6f
+cwsn sn vsub 16.3f
+cwgp gp vsub 0.38f
+cwgn gn vsub 0.37f
 cwoa oa vsub 0.57f
 cwob ob vsub 0.58f
 cwop outp vsub 20.8f

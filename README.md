@@ -122,7 +122,7 @@ and gn.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-The plot is written by doc/plot_layout.py from the GDS of commit dfa97c2
+The plot is written by doc/plot_layout.py from the GDS of commit f440807
 (`make build/integrator1.gds`). The layout is 636.94 x 342.50 um over the
 outer ring. The configuration signoff/integrator1.toml holds the core to
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an
@@ -130,16 +130,16 @@ LVS match in which vssq, vdnw and vsub are pins, and to the substrate row on
 its extracted netlist. Its planted fault ties the inner ring's track to the
 outer ring, which LVS must catch.
 
-The extraction of dfa97c2 (`signoff extract`) gives these capacitances
-from each net to the two grounds, against vsub before the array moved
-inside the rings. What remains to vsub is kept by Magic whether or not the
+The extraction of f440807 (`make layout`) gives these capacitances from
+each net to the two grounds, against vsub before the array moved inside
+the rings. What remains to vsub is kept by Magic whether or not the
 shield lies under the array, and most of it is on the array's column tracks
 and bottom-plate wiring.
 
 | Net | to vsub (fF) | to vssq (fF) | to vsub before (fF) |
 |---|---|---|---|
-| sp, sn | 12.6, 16.4 | 343, 355 | 96.0, 98.4 |
-| gp, gn | 0.44, 0.43 | 84.7, 84.4 | |
+| sp, sn | 12.6, 16.3 | 343, 356 | 96.0, 98.4 |
+| gp, gn | 0.38, 0.37 | 85.5, 85.2 | |
 | oa, ob | 0.57, 0.58 | 92.9, 94.2 | |
 | outp, outn | 20.8, 17.0 | 754, 739 | 223, 211 |
 | tp, tn | 1.19, 1.67 | 273, 274 | 31.0, 34.0 |
