@@ -20,10 +20,12 @@
 .ic v(y2p)={start_out} v(y2n)={start_out} v(xint2.sp)={start_sum} v(xint2.sn)={start_sum}
 + v(xint2.cmfb)={start_cmfb2}
 
-* Allow the held operating point more iterations. At ss_hot sample 2 it
-* fails at the default limit, and ngspice then falls back to a transient
-* operating point that ignores the held nodes.
-.option itl1=1000
+* Allow the held operating point more iterations and the older gmin and
+* source stepping. At ss_hot sample 2 it fails at the default limit, and on
+* the redrawn core at ss_hot the dynamic gmin and source stepping failed too;
+* ngspice then falls back to a transient operating point that ignores the
+* held nodes.
+.option itl1=1000 gminsteps=50 srcsteps=50
 
 .control
 set num_threads=1

@@ -528,10 +528,12 @@ Layout
    The drawn first integrator, written by doc/plot_layout.py from
    build/integrator1.gds, which layout/integrator1.tcl draws.
 
-Every NMOS of the first integrator sits in one isolated p-well inside the
-deep n-well. A P+ ring ties the p-well to vssq, an n-well ring ties the deep
-n-well to vdnw, and a P+ ring on vsub surrounds both. The capacitor array
-lies outside the rings, over the substrate.
+Every NMOS of the first integrator, the choppers' included, sits in one
+isolated p-well inside the deep n-well. A P+ ring ties the p-well to vssq,
+an n-well ring ties the deep n-well to vdnw, and a P+ ring on vsub surrounds
+both. The capacitor array and the tracks of the sampling and summing nodes
+lie inside the rings over a metal1 shield on vssq, so the deep n-well and
+its rings are L-shaped.
 
 Open items
 ----------

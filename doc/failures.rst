@@ -713,6 +713,16 @@ Substrate bench time on the redrawn core
    tolerance was changed, and the time stays over the plan's CPU table
    (signoff/pending, signoff_cpu_table).
 
+Held start at ss_hot on the redrawn core
+   The CI run of a35cb10 (27 December 2026) stopped the drift fixture's
+   decks at ss_hot with "the transient did not begin at the defined start":
+   the model and dc fits, substrate sample 1 and the testmode drift run of
+   sample 2. Their held operating point failed dynamic gmin stepping, true
+   gmin stepping and source stepping, and ngspice fell back to a transient
+   operating point that ignores the held nodes. With gminsteps=50 and
+   srcsteps=50 the same deck's operating point converged by the older gmin
+   stepping, and benches/int1_start.spice now sets both.
+
 Bias, clocks and comparator
 ---------------------------
 

@@ -230,7 +230,29 @@ plan's budget of 35 uV a term and 50 uV in all is still missed, and the
 nominal core alone reads about 0.16 mV, so most of what stays is
 systematic.
 
-CHOP_RESULTS
+The chopped rows of the Results table above come from the CI run that it
+names: offset_chop_sigma at tt on 20 samples, dc_chop at every corner,
+sndr_chop from the model at every corner, OTA1's margin with the choppers
+in their straight state (ota1_phase_margin_straight; the locked
+ota1_phase_margin row holds their crossed state, which is also their state
+while chopping is off), and the chopgen rows of the chopper clock. The same
+run gives the substrate shift of the redrawn core in both configurations.
+
+The mode-change run, `make -j2 chop-mode` (doc/records.rst), changes chop
+0.2 ns before p2e falls and in pulses shorter than a clock, and counted 8
+swaps of 8 expected at every corner, none inside p2, none doubled and none
+partial.
+
+The isolation record, `make isolation_run` (tests/records/isolation.sh),
+runs the substrate bench of the drawn-core configuration at tt and ss_cold
+on both samples, on the product and on a copy whose p-well bodies and inner
+ring return through the p-well's resistance to the kicked substrate node
+instead of to the quiet ground. It has not given its comparison yet. The
+run of 27 December 2026 on the tree of commit 11b192d gave the product at
+tt 0.0657 and 0.0149 mV on samples 1 and 2, but its copy ran more than 30
+CPU minutes a sample at tt without ending and was stopped, as were the
+product's ss_cold runs after 30 CPU minutes, so that the CI run could use the
+machine (signoff/pending, isolation_record).
 
 ## Tester flow
 
@@ -325,13 +347,17 @@ parameter at its corner and then runs the model:
 | unity-gain frequency in the integration-phase load | the same deck, AC |
 | white and flicker noise of each OTA, by device | the same deck, .noise from 94 Hz to 8 kHz without KLU, split into the 1/f terms and the rest |
 | a1, vos and ksub | benches/model_int1.sp, integrator1 with alternating D over clocks 6 to 26 from the defined start of doc/drift_start.rst, shorted, with 100 mV in, and shorted under the 100 mV substrate square wave |
+| residual offset with OTA1 chopped | benches/offset_chop.sp, the same fixture with the chopper clock, shorted, without mismatch |
 | a2 and a2b | unit capacitors of caps2 in the simulated netlist |
 | p1 and p2 | summing-node wiring of spice/loads.spice over the planned Ci |
 
-The bench prints the ideal loop's SQNR, sndr_db and sndr_no_flicker_db at
--6 dBFS with the substrate square wave on, and the noise of each OTA listed
-by device. The OTA benches simulate the OTA schematics, because the drawn
-core holds OTA1 inside integrator1 with no terminals of its own.
+The bench prints the ideal loop's SQNR, sndr_db, sndr_no_flicker_db and
+sndr_chop_db at -6 dBFS with the substrate square wave on, and the noise of
+each OTA listed by device. The OTA benches simulate the OTA schematics,
+because the drawn core holds OTA1 inside integrator1 with no terminals of
+its own. For sndr_chop_db the model turns OTA1's offset and flicker noise
+over in every other clock, as the choppers do, and adds the residual offset
+of the chopped integrator1 at the same corner as a steady term.
 
 The dc bench (`python3 benches/model.py --dc`) makes the same fits at its
 corner and then runs the whole modulator at +0.3 V on transistors (the deck
@@ -464,7 +490,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics in xschem, drawn with wires, except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out |
+| cells/ | leaf schematics in xschem, drawn with wires, except the regular capacitor arrays caps1 and caps2, which gen_caps.py types out, and the symbol of chop_latch, the one cell that another cell instantiates |
 | spice/ | hand-written levels (integrator1, integrator2, cactra), the tester's co-simulation wrapper, estimated wire loads, the well junctions of the drawn core, the substrate resistances and the forced time points of the whole-modulator decks |
 | layout/ | the Magic script that draws integrator1, and the script that merges the fingers of its extraction |
 | rtl/ | the tester logic in SystemVerilog |
@@ -473,6 +499,7 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 | cactra/ | the loop model, its parameter fits, decimation and measurement code in Python |
 | tests/ | unit tests of that code, bitstreams for the tester bench under tests/cases/, planted faults under tests/faults/, and the patch and scripts of the recorded runs under tests/records/ |
 | signoff/ | the sign-off configurations (cactra of kind models, integrator1 of kind analog), the locked limits, the pending list and the script that runs the configurations in turn |
+| mode/ | the configuration that adds the chop mode-change bench to signoff/cactra.toml, run by `make chop-mode` outside CI |
 | crossings/ | the crossing corners, run by `make crossings` outside CI, and the trial benches of the bias current range (crossings/bias_range.toml) |
 | doc/ | the datasheet with its plots and the scripts that write them, the model records, the recorded runs of the testmode bench, the design review, the design-failure notes, the crossing results, and the layout plot with its script |
 
