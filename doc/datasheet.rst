@@ -540,15 +540,15 @@ Open items
 
 These items of signoff/pending are open:
 
-- The model's SNDR, 82.9 to 84.1 dB, meets its 80 dB limit and misses its
+- The model's SNDR, 82.7 to 84.0 dB, meets its 80 dB limit and misses its
   86 dB stretch goal, which needs an optimized NTF zero or a higher order.
-- The substrate shift meets its 0.2 mV limit and misses its 0.05 mV stretch
-  goal. Most of the shift is capacitive, from the substrate to the wiring of
-  the capacitor array and the summing nodes, which lie outside the rings.
-  The fix is to bring the array and its tracks over the shielded well and
-  to balance them.
-- The whole-modulator test-mode transient takes longer than its CPU budget,
-  and the whole sign-off run takes longer than 120 minutes on two cores.
+- The substrate shift of the redrawn core meets its 0.2 mV limit and, at
+  ss_cold, misses its 0.05 mV stretch goal.
+- The residual offset with OTA1 chopped, 0.06 mV sigma, meets its 0.1 mV
+  limit and misses its 0.02 mV goal and the 50 µV budget, and the nominal
+  core alone reads about 0.16 mV chopped.
+- The whole sign-off run of the chopped and redrawn design takes far more
+  than the plan's CPU table, and it has not been run to its end.
 - Magic's extraction holds only plain capacitors between the well nets. The
   decks add the kit's well diodes sized from the drawn wells, so the
   junction capacitance is counted about twice.

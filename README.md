@@ -31,6 +31,12 @@ settling clocks.
 
 ## Results
 
+The table below is from the last whole run that ended SIGNOFF PASS, on
+f43ab88, before OTA1 was chopped and integrator1 drawn again. The CI run of
+the chopped and redrawn design (a35cb10, 27 December 2026) was stopped after
+its models configuration had ended with errors at ss_hot, and its figures
+are given in Chopped OTA1 below with the runs that made them.
+
 <!-- results begin: written by doc/results.py -->
 Figures of the CI run of 26 December 2026 on commit f43ab88 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
@@ -230,13 +236,41 @@ plan's budget of 35 uV a term and 50 uV in all is still missed, and the
 nominal core alone reads about 0.16 mV, so most of what stays is
 systematic.
 
-The chopped rows of the Results table above come from the CI run that it
-names: offset_chop_sigma at tt on 20 samples, dc_chop at every corner,
-sndr_chop from the model at every corner, OTA1's margin with the choppers
-in their straight state (ota1_phase_margin_straight; the locked
-ota1_phase_margin row holds their crossed state, which is also their state
-while chopping is off), and the chopgen rows of the chopper clock. The same
-run gives the substrate shift of the redrawn core in both configurations.
+The CI run of a35cb10 (27 December 2026, `.ci/run` on a clean clone, 8
+cores, the isolation record's runs sharing the machine for its first 54
+minutes) gave these figures in its models configuration before it was
+stopped. At ss_hot the drift fixture's held operating point failed, so the
+rows of the model, dc, substrate and testmode benches had no value there
+(design failures, Held start at ss_hot on the redrawn core). After the fix,
+`signoff sim` on 066cb71 at ss_hot gave the model's SNDR 82.73 dB and
+83.35 dB chopped.
+
+| Row | Figures | Corners and samples |
+|---|---|---|
+| offset_chop_sigma (at most 0.1 mV) | 0.0596 mV sigma | tt, 20 samples |
+| dc_chop (1% at tt, 2% elsewhere) | 0.012 to 0.061% | all four |
+| sndr_chop (at least 80 dB) | 82.97 to 83.91 dB | tt, ss_cold, ff_cold |
+| sndr (at least 80 dB) | 83.36 to 83.98 dB | tt, ss_cold, ff_cold |
+| ota1_phase_margin, both chopper states (at least 60 degrees) | 66.4 to 75.9 degrees | all four |
+| chop_gap (at least 2 ns) | 2.49 to 7.79 ns | all four |
+| chop_swap_after_p2e (at least 0) | 0.51 to 0.92 ns | all four |
+| chop_swap_before_p1 (at least 0) | 1.94 to 3.55 ns | all four |
+| chop_p1_left (at least 150 ns) | 245.9 to 247.7 ns | all four |
+| substrate_shift (at most 0.2 mV, goal 0.05) | 0.012 to 0.169 mV | tt, ss_cold, ff_cold, 2 samples each |
+| offset_word (at most 0.5 mV) | 0.452 to 0.462 mV | all but ss_hot sample 2 |
+| dc_accuracy, model_agreement | 0.024 to 0.061%, at most 0.024% FS | tt, ss_cold, ff_cold |
+
+The substrate shift of the redrawn core at tt (0.029 and 0.012 mV) is a
+third of the old core's (0.080 to 0.188 mV over the corners), but at
+ss_cold it reads 0.103 and 0.169 mV, so the stretch goal of 0.05 mV is
+still missed there; the worst sample was not traced again.
+
+The rows of the project for chopping are offset_chop_sigma at tt on 20
+samples, dc_chop at every corner, sndr_chop from the model at every corner,
+OTA1's margin with the choppers in their straight state
+(ota1_phase_margin_straight; the locked ota1_phase_margin row holds their
+crossed state, which is also their state while chopping is off), and the
+chopgen rows of the chopper clock.
 
 The mode-change run, `make -j2 chop-mode` (doc/records.rst), changes chop
 0.2 ns before p2e falls and in pulses shorter than a clock, and counted 8
