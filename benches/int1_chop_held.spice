@@ -2,8 +2,8 @@
 
 * With chopping off the chopper clock holds ch low and chb high, so these
 * decks drive the four phases to those levels through kit buffers, as they
-* drive D, and leave the clock's latches and delay lines out. At reltol 1e-4
-* the chopper clock took the substrate deck from about 90 to 470 CPU-s.
+* drive D, and leave the clock's latches and delay lines out. At tt the
+* substrate deck took 380 to 390 CPU-s so, against 470 with the chopper clock.
 vchl chlow 0 0
 vchh chhigh 0 {vdd}
 xbch chlow 0 0 vddd vddd ch sky130_fd_sc_hd__buf_2

@@ -539,6 +539,12 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
+The last whole run below is that of f43ab88. The CI run of the chopped
+and redrawn design (a35cb10) was stopped after 71 minutes, once its models
+configuration had ended with errors at ss_hot, and its benches had already
+taken far more CPU time than the plan's table allows (signoff/pending,
+signoff_cpu_table).
+
 `make check` runs the two configurations one after the other, each on every
 core that the shell may use (signoff/run.sh). signoff counts one core for
 each bench run, and every bench starts one ngspice at a time: the dc and
