@@ -242,8 +242,10 @@ minutes) gave these figures in its models configuration before it was
 stopped. At ss_hot the drift fixture's held operating point failed, so the
 rows of the model, dc, substrate and testmode benches had no value there
 (design failures, Held start at ss_hot on the redrawn core). After the fix,
-`signoff sim` on 066cb71 at ss_hot gave the model's SNDR 82.73 dB and
-83.35 dB chopped.
+`signoff sim` on 066cb71 at ss_hot met every row of those benches: the
+model's SNDR 82.73 dB and 83.35 dB chopped, dc 0.061% with 0.024% FS
+agreement, substrate 0.022 and 0.033 mV, and offset word 0.452 and
+0.456 mV.
 
 | Row | Figures | Corners and samples |
 |---|---|---|
