@@ -5,7 +5,6 @@
 * signoff drops these copies.
 .include $ROOT/build/bias.spice
 .include $ROOT/build/clockgen.spice
-.include $ROOT/build/chopgen.spice
 .include $ROOT/build/dacsel.spice
 .include $ROOT/build/tg_sample.spice
 .include $ROOT/build/tg_top.spice
