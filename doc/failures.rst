@@ -709,9 +709,35 @@ Substrate bench time on the redrawn core
    spice/loads.spice stand in for those that Magic does not extract, and
    with the array inside the rings the deep n-well grew from 44,874 to
    136,834 um2, so each 1 ns edge of the wave now drives a junction three
-   times as large at reltol 1e-4. Neither the junction model nor the
-   tolerance was changed, and the time stays over the plan's CPU table
-   (signoff/pending, signoff_cpu_table).
+   times as large at reltol 1e-4.
+
+   Cause: the kit's ps2dn carries a series resistance of 900 Ohm um2 over
+   its area, 6.6 mOhm for this well against 6.32 pF at 1.8 V reverse bias,
+   so it adds a node with a 70 fs time constant behind the kicked vsub, and
+   the trapezoidal rule rings on it at every edge of the wave. Recorded
+   trials on copies of the tt deck cut to 16 clocks (windows of 4 clocks,
+   wave from settle + 5), one ngspice each, 27 December 2026:
+
+   ========================================  ====== ========= ========= ========
+   Deck                                      CPU-s  accepted  rejected  shift
+   ========================================  ====== ========= ========= ========
+   as built, pw2dn and ps2dn                 99.3   25,571    11,912    2.2 uV
+   ``method=gear``, stopped before its end   > 314  --        --        --
+   ``xmu=0.4`` (damped trapezoidal)          63.8   17,125    7,832     1.2 uV
+   both junctions with series resistance 0   27.7   8,318     2,681     0.8 uV
+   ps2dn taken out, pw2dn kept               32.1   8,377     2,772     1.1 uV
+   pw2dn taken out, ps2dn kept               86.4   27,127    12,615    0.8 uV
+   both taken out                            42.9   8,326     2,654     0.9 uV
+   ========================================  ====== ========= ========= ========
+
+   The shift figures of the cut deck differ by 1.4 uV at most, against the
+   0.05 mV goal. Fix: the deck no longer adds ps2dn. Magic's extraction
+   already holds the deep n-well's area capacitance to the substrate,
+   16.69 pF, which is larger than the junction at its bias, so the junction
+   was counted twice; the extracted capacitor now stands alone and still
+   overstates the coupling. pw2dn stays, because Magic has no line for the
+   isolated p-well against the deep n-well, and it costs no time points.
+   Neither the tolerance nor the wave was changed.
 
 Held start at ss_hot on the redrawn core
    The CI run of a35cb10 (27 December 2026) stopped the drift fixture's

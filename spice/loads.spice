@@ -47,15 +47,19 @@ cfsn tn bn 138f
 
 * integrator1 wells
 * Magic extracts the drawn wells as plain area capacitors only (vdnw to vsub
-* 16.69 pF, vdnw to vssq 6.39 pF in the extraction above), so every deck that
-* holds integrator1 adds the kit's junctions, sized from the wells that
-* layout/integrator1.tcl prints: the isolated p-well (area 123076.6 um2,
-* perimeter 1922.1 um) and the L-shaped deep n-well (136833.5 um2, 1934.9 um).
-* The extracted capacitors stay, so the junction capacitance is counted about
-* twice, which overstates the coupling.
+* 16.69 pF, vdnw to vssq 6.39 pF in the extraction above). The deep n-well's
+* capacitance to the substrate stays the extracted one, 16.69 pF, which is
+* larger than the kit's ps2dn junction of the same well at its 1.8 V reverse
+* bias (6.32 pF), so the substrate's coupling into vdnw is overstated rather
+* than counted twice. The kit's ps2dn is not added: its series resistance of
+* 6.6 mOhm at this area leaves a 70 fs node on the kicked substrate that took
+* three times the time points of the substrate deck (design failures,
+* Substrate bench time on the redrawn core). Magic has no line for the
+* isolated p-well against the deep n-well, so every deck that holds
+* integrator1 adds the kit's pw2dn junction, sized from the p-well that
+* layout/integrator1.tcl prints (area 123076.6 um2, perimeter 1922.1 um).
 .subckt int1_wells vssq vdnw vsub
 xpw vssq vdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=123076.6 perim=1922.1
-xdnw vsub vdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=136833.5 perim=1934.9
 .ends int1_wells
 
 * integrator2 OTA side

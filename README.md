@@ -152,10 +152,14 @@ and bottom-plate wiring.
 | bp, bn | 0.56, 0.62 | 400, 405 | |
 
 Magic extracts the wells only as plain capacitors (vdnw to vsub 16.69 pF,
-vdnw to vssq 6.39 pF, vssq to vsub 1.32 pF), so every deck that holds
-integrator1 adds the kit's well junctions, sized from the drawn wells
-(spice/loads.spice), and the ring and well resistances come from the drawn
-geometry (spice/substrate.spice).
+vdnw to vssq 6.39 pF, vssq to vsub 1.32 pF) and has no line for the
+isolated p-well against the deep n-well, so every deck that holds
+integrator1 adds the kit's pw2dn junction, sized from the drawn p-well
+(spice/loads.spice). The deep n-well's capacitance to the substrate is the
+extracted 16.69 pF alone, larger than the kit's ps2dn junction of that well
+at its bias (6.32 pF), which the decks no longer add (design failures,
+Substrate bench time on the redrawn core). The ring and well resistances
+come from the drawn geometry (spice/substrate.spice).
 
 ### Merged extraction
 
