@@ -20,12 +20,16 @@
 .ic v(y2p)={start_out} v(y2n)={start_out} v(xint2.sp)={start_sum} v(xint2.sn)={start_sum}
 + v(xint2.cmfb)={start_cmfb2}
 
-* Allow the held operating point more iterations and the older gmin and
-* source stepping. At ss_hot sample 2 it fails at the default limit, and on
-* the redrawn core at ss_hot the dynamic gmin and source stepping failed too;
-* ngspice then falls back to a transient operating point that ignores the
-* held nodes.
-.option itl1=1000 gminsteps=50 srcsteps=50
+* Allow the held operating point more iterations. At ss_hot sample 2 it
+* fails at the default limit. Which stepping converges moves with the
+* netlist: the older gmin and source stepping (gminsteps=50 srcsteps=50)
+* converged at ss_hot on the redrawn core where the dynamic stepping failed,
+* and failed at ff_cold once the bias NMOS left the substrate, where the
+* dynamic stepping converges at every corner and sample (design failures,
+* Held start at ss_hot on the redrawn core). When both fail, ngspice falls
+* back to a transient operating point that ignores the held nodes, and the
+* start check stops the run.
+.option itl1=1000
 
 .control
 set num_threads=1

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {bias beta multiplier, start-up and dividers} -300 -1000 0 0 0.4 0.4 {}
+T {NMOS bodies on vssa, in an isolated p-well over a deep n-well:
+on the substrate, a kick moved ib1 through their body effect} -300 -940 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 2280 -760 0 0 {name=p1 lab=refp}
 C {devices/ipin.sym} 2280 -400 0 0 {name=p2 lab=refn}
 C {devices/opin.sym} 2870 -580 0 0 {name=p3 lab=cm}
@@ -178,7 +180,7 @@ spiceprefix=X
 T {W/L 12, near
 weak inversion} -10 -365 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -70 -700 0 0 {name=l1 lab=vdda}
-C {devices/lab_pin.sym} -70 -400 0 0 {name=l2 lab=vsub}
+C {devices/lab_pin.sym} -70 -400 0 0 {name=l2 lab=vssa}
 C {devices/lab_wire.sym} 0 -520 0 1 {name=l3 lab=vn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -700 0 0 {name=MP2
 L=2
@@ -256,12 +258,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {K = 4} 930 -365 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 270 -400 0 1 {name=l5 lab=vsub}
-C {devices/lab_pin.sym} 510 -400 0 1 {name=l6 lab=vsub}
+C {devices/lab_pin.sym} 270 -400 0 1 {name=l5 lab=vssa}
+C {devices/lab_pin.sym} 510 -400 0 1 {name=l6 lab=vssa}
 C {devices/lab_pin.sym} 400 -400 0 0 {name=l7 lab=vn}
-C {devices/lab_pin.sym} 750 -400 0 1 {name=l8 lab=vsub}
+C {devices/lab_pin.sym} 750 -400 0 1 {name=l8 lab=vssa}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l9 lab=vn}
-C {devices/lab_pin.sym} 990 -400 0 1 {name=l10 lab=vsub}
+C {devices/lab_pin.sym} 990 -400 0 1 {name=l10 lab=vssa}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l11 lab=vn}
 C {devices/lab_wire.sym} 300 -460 0 0 {name=l12 lab=vp}
 C {devices/lab_wire.sym} 300 -340 0 0 {name=l13 lab=vr}
@@ -287,7 +289,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {kick} 130 -480 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 -625 0 1 {name=l15 lab=vsub}
+C {devices/lab_pin.sym} 100 -625 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l16 lab=start}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -700 0 0 {name=MS1a
 L=20
@@ -337,7 +339,7 @@ T {core copy,
 outruns pull-up} 1210 -365 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -700 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1270 -560 0 1 {name=l18 lab=vdda}
-C {devices/lab_pin.sym} 1270 -400 0 1 {name=l19 lab=vsub}
+C {devices/lab_pin.sym} 1270 -400 0 1 {name=l19 lab=vssa}
 C {devices/lab_pin.sym} 1160 -700 0 0 {name=l20 lab=vssa}
 C {devices/lab_pin.sym} 1160 -560 0 0 {name=l21 lab=vssa}
 C {devices/lab_pin.sym} 1160 -400 0 0 {name=l22 lab=vn}

@@ -12,7 +12,9 @@ yourself with a sinc2 filter of decimation 128.
 The buck converters beside the channel switch their edges into the same
 substrate. To keep them out of the first integrator, the sampling switches
 and the first OTA sit in a deep n-well whose isolated p-well is tied to a
-quiet ground (vssq), inside a double guard ring. A test mode shorts the input
+quiet ground (vssq), inside a double guard ring, and the NMOS of the bias
+core sit in an isolated p-well of their own on vssa, so that the substrate
+cannot move the first OTA's bias current. A test mode shorts the input
 at the sampling node and returns the offset of the whole channel as a 16-bit
 word, which you subtract from later readings.
 

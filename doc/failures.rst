@@ -747,7 +747,24 @@ Held start at ss_hot on the redrawn core
    gmin stepping and source stepping, and ngspice fell back to a transient
    operating point that ignores the held nodes. With gminsteps=50 and
    srcsteps=50 the same deck's operating point converged by the older gmin
-   stepping, and benches/int1_start.spice now sets both.
+   stepping, and benches/int1_start.spice set both.
+
+   Once the bias NMOS left the substrate (Substrate shift through the bias
+   core), the same setting failed at ff_cold on both substrate samples of
+   the drawn-core configuration: the older gmin and source stepping failed
+   and the transient operating point stopped on "timestep too small". The
+   circuit at DC was unchanged, since the bias NMOS bodies moved from vsub
+   to vssa and both sit at 0 V there; the held operating point is simply
+   hard, and which stepping converges moves with the netlist. With ngspice's
+   default dynamic stepping, every held start converged by gmin stepping at
+   every corner of its CI runs (27 December 2026, signoff sim and decks
+   composed as the benches compose them): the substrate decks of both
+   configurations at tt, ss_hot, ss_cold and ff_cold on both samples, the
+   testmode drift decks on the same eight, the model fit decks at the four
+   corners and the offset and chopped offset samples at tt.
+   benches/int1_start.spice now keeps only itl1=1000. A retry inside the
+   deck was not taken, because the failed first attempt already prints the
+   errors that fail the run.
 
 Bias, clocks and comparator
 ---------------------------
@@ -768,6 +785,31 @@ Bias current at ss_cold
    resistor corner and the channel-length modulation of L 1 PMOS. The NMOS now
    run at W/L 12, near weak inversion, the PMOS at L 2, and tt is set to
    10.8 uA, so ss_cold reads 7.4 uA (-26%).
+
+Substrate shift through the bias core
+   The CI run of a35cb10 and the isolation record's product runs on
+   e344876 read 0.103 and 0.171 mV of substrate shift at ss_cold samples 1
+   and 2 on the redrawn core, against the stretch goal of 0.05 mV. Traced on
+   copies of the ss_cold sample 2 deck (0.171 mV), one change each: vssq
+   tied to ground through 1 mOhm 0.169 mV, vdnw tied to vdda through
+   1 mOhm 0.166, both 0.166, integrator1's signal nets without their
+   extracted capacitance to vsub 0.154, OTA1's and cmfb1's bias nets
+   without theirs 0.171, the clock generator and DAC select on a quiet
+   substrate 0.170, integrator2 on a quiet substrate 0.174, the bias block
+   on a quiet substrate 0.0176, its poly resistors alone 0.172 and its NMOS
+   bodies alone 0.0169 mV.
+
+   Cause: the beta multiplier's NMOS sat on the substrate, so the square
+   wave moved their thresholds through the body effect, and with them ib1,
+   OTA1's bias current, in step with the sampling instants. The offset of a
+   mismatched OTA1 then differs between the phases. Fix: the bias NMOS sit
+   in an isolated p-well over a deep n-well with their bodies on vssa
+   (cells/bias.sch). Every other bench is unchanged by it, because vsub and
+   vssa are both at 0 V there. The worst samples now read 0.051 mV at
+   ss_cold and 0.057 mV at ff_cold; the tt sample 1 figure, 0.055 mV, comes
+   from another path: with integrator1's signal nets freed of their
+   capacitance to vsub it reads 0.035 mV, and the bias block, the clock
+   generator and integrator2 each move it by less than 0.002 mV.
 
 Clock generator non-overlap
    The first clock generator kept only 2.73 ns between phases at ff_cold and

@@ -8,7 +8,8 @@ accuracy, because a coulomb counter integrates every microvolt of offset.
 The sampling switches and the first OTA sit in a deep n-well whose isolated
 p-well is tied to a quiet ground, inside a double guard ring, so that the
 edges of the buck converters beside the channel stay out of the first
-integrator.
+integrator. The NMOS of the bias core sit in an isolated p-well of their
+own on vssa, so that the substrate cannot move the first OTA's bias current.
 
 ## Block diagram
 
