@@ -210,7 +210,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 27 December 2026 on commit 07e92d9 (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -226,30 +226,46 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
    * - Input-referred offset before correction, sigma
      - tt, sigma of 40 samples
      -
-     - 1.211
+     - 1.253
      -
      - mV
      - sigma at most 2 at tt
      - extracted integrator1
+   * - Input-referred offset with OTA1 chopped, sigma
+     - tt, sigma of 20 samples
+     -
+     - 0.05999
+     -
+     - mV
+     - sigma at most 0.1 at tt, goal sigma at most 0.02 at tt
+     - extracted integrator1
    * - Offset word against the offset with the inputs shorted outside
      - 4 corners, 2 mismatch samples each
-     - 0.4623
-     - 0.4694
-     - 0.4754
+     - 0.4516
+     - 0.4529
+     - 0.4618
      - mV
      - at most 0.5
      - extracted integrator1
    * - Error of a +0.3 V DC input, sinc2 decimated
      - 4 corners
      - 0.02441
+     - 0.02441
      - 0.06104
+     - %
+     - at most 1 at tt, at most 2
+     - extracted integrator1
+   * - Error of a +0.3 V DC input with OTA1 chopped
+     - 4 corners
+     - 0.01221
+     - 0.01221
      - 0.06104
      - %
      - at most 1 at tt, at most 2
      - extracted integrator1
    * - Model against transistors at +0.3 V
      - 4 corners
-     - 0
+     - 0.01221
      - 0.01221
      - 0.02441
      - % of full scale
@@ -257,24 +273,32 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
      - model against extracted integrator1
    * - SNDR at -6 dBFS, 1 kHz, 94 Hz to 8 kHz
      - 4 corners
-     - 82.64
-     - 84.17
-     - 84.31
+     - 82.44
+     - 84.18
+     - 84.18
      - dB
      - at least 80, goal at least 86
      - model
+   * - SNDR at -6 dBFS with OTA1 chopped
+     - 4 corners
+     - 82.27
+     - 82.27
+     - 83.94
+     - dB
+     - at least 80
+     - model
    * - Offset shift under a 100 mV pp substrate square wave
      - 4 corners, 2 mismatch samples each
-     - 0.08042
-     - 0.131
-     - 0.188
+     - 0.00076
+     - 0.02802
+     - 0.05734
      - mV
      - at most 0.2, goal at most 0.05
      - extracted integrator1
    * - Supply power
      - tt
      -
-     - 0.4543
+     - 0.4583
      -
      - mW
      - at most 1.4 at tt
@@ -297,9 +321,17 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
      - extracted integrator1
    * - OTA1 phase margin, lower of p1 and p2
      - 4 corners
-     - 69.18
-     - 72.75
-     - 77.18
+     - 66.38
+     - 75.9
+     - 75.9
+     - deg
+     - at least 60
+     - schematic
+   * - OTA1 phase margin, choppers in their straight state
+     - 4 corners
+     - 66.38
+     - 75.9
+     - 75.9
      - deg
      - at least 60
      - schematic
@@ -313,9 +345,9 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
      - schematic
    * - OTA1 common-mode loop phase margin
      - 4 corners
-     - 82.1
-     - 82.66
-     - 83.74
+     - 83.5
+     - 86.32
+     - 87.46
      - deg
      - at least 45
      - schematic
@@ -331,7 +363,7 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
      - ff_cold
      -
      -
-     - 0.1504
+     - 0
      - %
      - at most 8.76 at ff_cold
      - schematic
@@ -350,6 +382,22 @@ Figures of the CI run of 26 December 2026 on f43ab88 (configuration cactra), wri
      - 73.71
      - dB
      - at least 60
+     - schematic
+   * - Time with both chopper pairs off at a swap
+     - 4 corners
+     - 2.487
+     - 4.233
+     - 7.788
+     - ns
+     - at least 2
+     - schematic
+   * - End of a swap ahead of the rise of p1
+     - 4 corners
+     - 1.943
+     - 2.534
+     - 3.548
+     - ns
+     - at least 0
      - schematic
 
 .. characteristics end
@@ -540,17 +588,19 @@ its rings are L-shaped.
 Open items
 ----------
 
-These items of signoff/pending are open:
+These items of signoff/pending are open after the CI run of 27 December
+2026 on commit 07e92d9, which gave the figures below:
 
-- The model's SNDR, 82.7 to 84.0 dB, meets its 80 dB limit and misses its
+- The model's SNDR, 82.4 to 84.2 dB, meets its 80 dB limit and misses its
   86 dB stretch goal, which needs an optimized NTF zero or a higher order.
-- The substrate shift of the redrawn core meets its 0.2 mV limit and, at
-  ss_cold, misses its 0.05 mV stretch goal.
+- The substrate shift of the redrawn core, 0.057 mV at worst, meets its
+  0.2 mV limit and misses its 0.05 mV stretch goal on one sample at tt,
+  ss_cold and ff_cold.
 - The residual offset with OTA1 chopped, 0.06 mV sigma, meets its 0.1 mV
   limit and misses its 0.02 mV goal and the 50 µV budget, and the nominal
   core alone reads about 0.16 mV chopped.
-- The whole sign-off run of the chopped and redrawn design takes far more
-  than the plan's CPU table, and it has not been run to its end.
+- The whole sign-off run takes 41 minutes and 14,822 CPU-s on 8 cores,
+  over the plan's 30 minutes and 12,920 CPU-s.
 - Magic's extraction holds only plain capacitors between the well nets. The
-  decks add the kit's well diodes sized from the drawn wells, so the
-  junction capacitance is counted about twice.
+  decks add the kit's p-well junction sized from the drawn p-well and keep
+  the extracted deep n-well capacitance to the substrate.

@@ -739,6 +739,26 @@ Substrate bench time on the redrawn core
    isolated p-well against the deep n-well, and it costs no time points.
    Neither the tolerance nor the wave was changed.
 
+Whole-run CPU time after chopping
+   The CI run of 07e92d9 (27 December 2026) ended SIGNOFF PASS in 2,479 s
+   and 14,822 CPU-s, against the plan's 30 minutes and 12,920 CPU-s. Its
+   287-clock whole-modulator runs took about twice the CPU time of the run
+   of f43ab88 for about as many Newton iterations. The dc deck at tt has
+   2,355 equations, and 1,732 with the chopper clock taken out of a copy
+   (op on a copy of the deck of `signoff sim signoff/cactra.toml dc --corner
+   tt` on e344876): the chopper clock's 106 MOSFETs, in kit cells, dynamic
+   latches and delay gates, cost 623 equations, because every kit MOSFET
+   adds five or six internal nodes (a lone nfet_01v8 between two sources
+   made a deck of 10 equations, an inv_1 one of 16 and a dlygate4sd3_1 one
+   of 49). Its three
+   delay gates alone hold 24 MOSFETs. The chopper clock runs in every
+   whole-modulator deck, with chopping off too, since it is part of the
+   macro. The fixes taken so far are the substrate deck's junction (Substrate
+   bench time on the redrawn core) and the order of the chopped dc rows in
+   signoff/cactra.toml, so that those runs start with the other long ones.
+   Still to come: a chopper clock of fewer MOSFETs (signoff/pending,
+   signoff_cpu_table).
+
 Held start at ss_hot on the redrawn core
    The CI run of a35cb10 (27 December 2026) stopped the drift fixture's
    decks at ss_hot with "the transient did not begin at the defined start":

@@ -32,30 +32,30 @@ settling clocks.
 
 ## Results
 
-The table below is from the last whole run that ended SIGNOFF PASS, on
-f43ab88, before OTA1 was chopped and integrator1 drawn again. The CI run of
-the chopped and redrawn design (a35cb10, 27 December 2026) was stopped after
-its models configuration had ended with errors at ss_hot, and its figures
-are given in Chopped OTA1 below with the runs that made them.
+The tables below are from the CI run of 27 December 2026 on commit
+07e92d9 (`.ci/run` on a clean clone, 8 cores), which ended SIGNOFF PASS on
+both configurations: OTA1 chopped as a mode, integrator1 drawn again with
+its choppers over a quiet shield, and the bias NMOS in an isolated p-well
+of their own.
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 26 December 2026 on commit f43ab88 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
+Figures of the CI run of 27 December 2026 on commit 07e92d9 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.2114 | mV | tt, sigma of 40 samples | 1.2114 | 1.2114 | met on the schematic |
-| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.47538 | mV | ff_cold sample 1 | 0.46228 | 0.47538 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.061035 | % | tt | 0.061035 | 0.061035 | met on the schematic |
-| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | tt | 0.024414 | 0.061035 | met on the schematic |
-| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | met on the schematic |
-| stretch goal of the substrate offset shift | at most 0.05 | 0.188 | mV | ff_cold sample 1 | 0.08042 | 0.188 | missed on the schematic (stretch) |
-| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.636 | dB | ss_hot | 82.636 | 84.307 | met on the schematic |
-| stretch goal of the model SNDR | at least 86 | 82.636 | dB | ss_hot | 82.636 | 84.307 | missed on the schematic (stretch) |
-| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.4543 | mW | tt | 0.4543 | 0.4543 | met on the schematic |
-| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.024414 | % of full scale | ff_cold | 0 | 0.024414 | met on the schematic |
-| first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 69.18 | deg | ff_cold | 69.18 | 77.177 | met on the schematic |
+| input-referred offset of the first integrator with its sampling switches, before any correction | at most 2 | 1.2532 | mV | tt, sigma of 40 samples | 1.2532 | 1.2532 | met on the schematic |
+| test-mode offset word against the sinc2 offset decimated with the inputs shorted outside the IP, on fixed-seed mismatch samples so that the offset is not zero by symmetry | at most 0.5 | 0.4618 | mV | ss_cold sample 2 | 0.45158 | 0.4618 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.024414 | % | tt | 0.024414 | 0.024414 | met on the schematic |
+| +0.3 V DC input, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ss_hot | 0.024414 | 0.061035 | met on the schematic |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.05734 | mV | ff_cold sample 1 | 0.00076 | 0.05734 | met on the schematic |
+| stretch goal of the substrate offset shift | at most 0.05 | 0.05734 | mV | ff_cold sample 1 | 0.00076 | 0.05734 | missed on the schematic (stretch) |
+| model SNDR in an 8 kHz band at OSR 128, -6 dBFS 1 kHz sine | at least 80 | 82.444 | dB | ss_hot | 82.444 | 84.179 | met on the schematic |
+| stretch goal of the model SNDR | at least 86 | 82.444 | dB | ss_hot | 82.444 | 84.179 | missed on the schematic (stretch) |
+| supply power of the whole modulator during the +0.3 V run | at most 1.4 | 0.45825 | mW | tt | 0.45825 | 0.45825 | met on the schematic |
+| model against transistors on the decimated +0.3 V output, full scale 0.9 V | at most 0.2 | 0.024414 | % of full scale | ss_hot | 0.012207 | 0.024414 | met on the schematic |
+| first OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 66.383 | deg | ss_cold | 66.383 | 75.9 | met on the schematic |
 | second OTA's differential loop in its integrator load, the lower of the p1 and p2 networks | at least 60 | 67.932 | deg | ff_cold | 67.932 | 75.904 | met on the schematic |
 | supply ramp to the bias current within 10% of its final value, from all nodes at zero | at most 20 | 5.715 | us | ss_cold | 3.3712 | 5.715 | met on the schematic |
 | self-checking bench of the tester logic around the modulator model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -63,21 +63,33 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | worst setup slack of the routed tester logic at the slow and fast corners | at least 0 | 206.68 | ns | tt | 206.68 | 206.68 | met |
 | worst hold slack of the routed tester logic at the slow and fast corners | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
 | violations left by detailed routing of the tester logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 82.103 | deg | ff_cold | 82.103 | 83.74 | met on the schematic |
+| first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 83.503 | deg | ss_cold | 83.503 | 87.465 | met on the schematic |
 | second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.668 | deg | ss_cold | 73.668 | 76.571 | met on the schematic |
-| overshoot of a hold-phase step of OTA1 in its p1 network, against the 8.76% of a two-pole loop with a 60-degree margin | at most 8.76 | 0.1504 | % | ff_cold | 0.1504 | 0.1504 | met on the schematic |
-| lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.163 | dB | ss_hot | 69.163 | 71.942 | met on the schematic |
+| overshoot of a hold-phase step of OTA1 in its p1 network, against the 8.76% of a two-pole loop with a 60-degree margin | at most 8.76 | 0 | % | ff_cold | 0 | 0 | met on the schematic |
+| lowest small-signal DC gain of the first OTA as its differential output is swept over +-0.32 V per side | at least 60 | 69.161 | dB | ss_hot | 69.161 | 71.942 | met on the schematic |
 | lowest small-signal DC gain of the second OTA as its differential output is swept over +-0.25 V per side | at least 60 | 72.077 | dB | ss_hot | 72.077 | 73.707 | met on the schematic |
 | clocks of the +0.3 V run whose D changes between the bit sample at the falling clock edge and mid-p2, so that the DAC fed back a bit that the decimator never read | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | clocks of the test-asserted run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt sample 1 | 0 | 0 | met on the schematic |
 | clocks of the outside-short run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt sample 1 | 0 | 0 | met on the schematic |
+| first OTA's differential loop with the choppers in their straight state and their on-resistance in the loop, the lower of the p1 and p2 networks | at least 60 | 66.383 | deg | ss_cold | 66.383 | 75.9 | met on the schematic |
+| input-referred offset of the first integrator with OTA1 chopped, the part that no chopper encloses | at most 0.1 | 0.059986 | mV | tt, sigma of 20 samples | 0.059986 | 0.059986 | met on the schematic |
+| goal for the residual offset with OTA1 chopped | at most 0.02 | 0.059986 | mV | tt, sigma of 20 samples | 0.059986 | 0.059986 | missed on the schematic (stretch) |
+| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.012207 | % | tt | 0.012207 | 0.012207 | met on the schematic |
+| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ss_cold | 0.012207 | 0.061035 | met on the schematic |
+| clocks of the chopped +0.3 V run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
+| model SNDR at -6 dBFS with OTA1 chopped: its offset at fs/2, its flicker noise out of band, and the residual offset of the chopped integrator1 at the same corner | at least 80 | 82.268 | dB | tt | 82.268 | 83.937 | met on the schematic |
+| least time with both chopper pairs off in a swap, from the last gate of the leaving pair within 10% of its rail to the first gate of the arriving pair 10% off its rail | at least 2 | 2.487 | ns | ff_cold | 2.487 | 7.788 | met on the schematic |
+| least time from p2e and p2eb reaching 10% of their rails to the first chopper phase leaving its rail, so that no charge moves from Cs1 while the choppers change over | at least 0 | 0.513 | ns | ff_cold | 0.513 | 0.922 | met on the schematic |
+| least time from the last chopper phase settling to p2e or p2eb leaving its rail, which OTA1 has to settle after a swap | at least 150 | 245.91 | ns | ff_cold | 245.91 | 247.73 | met on the schematic |
+| least time from the end of a swap to the rise of p1, so that the input chopper closes before cmfb1's refresh kicks the summing nodes | at least 0 | 1.943 | ns | ff_cold | 1.943 | 3.548 | met on the schematic |
+| swaps counted against those that the retimed chop and the divide-by-two give for the clock edges that sampled chop high | at least 0, at most 0 | 0 | swaps | tt | 0 | 0 | met on the schematic |
 
 Configuration integrator1 (build/signoff/integrator1/spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.17714 | mV | tt sample 1 | 0.0812 | 0.17714 | met |
-| stretch goal of the substrate offset shift of the extracted first integrator | at most 0.05 | 0.17714 | mV | tt sample 1 | 0.0812 | 0.17714 | missed (stretch) |
+| input-referred offset shift of the extracted first integrator under a 100 mV pp substrate square wave with its edge at the sampling instant | at most 0.2 | 0.05692 | mV | ff_cold sample 1 | 0.00058 | 0.05692 | met |
+| stretch goal of the substrate offset shift of the extracted first integrator | at most 0.05 | 0.05692 | mV | ff_cold sample 1 | 0.00058 | 0.05692 | missed (stretch) |
 <!-- results end -->
 
 Every row whose bench holds integrator1 simulates its extracted layout:
@@ -241,36 +253,37 @@ plan's budget of 35 uV a term and 50 uV in all is still missed, and the
 nominal core alone reads about 0.16 mV, so most of what stays is
 systematic.
 
-The CI run of a35cb10 (27 December 2026, `.ci/run` on a clean clone, 8
-cores, the isolation record's runs sharing the machine for its first 54
-minutes) gave these figures in its models configuration before it was
-stopped. At ss_hot the drift fixture's held operating point failed, so the
-rows of the model, dc, substrate and testmode benches had no value there
-(design failures, Held start at ss_hot on the redrawn core). After the fix,
-`signoff sim` on 066cb71 at ss_hot met every row of those benches: the
-model's SNDR 82.73 dB and 83.35 dB chopped, dc 0.061% with 0.024% FS
-agreement, substrate 0.022 and 0.033 mV, and offset word 0.452 and
-0.456 mV.
+The CI run of 07e92d9 (27 December 2026, `.ci/run` on a clean clone, 8
+cores, nothing else running) gave these figures for chopping and the
+redrawn core; the tables under Results hold every row.
 
 | Row | Figures | Corners and samples |
 |---|---|---|
-| offset_chop_sigma (at most 0.1 mV) | 0.0596 mV sigma | tt, 20 samples |
+| offset_chop_sigma (at most 0.1 mV) | 0.0600 mV sigma | tt, 20 samples |
 | dc_chop (1% at tt, 2% elsewhere) | 0.012 to 0.061% | all four |
-| sndr_chop (at least 80 dB) | 82.97 to 83.91 dB | tt, ss_cold, ff_cold |
-| sndr (at least 80 dB) | 83.36 to 83.98 dB | tt, ss_cold, ff_cold |
+| sndr_chop (at least 80 dB) | 82.27 to 83.94 dB | all four |
+| sndr (at least 80 dB) | 82.44 to 84.18 dB | all four |
 | ota1_phase_margin, both chopper states (at least 60 degrees) | 66.4 to 75.9 degrees | all four |
 | chop_gap (at least 2 ns) | 2.49 to 7.79 ns | all four |
 | chop_swap_after_p2e (at least 0) | 0.51 to 0.92 ns | all four |
 | chop_swap_before_p1 (at least 0) | 1.94 to 3.55 ns | all four |
 | chop_p1_left (at least 150 ns) | 245.9 to 247.7 ns | all four |
-| substrate_shift (at most 0.2 mV, goal 0.05) | 0.012 to 0.169 mV | tt, ss_cold, ff_cold, 2 samples each |
-| offset_word (at most 0.5 mV) | 0.452 to 0.462 mV | all but ss_hot sample 2 |
-| dc_accuracy, model_agreement | 0.024 to 0.061%, at most 0.024% FS | tt, ss_cold, ff_cold |
+| substrate_shift (at most 0.2 mV, goal 0.05) | 0.0008 to 0.0573 mV | all four, 2 samples each |
+| substrate_shift_extracted (at most 0.2 mV, goal 0.05) | 0.0006 to 0.0569 mV | all four, 2 samples each |
+| offset_word (at most 0.5 mV) | 0.452 to 0.462 mV | all four, 2 samples each |
+| dc_accuracy, model_agreement | 0.024 to 0.061%, at most 0.024% FS | all four |
 
-The substrate shift of the redrawn core at tt (0.029 and 0.012 mV) is a
-third of the old core's (0.080 to 0.188 mV over the corners), but at
-ss_cold it reads 0.103 and 0.169 mV, so the stretch goal of 0.05 mV is
-still missed there; the worst sample was not traced again.
+The substrate shift of the redrawn core is 0.0573 mV at worst (ff_cold
+sample 1), against 0.080 to 0.188 mV on the old core and 0.103 and
+0.169 mV at ss_cold in the stopped CI run of a35cb10, before the bias NMOS
+left the substrate. The trace of that ss_cold sample found the beta
+multiplier's NMOS carrying 0.154 of its 0.171 mV: the square wave moved
+their thresholds through the body effect, and with them OTA1's bias current,
+in step with the sampling instants (design failures, Substrate shift
+through the bias core). The stretch goal of 0.05 mV is still missed at tt,
+ss_cold and ff_cold on sample 1, by up to 0.007 mV; at tt sample 1,
+0.020 mV of the 0.055 mV comes through integrator1's own signal nets to
+vsub and the rest is not traced (signoff/pending, substrate_shift_stretch).
 
 The rows of the project for chopping are offset_chop_sigma at tt on 20
 samples, dc_chop at every corner, sndr_chop from the model at every corner,
@@ -546,10 +559,9 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-The last whole run below is that of f43ab88. The CI run of the chopped
-and redrawn design (a35cb10) was stopped after 71 minutes, once its models
-configuration had ended with errors at ss_hot, and its benches had already
-taken far more CPU time than the plan's table allows (signoff/pending,
+The last whole run below is the CI run of 07e92d9, the first of the
+chopped and redrawn design to end. It took 41 minutes and 14,822 CPU-s,
+over the plan's 30 minutes and 12,920 CPU-s (signoff/pending,
 signoff_cpu_table).
 
 `make check` runs the two configurations one after the other, each on every
@@ -575,50 +587,71 @@ that it names. The dc and testmode benches add a row for each of their
 ngspice runs, which their own rows already hold.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
-CPU time of the CI run of 26 December 2026 on commit f43ab88, 1,212 s wall and 7,743 CPU-s by /usr/bin/time, of which the benches printed 7,662 CPU-s.
+CPU time of the CI run of 27 December 2026 on commit 07e92d9, 2,479 s wall and 14,822 CPU-s by /usr/bin/time, of which the benches printed 14,681 CPU-s.
 
 | Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |
 |---|---|---|---|---|---|
-| cactra | dc | 4 | 196 to 337 | 947 | |
-| cactra | dc, transistor run | 4 | 144 to 202 | 651 | 312,080 to 457,915 |
-| cactra | flow | 1 | 114 | 114 | |
+| cactra | chopgen | 4 | 18 to 36 | 94 | |
+| cactra | dc | 4 | 381 to 599 | 1,778 | |
+| cactra | dc, transistor run | 4 | 316 to 440 | 1,417 | 338,330 to 582,224 |
+| cactra | dc_chop | 4 | 326 to 476 | 1,499 | |
+| cactra | dc_chop, transistor run | 4 | 324 to 474 | 1,492 | 370,379 to 621,597 |
+| cactra | flow | 1 | 101 | 101 | |
 | cactra | hold_step | 1 | 1 | 1 | |
-| cactra | model | 4 | 55 to 134 | 303 | |
-| cactra | offset | 40 | 16 to 19 | 693 | |
-| cactra | ota1_loop | 4 | 4 to 37 | 67 | |
-| cactra | ota2_loop | 4 | 5 to 25 | 59 | |
+| cactra | model | 4 | 96 to 272 | 597 | |
+| cactra | offset | 40 | 16 to 26 | 798 | |
+| cactra | offset_chop | 20 | 27 to 52 | 736 | |
+| cactra | ota1_loop | 4 | 6 to 15 | 38 | |
+| cactra | ota1_loop_ch | 4 | 5 to 11 | 30 | |
+| cactra | ota2_loop | 4 | 5 to 22 | 50 | |
 | cactra | startup | 4 | 1 | 4 | |
-| cactra | substrate | 8 | 77 to 103 | 731 | |
+| cactra | substrate | 8 | 76 to 126 | 792 | |
 | cactra | tester | 1 | 1 | 1 | |
-| cactra | testmode | 8 | 408 to 600 | 3,689 | |
-| cactra | testmode, edges run | 8 | 4 to 6 | 39 | |
-| cactra | testmode, test run | 8 | 170 to 251 | 1,536 | 319,354 to 506,634 |
-| cactra | testmode, short run | 8 | 167 to 248 | 1,507 | 320,569 to 507,612 |
-| cactra | testmode, drift run | 8 | 64 to 94 | 590 | |
+| cactra | testmode | 8 | 751 to 1082 | 6,800 | |
+| cactra | testmode, edges run | 8 | 9 to 14 | 89 | |
+| cactra | testmode, test run | 8 | 343 to 459 | 3,055 | 336,164 to 533,887 |
+| cactra | testmode, short run | 8 | 308 to 477 | 2,840 | 334,295 to 536,280 |
+| cactra | testmode, drift run | 8 | 85 to 130 | 794 | |
 | cactra | fault bias_startup_sense_on_vp (startup) | 4 | 1 | 4 | |
-| cactra | fault ota1_bias_diode_narrow (model) | 4 | 55 to 134 | 304 | |
-| cactra | fault tester_window_early (tester) | 1 | 1 | 1 | |
-| integrator1 | substrate | 8 | 80 to 106 | 742 | |
-| | benches in all | | | 7,662 | |
+| cactra | fault ota1_bias_diode_narrow (model) | 4 | 91 to 242 | 540 | |
+| cactra | fault tester_window_early (tester) | 1 | 2 | 2 | |
+| integrator1 | substrate | 8 | 93 to 117 | 816 | |
+| | benches in all | | | 14,681 | |
 <!-- cpu end -->
 
-The run is `.ci/run` on a clean clone of commit f43ab88, beside the
+The run is `.ci/run` on a clean clone of commit 07e92d9, beside the
 project's shared folder, with an empty HOME on 8 cores and nothing else
 running, under `/usr/bin/time -v`. It ended SIGNOFF PASS for both
-configurations in 1,212 s and 7,743 CPU-s (user and system time by
-`/usr/bin/time`), within the 25 minutes and 10,500 CPU-s that leave room
-in the plan's CPU table for chopping and the decimator. The models configuration took 1,079 s, of which 881 s went to
-its spec part and 198 s to its planted faults, and the drawn-core
-configuration took 115 s. At most 8 ngspice processes ran at once. The
-287-clock whole-modulator runs took 144 to 202 CPU-s in the dc bench and
-167 to 251 CPU-s in the testmode bench, against the 240 CPU-s at tt and 300
-at ff_cold of the plan. The dc decks at tt and ff_cold, run two at a time
-with nothing else on the machine (`signoff sim signoff/cactra.toml dc
---corner tt,ff_cold -j 2` on the tree of commit 5cdbaf9), took 154 and 204
-CPU-s, so the load of the whole run added little.
+configurations in 2,479 s and 14,822 CPU-s (user and system time by
+`/usr/bin/time`). The models configuration took 2,324 s and the drawn-core
+configuration 138 s, and at most 8 ngspice processes ran at once.
 
-The arrangement was chosen from the times of this run and of a `signoff
-run` of each configuration made the same way before it:
+Against the run of f43ab88 before chopping and the redraw (1,212 s and
+7,743 CPU-s), the 287-clock whole-modulator runs cost about twice as much
+for about as many Newton iterations: 316 to 440 CPU-s for the dc
+transistor runs against 144 to 202, and 308 to 477 CPU-s for the test and
+outside-short runs against 167 to 251. The dc deck at tt has 2,355
+equations (1,642 before), 623 of them from the chopper clock's 106 kit
+MOSFETs (design failures, Whole-run CPU time after chopping), and its
+matrix load took 159 of its 256 s
+of analysis (`signoff sim signoff/cactra.toml dc --corner tt` on
+e344876). The chopped dc bench adds 1,499 CPU-s and the chopped offset 736. The substrate runs took 76 to 126 CPU-s, against 446 to 1,788 in the
+stopped CI run of a35cb10, once the decks no longer added the kit's ps2dn
+junction (design failures, Substrate bench time on the redrawn core).
+
+The 14,822 CPU-s would need 1,853 s on 8 cores. The rest is packing: in
+this run signoff started the benches in the order of the first row that
+reads each, as the times of their run folders show, so the chopped dc runs,
+read only by the project's rows, started at 24 minutes
+and ended at 33 minutes with no other run beside them from 30 minutes on,
+and the OTA1 bias fault then took 6 minutes to rerun its model bench at
+four corners after the other two faults had ended within seconds.
+
+The runs before it, f43ab88 and d53c703, chose the arrangement below and
+the cuts in the table after it.
+
+The arrangement was chosen from the times of the run of f43ab88 and of a
+`signoff run` of each configuration made the same way before it:
 
 | Arrangement | Wall time of the two configurations |
 |---|---|
@@ -627,14 +660,14 @@ run` of each configuration made the same way before it:
 | side by side, 6 cores and 2 | at least 1,300 s, because the models configuration's 6,610 CPU-s of spec benches need 1,102 s on 6 cores before its 198 s of faults, while the drawn-core configuration ends in about 390 s on 2 and its cores then idle |
 | the drawn-core configuration in the fault phase | at most 115 s less, and only once the two short faults have ended, because the three faults hold six cores as they start |
 
-No single bench run sets the time of the spec part. Its longest, the
+In the run of f43ab88 no single bench run set the time of the spec part. Its longest, the
 testmode bench at ff_cold sample 2, took 600 CPU-s as one process, and
 the spec part's 6,610 CPU-s of benches need 826 s on 8 cores, against the
 881 s that it took. The planted faults then run on two cores each, and the
 OTA1 bias fault reruns the model bench, which holds only the fits, at four
-corners in 198 s. A run pinned to 2 cores was not made; from its CPU time
-it cannot take less than about 65 minutes (pending row
-signoff_time_two_cores).
+corners in 198 s. A run pinned to 2 cores was not made; from the CPU time
+of the run of 07e92d9 it cannot take less than about 124 minutes, over
+CI's limit of 120 (pending row signoff_time_two_cores).
 
 Every row, corner, mismatch sample and window of the run of d53c703 is
 still run, except the project row loop_model_sndr. That row judged the
