@@ -24,7 +24,9 @@ make -C "$copy" all
 
 # Run the substrate bench of the drawn core on both, all four at once
 # Each signoff sim starts its two samples together, so the eight runs
-# need eight cores.
+# need eight cores. The script waits for these four by their process ids,
+# because a bare wait also waits for the tee above, which never ends.
+pids=()
 for corner in "${corners[@]}"; do
   for side in product copy; do
     folder=$root/build/records/isolation_${side}_$corner
@@ -33,9 +35,14 @@ for corner in "${corners[@]}"; do
     echo "isolation: signoff sim signoff/integrator1.toml substrate --corner $corner --samples 2 on the $side"
     (cd "$where" && signoff sim signoff/integrator1.toml substrate --corner "$corner" --samples 2 -j 2 --out "$folder") \
       > "$folder.log" 2>&1 &
+    pids+=($!)
   done
 done
-wait
+# A copy that misses a row makes its signoff sim end non-zero, so each
+# status is left to the check of its logs below.
+for pid in "${pids[@]}"; do
+  wait "$pid" || true
+done
 
 # Print each sample's shift
 for corner in "${corners[@]}"; do
