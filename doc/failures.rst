@@ -1064,6 +1064,23 @@ Sign-off cores from nproc
    OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, so it still counts only the
    cores that the shell may use, as signoff's own default does.
 
+Isolation record that never returned
+   The first `make isolation_run` to reach its end (the tree of 07e92d9, 27
+   December 2026) ran all eight substrate runs and then hung in the script:
+   its bare ``wait`` also waited for the ``tee`` that copies the script's
+   output, which ends only when the script does. tests/records/isolation.sh
+   now waits for its four ``signoff sim`` runs by their process ids and
+   leaves each status to the check of their logs, since a copy that misses
+   a row ends non-zero. Its copy, whose p-well bodies and inner ring return
+   to the kicked substrate node, took 1,535 to 1,556 CPU-s a run in the
+   record's run on f7bd652 (1,062 to 1,064 in the run that hung) against
+   102 to 130 for the product (79 to 98 in the run that hung): the kit's
+   pw2dn junction between vssq and vdnw has a
+   series resistance of 7.3 mOhm at the drawn area, and once vssq carries
+   the square wave its 0.3 ps node rings at every edge, as ps2dn did on the
+   kicked substrate (Substrate bench time on the redrawn core). The copy is
+   a record outside CI, and its junction was left as in the product.
+
 Tester logic
 ------------
 

@@ -113,6 +113,60 @@ and ota1_bias_diode_narrow (on the model bench, row sndr) in the circuits,
 tester_window_early in the logic, and integrator1_rings_shorted in the
 layout.
 
+### Chopping, substrate shift and isolation
+
+The CI run of 07e92d9 (27 December 2026, `.ci/run` on a clean clone, 8
+cores, nothing else running) gave these figures for chopping and the
+redrawn core; the tables above hold every row.
+
+| Row | Figures | Corners and samples |
+|---|---|---|
+| offset_chop_sigma (at most 0.1 mV) | 0.0600 mV sigma | tt, 20 samples |
+| dc_chop (1% at tt, 2% elsewhere) | 0.012 to 0.061% | all four |
+| sndr_chop (at least 80 dB) | 82.27 to 83.94 dB | all four |
+| sndr (at least 80 dB) | 82.44 to 84.18 dB | all four |
+| ota1_phase_margin, both chopper states (at least 60 degrees) | 66.4 to 75.9 degrees | all four |
+| chop_gap (at least 2 ns) | 2.49 to 7.79 ns | all four |
+| chop_swap_after_p2e (at least 0) | 0.51 to 0.92 ns | all four |
+| chop_swap_before_p1 (at least 0) | 1.94 to 3.55 ns | all four |
+| chop_p1_left (at least 150 ns) | 245.9 to 247.7 ns | all four |
+| substrate_shift (at most 0.2 mV, goal 0.05) | 0.0008 to 0.0573 mV | all four, 2 samples each |
+| substrate_shift_extracted (at most 0.2 mV, goal 0.05) | 0.0006 to 0.0569 mV | all four, 2 samples each |
+| offset_word (at most 0.5 mV) | 0.452 to 0.462 mV | all four, 2 samples each |
+| dc_accuracy, model_agreement | 0.024 to 0.061%, at most 0.024% FS | all four |
+
+The substrate shift of the redrawn core is 0.0573 mV at worst (ff_cold
+sample 1), against 0.080 to 0.188 mV on the old core and 0.103 and
+0.169 mV at ss_cold in the stopped CI run of a35cb10, before the bias NMOS
+left the substrate. The trace of that ss_cold sample found the beta
+multiplier's NMOS carrying 0.154 of its 0.171 mV: the square wave moved
+their thresholds through the body effect, and with them OTA1's bias current,
+in step with the sampling instants (design failures, Substrate shift
+through the bias core). The stretch goal of 0.05 mV is still missed at tt,
+ss_cold and ff_cold on sample 1, by up to 0.007 mV; at tt sample 1,
+0.020 mV of the 0.055 mV comes through integrator1's own signal nets to
+vsub and the rest is not traced (signoff/pending, substrate_shift_stretch).
+
+The isolation record, `make isolation_run` (tests/records/isolation.sh),
+runs the substrate bench of the drawn-core configuration at tt and ss_cold
+on both samples, on the product and on a copy whose p-well bodies and inner
+ring return through the p-well's resistance to the kicked substrate node
+instead of to the quiet ground. Its run on commit f7bd652 (27 December
+2026, 1,575 s on 8 cores, build/records/isolation.log) gave:
+
+| Corner and sample | Product (mV) | Copy without isolation (mV) |
+|---|---|---|
+| tt sample 1 | 0.0549 | 0.2729 |
+| tt sample 2 | 0.0006 | 0.2534 |
+| ss_cold sample 1 | 0.0508 | 0.0942 |
+| ss_cold sample 2 | 0.0169 | 0.0479 |
+
+Without the isolation the shift is 5 and 440 times larger at tt, over the
+0.2 mV limit on both samples, and 1.9 and 2.8 times larger at ss_cold. The
+copy's runs took 1,535 to 1,556 CPU-s each against 102 to 130 for the
+product's, because the kit's pw2dn junction then sits on the kicked node
+(design failures, Isolation record that never returned).
+
 ## Layout
 
 The first integrator is drawn by layout/integrator1.tcl, which places the
@@ -253,60 +307,18 @@ plan's budget of 35 uV a term and 50 uV in all is still missed, and the
 nominal core alone reads about 0.16 mV, so most of what stays is
 systematic.
 
-The CI run of 07e92d9 (27 December 2026, `.ci/run` on a clean clone, 8
-cores, nothing else running) gave these figures for chopping and the
-redrawn core; the tables under Results hold every row.
-
-| Row | Figures | Corners and samples |
-|---|---|---|
-| offset_chop_sigma (at most 0.1 mV) | 0.0600 mV sigma | tt, 20 samples |
-| dc_chop (1% at tt, 2% elsewhere) | 0.012 to 0.061% | all four |
-| sndr_chop (at least 80 dB) | 82.27 to 83.94 dB | all four |
-| sndr (at least 80 dB) | 82.44 to 84.18 dB | all four |
-| ota1_phase_margin, both chopper states (at least 60 degrees) | 66.4 to 75.9 degrees | all four |
-| chop_gap (at least 2 ns) | 2.49 to 7.79 ns | all four |
-| chop_swap_after_p2e (at least 0) | 0.51 to 0.92 ns | all four |
-| chop_swap_before_p1 (at least 0) | 1.94 to 3.55 ns | all four |
-| chop_p1_left (at least 150 ns) | 245.9 to 247.7 ns | all four |
-| substrate_shift (at most 0.2 mV, goal 0.05) | 0.0008 to 0.0573 mV | all four, 2 samples each |
-| substrate_shift_extracted (at most 0.2 mV, goal 0.05) | 0.0006 to 0.0569 mV | all four, 2 samples each |
-| offset_word (at most 0.5 mV) | 0.452 to 0.462 mV | all four, 2 samples each |
-| dc_accuracy, model_agreement | 0.024 to 0.061%, at most 0.024% FS | all four |
-
-The substrate shift of the redrawn core is 0.0573 mV at worst (ff_cold
-sample 1), against 0.080 to 0.188 mV on the old core and 0.103 and
-0.169 mV at ss_cold in the stopped CI run of a35cb10, before the bias NMOS
-left the substrate. The trace of that ss_cold sample found the beta
-multiplier's NMOS carrying 0.154 of its 0.171 mV: the square wave moved
-their thresholds through the body effect, and with them OTA1's bias current,
-in step with the sampling instants (design failures, Substrate shift
-through the bias core). The stretch goal of 0.05 mV is still missed at tt,
-ss_cold and ff_cold on sample 1, by up to 0.007 mV; at tt sample 1,
-0.020 mV of the 0.055 mV comes through integrator1's own signal nets to
-vsub and the rest is not traced (signoff/pending, substrate_shift_stretch).
-
 The rows of the project for chopping are offset_chop_sigma at tt on 20
 samples, dc_chop at every corner, sndr_chop from the model at every corner,
 OTA1's margin with the choppers in their straight state
 (ota1_phase_margin_straight; the locked ota1_phase_margin row holds their
 crossed state, which is also their state while chopping is off), and the
-chopgen rows of the chopper clock.
+chopgen rows of the chopper clock. Their figures in the CI run of 07e92d9
+are under Results (Chopping, substrate shift and isolation).
 
 The mode-change run, `make -j2 chop-mode` (doc/records.rst), changes chop
 0.2 ns before p2e falls and in pulses shorter than a clock, and counted 8
 swaps of 8 expected at every corner, none inside p2, none doubled and none
 partial.
-
-The isolation record, `make isolation_run` (tests/records/isolation.sh),
-runs the substrate bench of the drawn-core configuration at tt and ss_cold
-on both samples, on the product and on a copy whose p-well bodies and inner
-ring return through the p-well's resistance to the kicked substrate node
-instead of to the quiet ground. It has not given its comparison yet. The
-run of 27 December 2026 on the tree of commit 11b192d gave the product at
-tt 0.0657 and 0.0149 mV on samples 1 and 2, but its copy ran more than 30
-CPU minutes a sample at tt without ending and was stopped, as were the
-product's ss_cold runs after 30 CPU minutes, so that the CI run could use the
-machine (signoff/pending, isolation_record).
 
 ## Tester flow
 
