@@ -210,7 +210,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 27 December 2026 on commit 07e92d9 (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 27 December 2026 on commit 701473d (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,7 @@ Open items
 ----------
 
 These items of signoff/pending are open after the CI run of 27 December
-2026 on commit 07e92d9, which gave the figures below:
+2026 on commit 701473d, which gave the figures below:
 
 - The model's SNDR, 82.4 to 84.2 dB, meets its 80 dB limit and misses its
   86 dB stretch goal, which needs an optimized NTF zero or a higher order.
@@ -599,8 +599,10 @@ These items of signoff/pending are open after the CI run of 27 December
 - The residual offset with OTA1 chopped, 0.06 mV sigma, meets its 0.1 mV
   limit and misses its 0.02 mV goal and the 50 µV budget, and the nominal
   core alone reads about 0.16 mV chopped.
-- The whole sign-off run takes 41 minutes and 14,822 CPU-s on 8 cores,
-  over the plan's 30 minutes and 12,920 CPU-s.
+- The whole sign-off run took 29 minutes and 11,117 CPU-s on 8 cores,
+  within the plan's 30 minutes and 12,920 CPU-s, but the run of 07e92d9
+  before it took 41 minutes and 14,822 CPU-s for the same work, and a
+  2-core machine would need at least 93 minutes.
 - Magic's extraction holds only plain capacitors between the well nets. The
   decks add the kit's p-well junction sized from the drawn p-well and keep
   the extracted deep n-well capacitance to the substrate.

@@ -756,8 +756,11 @@ Whole-run CPU time after chopping
    macro. The fixes taken so far are the substrate deck's junction (Substrate
    bench time on the redrawn core) and the order of the chopped dc rows in
    signoff/cactra.toml, so that those runs start with the other long ones.
-   Still to come: a chopper clock of fewer MOSFETs (signoff/pending,
-   signoff_cpu_table).
+   The CI run of 701473d, with the chopped dc rows moved, ended in 1,741 s
+   and 11,117 CPU-s for the same ranges of Newton iterations, within the
+   plan, so about a third of the first run's CPU time came from the machine,
+   and its margin to 30 minutes is one minute. Still to come: a chopper
+   clock of fewer MOSFETs (signoff/pending, signoff_time_spread).
 
 Held start at ss_hot on the redrawn core
    The CI run of a35cb10 (27 December 2026) stopped the drift fixture's
@@ -825,7 +828,10 @@ Substrate shift through the bias core
    mismatched OTA1 then differs between the phases. Fix: the bias NMOS sit
    in an isolated p-well over a deep n-well with their bodies on vssa
    (cells/bias.sch). Every other bench is unchanged by it, because vsub and
-   vssa are both at 0 V there. The worst samples now read 0.051 mV at
+   vssa are both at 0 V there. The bias block is not drawn, and no junction
+   of its wells is added to the decks: its deep n-well would sit between
+   vsub and vdda and its p-well between vssa and that well, and vdda and
+   vssa are ideal sources in every bench. The worst samples now read 0.051 mV at
    ss_cold and 0.057 mV at ff_cold; the tt sample 1 figure, 0.055 mV, comes
    from another path: with integrator1's signal nets freed of their
    capacitance to vsub it reads 0.035 mV, and the bias block, the clock

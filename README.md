@@ -33,13 +33,13 @@ settling clocks.
 ## Results
 
 The tables below are from the CI run of 27 December 2026 on commit
-07e92d9 (`.ci/run` on a clean clone, 8 cores), which ended SIGNOFF PASS on
+701473d (`.ci/run` on a clean clone, 8 cores), which ended SIGNOFF PASS on
 both configurations: OTA1 chopped as a mode, integrator1 drawn again with
 its choppers over a quiet shield, and the bias NMOS in an isolated p-well
-of their own.
+of their own. The CI run of 07e92d9 before it gave the same figures.
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 27 December 2026 on commit 07e92d9 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
+Figures of the CI run of 27 December 2026 on commit 701473d (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
@@ -63,6 +63,9 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | worst setup slack of the routed tester logic at the slow and fast corners | at least 0 | 206.68 | ns | tt | 206.68 | 206.68 | met |
 | worst hold slack of the routed tester logic at the slow and fast corners | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
 | violations left by detailed routing of the tester logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.012207 | % | tt | 0.012207 | 0.012207 | met on the schematic |
+| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ss_cold | 0.012207 | 0.061035 | met on the schematic |
+| clocks of the chopped +0.3 V run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | first OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 83.503 | deg | ss_cold | 83.503 | 87.465 | met on the schematic |
 | second OTA's common-mode loop through its switched-capacitor feedback, the lower of the p1 and p2 networks | at least 45 | 73.668 | deg | ss_cold | 73.668 | 76.571 | met on the schematic |
 | overshoot of a hold-phase step of OTA1 in its p1 network, against the 8.76% of a two-pole loop with a 60-degree margin | at most 8.76 | 0 | % | ff_cold | 0 | 0 | met on the schematic |
@@ -74,9 +77,6 @@ Configuration cactra (build/signoff/cactra/spec/table.md):
 | first OTA's differential loop with the choppers in their straight state and their on-resistance in the loop, the lower of the p1 and p2 networks | at least 60 | 66.383 | deg | ss_cold | 66.383 | 75.9 | met on the schematic |
 | input-referred offset of the first integrator with OTA1 chopped, the part that no chopper encloses | at most 0.1 | 0.059986 | mV | tt, sigma of 20 samples | 0.059986 | 0.059986 | met on the schematic |
 | goal for the residual offset with OTA1 chopped | at most 0.02 | 0.059986 | mV | tt, sigma of 20 samples | 0.059986 | 0.059986 | missed on the schematic (stretch) |
-| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 1 | 0.012207 | % | tt | 0.012207 | 0.012207 | met on the schematic |
-| +0.3 V DC input with OTA1 chopped, sinc2 decimated, against the ideal 0.3 V (whole modulator on transistors) | at most 2 | 0.061035 | % | ss_cold | 0.012207 | 0.061035 | met on the schematic |
-| clocks of the chopped +0.3 V run whose D changes between the bit sample and mid-p2 | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | model SNDR at -6 dBFS with OTA1 chopped: its offset at fs/2, its flicker noise out of band, and the residual offset of the chopped integrator1 at the same corner | at least 80 | 82.268 | dB | tt | 82.268 | 83.937 | met on the schematic |
 | least time with both chopper pairs off in a swap, from the last gate of the leaving pair within 10% of its rail to the first gate of the arriving pair 10% off its rail | at least 2 | 2.487 | ns | ff_cold | 2.487 | 7.788 | met on the schematic |
 | least time from p2e and p2eb reaching 10% of their rails to the first chopper phase leaving its rail, so that no charge moves from Cs1 while the choppers change over | at least 0 | 0.513 | ns | ff_cold | 0.513 | 0.922 | met on the schematic |
@@ -115,7 +115,7 @@ layout.
 
 ### Chopping, substrate shift and isolation
 
-The CI run of 07e92d9 (27 December 2026, `.ci/run` on a clean clone, 8
+The CI run of 701473d (27 December 2026, `.ci/run` on a clean clone, 8
 cores, nothing else running) gave these figures for chopping and the
 redrawn core; the tables above hold every row.
 
@@ -312,7 +312,7 @@ samples, dc_chop at every corner, sndr_chop from the model at every corner,
 OTA1's margin with the choppers in their straight state
 (ota1_phase_margin_straight; the locked ota1_phase_margin row holds their
 crossed state, which is also their state while chopping is off), and the
-chopgen rows of the chopper clock. Their figures in the CI run of 07e92d9
+chopgen rows of the chopper clock. Their figures in the CI run of 701473d
 are under Results (Chopping, substrate shift and isolation).
 
 The mode-change run, `make -j2 chop-mode` (doc/records.rst), changes chop
@@ -571,10 +571,11 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-The last whole run below is the CI run of 07e92d9, the first of the
-chopped and redrawn design to end. It took 41 minutes and 14,822 CPU-s,
-over the plan's 30 minutes and 12,920 CPU-s (signoff/pending,
-signoff_cpu_table).
+The last whole run below is the CI run of 701473d. It took 29 minutes and
+11,117 CPU-s, within the plan's 30 minutes and 12,920 CPU-s. The CI run of
+07e92d9 before it, the first of the chopped and redrawn design to end, took
+41 minutes and 14,822 CPU-s for the same Newton iterations (signoff/pending,
+signoff_time_spread).
 
 `make check` runs the two configurations one after the other, each on every
 core that the shell may use (signoff/run.sh). signoff counts one core for
@@ -599,65 +600,83 @@ that it names. The dc and testmode benches add a row for each of their
 ngspice runs, which their own rows already hold.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
-CPU time of the CI run of 27 December 2026 on commit 07e92d9, 2,479 s wall and 14,822 CPU-s by /usr/bin/time, of which the benches printed 14,681 CPU-s.
+CPU time of the CI run of 27 December 2026 on commit 701473d, 1,741 s wall and 11,117 CPU-s by /usr/bin/time, of which the benches printed 11,012 CPU-s.
 
 | Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |
 |---|---|---|---|---|---|
-| cactra | chopgen | 4 | 18 to 36 | 94 | |
-| cactra | dc | 4 | 381 to 599 | 1,778 | |
-| cactra | dc, transistor run | 4 | 316 to 440 | 1,417 | 338,330 to 582,224 |
-| cactra | dc_chop | 4 | 326 to 476 | 1,499 | |
-| cactra | dc_chop, transistor run | 4 | 324 to 474 | 1,492 | 370,379 to 621,597 |
-| cactra | flow | 1 | 101 | 101 | |
+| cactra | chopgen | 4 | 15 to 28 | 76 | |
+| cactra | dc | 4 | 267 to 480 | 1,294 | |
+| cactra | dc, transistor run | 4 | 210 to 341 | 981 | 338,330 to 582,224 |
+| cactra | dc_chop | 4 | 245 to 352 | 1,107 | |
+| cactra | dc_chop, transistor run | 4 | 244 to 350 | 1,101 | 370,379 to 621,597 |
+| cactra | flow | 1 | 117 | 117 | |
 | cactra | hold_step | 1 | 1 | 1 | |
-| cactra | model | 4 | 96 to 272 | 597 | |
-| cactra | offset | 40 | 16 to 26 | 798 | |
-| cactra | offset_chop | 20 | 27 to 52 | 736 | |
-| cactra | ota1_loop | 4 | 6 to 15 | 38 | |
-| cactra | ota1_loop_ch | 4 | 5 to 11 | 30 | |
-| cactra | ota2_loop | 4 | 5 to 22 | 50 | |
-| cactra | startup | 4 | 1 | 4 | |
-| cactra | substrate | 8 | 76 to 126 | 792 | |
-| cactra | tester | 1 | 1 | 1 | |
-| cactra | testmode | 8 | 751 to 1082 | 6,800 | |
-| cactra | testmode, edges run | 8 | 9 to 14 | 89 | |
-| cactra | testmode, test run | 8 | 343 to 459 | 3,055 | 336,164 to 533,887 |
-| cactra | testmode, short run | 8 | 308 to 477 | 2,840 | 334,295 to 536,280 |
-| cactra | testmode, drift run | 8 | 85 to 130 | 794 | |
+| cactra | model | 4 | 83 to 208 | 477 | |
+| cactra | offset | 40 | 12 to 15 | 535 | |
+| cactra | offset_chop | 20 | 24 to 39 | 612 | |
+| cactra | ota1_loop | 4 | 4 to 13 | 30 | |
+| cactra | ota1_loop_ch | 4 | 5 to 14 | 33 | |
+| cactra | ota2_loop | 4 | 5 to 21 | 51 | |
+| cactra | startup | 4 | 1 | 5 | |
+| cactra | substrate | 8 | 67 to 101 | 621 | |
+| cactra | tester | 1 | 2 | 2 | |
+| cactra | testmode | 8 | 544 to 768 | 4,926 | |
+| cactra | testmode, edges run | 8 | 5 to 7 | 48 | |
+| cactra | testmode, test run | 8 | 249 to 351 | 2,285 | 336,164 to 533,887 |
+| cactra | testmode, short run | 8 | 199 to 318 | 1,973 | 334,295 to 536,280 |
+| cactra | testmode, drift run | 8 | 61 to 90 | 601 | |
 | cactra | fault bias_startup_sense_on_vp (startup) | 4 | 1 | 4 | |
-| cactra | fault ota1_bias_diode_narrow (model) | 4 | 91 to 242 | 540 | |
-| cactra | fault tester_window_early (tester) | 1 | 2 | 2 | |
-| integrator1 | substrate | 8 | 93 to 117 | 816 | |
-| | benches in all | | | 14,681 | |
+| cactra | fault ota1_bias_diode_narrow (model) | 4 | 77 to 201 | 442 | |
+| cactra | fault tester_window_early (tester) | 1 | 1 | 1 | |
+| integrator1 | substrate | 8 | 76 to 100 | 679 | |
+| | benches in all | | | 11,012 | |
 <!-- cpu end -->
 
-The run is `.ci/run` on a clean clone of commit 07e92d9, beside the
+The run is `.ci/run` on a clean clone of commit 701473d, beside the
 project's shared folder, with an empty HOME on 8 cores and nothing else
 running, under `/usr/bin/time -v`. It ended SIGNOFF PASS for both
-configurations in 2,479 s and 14,822 CPU-s (user and system time by
-`/usr/bin/time`). The models configuration took 2,324 s and the drawn-core
-configuration 138 s, and at most 8 ngspice processes ran at once.
+configurations in 1,741 s and 11,117 CPU-s (user and system time by
+`/usr/bin/time`). The models configuration took 1,617 s and the drawn-core
+configuration 111 s, and at most 8 ngspice processes ran at once.
+
+The run of 07e92d9 made the same decks at every corner and sample, and its
+whole-modulator runs counted the same ranges of Newton iterations (338,330
+to 582,224 in the dc transistor runs, 334,295 to 536,280 in the test and
+outside-short runs), but it took about a third more CPU time: 316 to 440
+CPU-s for the dc transistor runs against 210 to 341, 308 to 477 for the
+test and outside-short runs against 199 to 351, and 14,822 CPU-s in all.
+Nothing else ran beside either run, so the difference lies in the machine;
+14,822 CPU-s would need 1,853 s on 8 cores even packed without a gap, over
+the plan's 30 minutes.
 
 Against the run of f43ab88 before chopping and the redraw (1,212 s and
-7,743 CPU-s), the 287-clock whole-modulator runs cost about twice as much
-for about as many Newton iterations: 316 to 440 CPU-s for the dc
-transistor runs against 144 to 202, and 308 to 477 CPU-s for the test and
-outside-short runs against 167 to 251. The dc deck at tt has 2,355
+7,743 CPU-s), the 287-clock whole-modulator runs cost about 1.5 times as
+much in the run of 701473d for about as many Newton iterations: 210 to 341
+CPU-s for the dc transistor runs against 144 to 202, and 199 to 351 for the
+test and outside-short runs against 167 to 251. The dc deck at tt has 2,355
 equations (1,642 before), 623 of them from the chopper clock's 106 kit
 MOSFETs (design failures, Whole-run CPU time after chopping), and its
-matrix load took 159 of its 256 s
-of analysis (`signoff sim signoff/cactra.toml dc --corner tt` on
-e344876). The chopped dc bench adds 1,499 CPU-s and the chopped offset 736. The substrate runs took 76 to 126 CPU-s, against 446 to 1,788 in the
-stopped CI run of a35cb10, once the decks no longer added the kit's ps2dn
-junction (design failures, Substrate bench time on the redrawn core).
+matrix load took 159 of its 256 s of analysis (`signoff sim
+signoff/cactra.toml dc --corner tt` on e344876). The chopped dc bench adds
+1,107 CPU-s and the chopped offset 612. The substrate runs took 67 to 101
+CPU-s, against 446 to 1,788 in the stopped CI run of a35cb10, once the decks
+no longer added the kit's ps2dn junction (design failures, Substrate bench
+time on the redrawn core).
 
-The 14,822 CPU-s would need 1,853 s on 8 cores. The rest is packing: in
-this run signoff started the benches in the order of the first row that
-reads each, as the times of their run folders show, so the chopped dc runs,
-read only by the project's rows, started at 24 minutes
-and ended at 33 minutes with no other run beside them from 30 minutes on,
-and the OTA1 bias fault then took 6 minutes to rerun its model bench at
-four corners after the other two faults had ended within seconds.
+By bench, the run of 701473d is over the plan's table in testmode (4,926
+CPU-s against 4,640), dc with its fits (1,294 against 800), dc_chop (1,107
+against 800), the substrate runs of both configurations (1,300 against
+1,280) and the chopped offset (612 against 600), and gives it back in the
+offset bench (535 against 1,200), the planted faults (447 against 1,000)
+and the model fits (477 against 800).
+
+Signoff started the benches in the order of the first row that reads each,
+as the times of their run folders show. In the run of 07e92d9 the chopped
+dc runs, read only by the project's rows, started at 24 minutes and ended
+alone at 33. With their rows first among the project's (701473d) they
+started at 16 minutes and ended at 22, and the OTA1 bias fault then took 5
+minutes to rerun its model bench at four corners after the other two faults
+had ended within seconds.
 
 The runs before it, f43ab88 and d53c703, chose the arrangement below and
 the cuts in the table after it.
@@ -678,8 +697,9 @@ the spec part's 6,610 CPU-s of benches need 826 s on 8 cores, against the
 881 s that it took. The planted faults then run on two cores each, and the
 OTA1 bias fault reruns the model bench, which holds only the fits, at four
 corners in 198 s. A run pinned to 2 cores was not made; from the CPU time
-of the run of 07e92d9 it cannot take less than about 124 minutes, over
-CI's limit of 120 (pending row signoff_time_two_cores).
+of the run of 701473d it cannot take less than about 93 minutes, and from
+that of 07e92d9 about 124, over CI's limit of 120 (pending row
+signoff_time_two_cores).
 
 Every row, corner, mismatch sample and window of the run of d53c703 is
 still run, except the project row loop_model_sndr. That row judged the
