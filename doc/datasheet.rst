@@ -600,9 +600,9 @@ These items of signoff/pending are open after the CI run of 27 December
   limit and misses its 0.02 mV goal and the 50 µV budget, and the nominal
   core alone reads about 0.16 mV chopped.
 - The whole sign-off run took 29 minutes and 11,117 CPU-s on 8 cores,
-  within the plan's 30 minutes and 12,920 CPU-s, but the run of 07e92d9
-  before it took 41 minutes and 14,822 CPU-s for the same work, and a
-  2-core machine would need at least 93 minutes.
+  within the plan's 30 minutes and 12,920 CPU-s, but the same work took
+  41 and 48 minutes (14,822 and 19,111 CPU-s) in the runs of 07e92d9 and
+  5d357b7, and a 2-core machine would need at least 93 minutes.
 - Magic's extraction holds only plain capacitors between the well nets. The
   decks add the kit's p-well junction sized from the drawn p-well and keep
   the extracted deep n-well capacitance to the substrate.

@@ -745,22 +745,23 @@ Whole-run CPU time after chopping
    287-clock whole-modulator runs took about twice the CPU time of the run
    of f43ab88 for about as many Newton iterations. The dc deck at tt has
    2,355 equations, and 1,732 with the chopper clock taken out of a copy
-   (op on a copy of the deck of `signoff sim signoff/cactra.toml dc --corner
-   tt` on e344876): the chopper clock's 106 MOSFETs, in kit cells, dynamic
-   latches and delay gates, cost 623 equations, because every kit MOSFET
-   adds five or six internal nodes (a lone nfet_01v8 between two sources
-   made a deck of 10 equations, an inv_1 one of 16 and a dlygate4sd3_1 one
-   of 49). Its three
-   delay gates alone hold 24 MOSFETs. The chopper clock runs in every
-   whole-modulator deck, with chopping off too, since it is part of the
-   macro. The fixes taken so far are the substrate deck's junction (Substrate
-   bench time on the redrawn core) and the order of the chopped dc rows in
-   signoff/cactra.toml, so that those runs start with the other long ones.
-   The CI run of 701473d, with the chopped dc rows moved, ended in 1,741 s
-   and 11,117 CPU-s for the same ranges of Newton iterations, within the
-   plan, so about a third of the first run's CPU time came from the machine,
-   and its margin to 30 minutes is one minute. Still to come: a chopper
-   clock of fewer MOSFETs (signoff/pending, signoff_time_spread).
+   (op on a copy of the deck of ``signoff sim signoff/cactra.toml dc
+   --corner tt`` on e344876): the chopper clock's 106 MOSFETs, in kit cells,
+   dynamic latches and delay gates, cost 623 equations, because every kit
+   MOSFET adds five or six internal nodes (a lone nfet_01v8 between two
+   sources made a deck of 10 equations, an inv_1 one of 16 and a
+   dlygate4sd3_1 one of 49). Its three delay gates alone hold 24 MOSFETs.
+   The chopper clock runs in every whole-modulator deck, with chopping off
+   too, since it is part of the macro. The fixes taken so far are the
+   substrate deck's junction (Substrate bench time on the redrawn core) and
+   the order of the chopped dc rows in signoff/cactra.toml, so that those
+   runs start with the other long ones. The CI run of 701473d, with the
+   chopped dc rows moved, ended in 1,741 s and 11,117 CPU-s for the same
+   ranges of Newton iterations, within the plan, so the first run's third
+   more CPU time came from the machine, and the margin to 30 minutes is one
+   minute. The CI run of 5d357b7, which changed only documents, then took
+   2,898 s and 19,111 CPU-s. Still to come: a chopper clock of fewer
+   MOSFETs (signoff/pending, signoff_time_spread).
 
 Held start at ss_hot on the redrawn core
    The CI run of a35cb10 (27 December 2026) stopped the drift fixture's
@@ -778,16 +779,16 @@ Held start at ss_hot on the redrawn core
    and the transient operating point stopped on "timestep too small". The
    circuit at DC was unchanged, since the bias NMOS bodies moved from vsub
    to vssa and both sit at 0 V there; the held operating point is simply
-   hard, and which stepping converges moves with the netlist. With ngspice's
-   default dynamic stepping, every held start converged by gmin stepping at
-   every corner of its CI runs (27 December 2026, signoff sim and decks
-   composed as the benches compose them): the substrate decks of both
-   configurations at tt, ss_hot, ss_cold and ff_cold on both samples, the
-   testmode drift decks on the same eight, the model fit decks at the four
-   corners and the offset and chopped offset samples at tt.
-   benches/int1_start.spice now keeps only itl1=1000. A retry inside the
-   deck was not taken, because the failed first attempt already prints the
-   errors that fail the run.
+   hard, and which stepping converges moves with the netlist. With
+   ngspice's default dynamic stepping, every held start of the decks that
+   CI runs converged by gmin stepping (checked on 27 December 2026 with
+   signoff sim and with decks composed as the benches compose them): the
+   substrate decks of both configurations at tt, ss_hot, ss_cold and
+   ff_cold on both samples, the testmode drift decks on the same eight, the
+   model fit decks at the four corners and the offset and chopped offset
+   samples at tt. benches/int1_start.spice now keeps only itl1=1000. A
+   retry inside the deck was not taken, because the failed first attempt
+   already prints the errors that fail the run.
 
 Bias, clocks and comparator
 ---------------------------
@@ -810,17 +811,17 @@ Bias current at ss_cold
    10.8 uA, so ss_cold reads 7.4 uA (-26%).
 
 Substrate shift through the bias core
-   The CI run of a35cb10 and the isolation record's product runs on
-   e344876 read 0.103 and 0.171 mV of substrate shift at ss_cold samples 1
-   and 2 on the redrawn core, against the stretch goal of 0.05 mV. Traced on
-   copies of the ss_cold sample 2 deck (0.171 mV), one change each: vssq
-   tied to ground through 1 mOhm 0.169 mV, vdnw tied to vdda through
-   1 mOhm 0.166, both 0.166, integrator1's signal nets without their
-   extracted capacitance to vsub 0.154, OTA1's and cmfb1's bias nets
-   without theirs 0.171, the clock generator and DAC select on a quiet
-   substrate 0.170, integrator2 on a quiet substrate 0.174, the bias block
-   on a quiet substrate 0.0176, its poly resistors alone 0.172 and its NMOS
-   bodies alone 0.0169 mV.
+   The CI run of a35cb10 and the isolation record's product runs on e344876
+   read 0.103 and 0.171 mV of substrate shift at ss_cold samples 1 and 2 on
+   the redrawn core, against the stretch goal of 0.05 mV. Traced on copies
+   of the ss_cold sample 2 deck (0.171 mV), one change each: vssq tied to
+   ground through 1 mOhm 0.169 mV, vdnw tied to vdda through 1 mOhm 0.166,
+   both 0.166, integrator1's signal nets without their extracted
+   capacitance to vsub 0.154, OTA1's and cmfb1's bias nets without theirs
+   0.171, the clock generator and DAC select on a quiet substrate 0.170,
+   integrator2 on a quiet substrate 0.174, the bias block on a quiet
+   substrate 0.0176, its poly resistors alone 0.172 and its NMOS bodies
+   alone 0.0169 mV.
 
    Cause: the beta multiplier's NMOS sat on the substrate, so the square
    wave moved their thresholds through the body effect, and with them ib1,
@@ -831,9 +832,9 @@ Substrate shift through the bias core
    vssa are both at 0 V there. The bias block is not drawn, and no junction
    of its wells is added to the decks: its deep n-well would sit between
    vsub and vdda and its p-well between vssa and that well, and vdda and
-   vssa are ideal sources in every bench. The worst samples now read 0.051 mV at
-   ss_cold and 0.057 mV at ff_cold; the tt sample 1 figure, 0.055 mV, comes
-   from another path: with integrator1's signal nets freed of their
+   vssa are ideal sources in every bench. The worst samples now read
+   0.051 mV at ss_cold and 0.057 mV at ff_cold; the tt sample 1 figure, 0.055 mV,
+   comes from another path: with integrator1's signal nets freed of their
    capacitance to vsub it reads 0.035 mV, and the bias block, the clock
    generator and integrator2 each move it by less than 0.002 mV.
 
@@ -1071,7 +1072,7 @@ Sign-off cores from nproc
    cores that the shell may use, as signoff's own default does.
 
 Isolation record that never returned
-   The first `make isolation_run` to reach its end (the tree of 07e92d9, 27
+   The first ``make isolation_run`` to reach its end (the tree of 07e92d9, 27
    December 2026) ran all eight substrate runs and then hung in the script:
    its bare ``wait`` also waited for the ``tee`` that copies the script's
    output, which ends only when the script does. tests/records/isolation.sh
@@ -1081,11 +1082,11 @@ Isolation record that never returned
    to the kicked substrate node, took 1,535 to 1,556 CPU-s a run in the
    record's run on f7bd652 (1,062 to 1,064 in the run that hung) against
    102 to 130 for the product (79 to 98 in the run that hung): the kit's
-   pw2dn junction between vssq and vdnw has a
-   series resistance of 7.3 mOhm at the drawn area, and once vssq carries
-   the square wave its 0.3 ps node rings at every edge, as ps2dn did on the
-   kicked substrate (Substrate bench time on the redrawn core). The copy is
-   a record outside CI, and its junction was left as in the product.
+   pw2dn junction between vssq and vdnw has a series resistance of 7.3 mOhm
+   at the drawn area, and once vssq carries the square wave its 0.3 ps node
+   rings at every edge, as ps2dn did on the kicked substrate (Substrate
+   bench time on the redrawn core). The copy is a record outside CI, and
+   its junction was left as in the product.
 
 Tester logic
 ------------

@@ -571,11 +571,13 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-The last whole run below is the CI run of 701473d. It took 29 minutes and
-11,117 CPU-s, within the plan's 30 minutes and 12,920 CPU-s. The CI run of
-07e92d9 before it, the first of the chopped and redrawn design to end, took
-41 minutes and 14,822 CPU-s for the same Newton iterations (signoff/pending,
-signoff_time_spread).
+The table below is from the CI run of 701473d. It took 29 minutes and
+11,117 CPU-s, within the plan's 30 minutes and 12,920 CPU-s. The same work
+took 41 minutes and 14,822 CPU-s in the CI run of 07e92d9 before it, the
+first of the chopped and redrawn design to end, and 48 minutes and 19,111
+CPU-s in the CI run of 5d357b7 after it, which changed only documents, each
+ending SIGNOFF PASS on both configurations with nothing else running
+(signoff/pending, signoff_time_spread).
 
 `make check` runs the two configurations one after the other, each on every
 core that the shell may use (signoff/run.sh). signoff counts one core for
@@ -698,8 +700,8 @@ the spec part's 6,610 CPU-s of benches need 826 s on 8 cores, against the
 OTA1 bias fault reruns the model bench, which holds only the fits, at four
 corners in 198 s. A run pinned to 2 cores was not made; from the CPU time
 of the run of 701473d it cannot take less than about 93 minutes, and from
-that of 07e92d9 about 124, over CI's limit of 120 (pending row
-signoff_time_two_cores).
+those of 07e92d9 and 5d357b7 about 124 and 159, over CI's limit of 120
+(pending row signoff_time_two_cores).
 
 Every row, corner, mismatch sample and window of the run of d53c703 is
 still run, except the project row loop_model_sndr. That row judged the
