@@ -210,7 +210,7 @@ corner. The mismatch samples use fixed seeds.
 
 .. characteristics begin: written by doc/results.py --datasheet
 
-Figures of the CI run of 27 December 2026 on commit 701473d (configuration cactra), written by doc/results.py from its spec/values.csv.
+Figures of the CI run of 27 December 2026 on commit 687e2d9 (configuration cactra), written by doc/results.py from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,7 @@ Open items
 ----------
 
 These items of signoff/pending are open after the CI run of 27 December
-2026 on commit 701473d, which gave the figures below:
+2026 on commit 687e2d9, which gave the figures below:
 
 - The model's SNDR, 82.4 to 84.2 dB, meets its 80 dB limit and misses its
   86 dB stretch goal, which needs an optimized NTF zero or a higher order.
@@ -599,10 +599,11 @@ These items of signoff/pending are open after the CI run of 27 December
 - The residual offset with OTA1 chopped, 0.06 mV sigma, meets its 0.1 mV
   limit and misses its 0.02 mV goal and the 50 µV budget, and the nominal
   core alone reads about 0.16 mV chopped.
-- The whole sign-off run took 29 minutes and 11,117 CPU-s on 8 cores,
-  within the plan's 30 minutes and 12,920 CPU-s, but the same work took
-  41 and 48 minutes (14,822 and 19,111 CPU-s) in the runs of 07e92d9 and
-  5d357b7, and a 2-core machine would need at least 93 minutes.
+- The whole sign-off run took 34 minutes and 13,040 CPU-s on 8 cores in
+  the run of 687e2d9, over the plan's 30 minutes and 12,920 CPU-s; the same
+  work took 29 to 48 minutes (11,117 to 19,111 CPU-s) in the runs of
+  07e92d9, 701473d and 5d357b7, and a 2-core machine would need at least
+  93 minutes.
 - Magic's extraction holds only plain capacitors between the well nets. The
   decks add the kit's p-well junction sized from the drawn p-well and keep
   the extracted deep n-well capacitance to the substrate.

@@ -33,13 +33,13 @@ settling clocks.
 ## Results
 
 The tables below are from the CI run of 27 December 2026 on commit
-701473d (`.ci/run` on a clean clone, 8 cores), which ended SIGNOFF PASS on
+687e2d9 (`.ci/run` on a clean clone, 8 cores), which ended SIGNOFF PASS on
 both configurations: OTA1 chopped as a mode, integrator1 drawn again with
 its choppers over a quiet shield, and the bias NMOS in an isolated p-well
-of their own. The CI run of 07e92d9 before it gave the same figures.
+of their own. The CI runs of 07e92d9 and 701473d before it gave the same figures.
 
 <!-- results begin: written by doc/results.py -->
-Figures of the CI run of 27 December 2026 on commit 701473d (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
+Figures of the CI run of 27 December 2026 on commit 687e2d9 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), from the tables of rows that they wrote.
 
 Configuration cactra (build/signoff/cactra/spec/table.md):
 
@@ -571,12 +571,13 @@ edge of clock 1, and word_valid rises at the falling edge of clock 286.
 
 ## Sign-off time
 
-The table below is from the CI run of 701473d. It took 29 minutes and
-11,117 CPU-s, within the plan's 30 minutes and 12,920 CPU-s. The same work
-took 41 minutes and 14,822 CPU-s in the CI run of 07e92d9 before it, the
-first of the chopped and redrawn design to end, and 48 minutes and 19,111
-CPU-s in the CI run of 5d357b7 after it, which changed only documents, each
-ending SIGNOFF PASS on both configurations with nothing else running
+The table below is from the CI run of 687e2d9, the commit whose README
+this run's figures were then written into. It took 34 minutes (2,064 s
+wall) and 13,040 CPU-s (user and system time), over the plan's 30 minutes
+and 12,920 CPU-s. The same work took 41 minutes and 14,822 CPU-s in the CI
+run of 07e92d9, 29 minutes and 11,117 CPU-s in that of 701473d, within the
+plan, and 48 minutes and 19,111 CPU-s in that of 5d357b7, each ending
+SIGNOFF PASS on both configurations with nothing else running
 (signoff/pending, signoff_time_spread).
 
 `make check` runs the two configurations one after the other, each on every
@@ -602,44 +603,45 @@ that it names. The dc and testmode benches add a row for each of their
 ngspice runs, which their own rows already hold.
 
 <!-- cpu begin: written by doc/cpu_table.py -->
-CPU time of the CI run of 27 December 2026 on commit 701473d, 1,741 s wall and 11,117 CPU-s by /usr/bin/time, of which the benches printed 11,012 CPU-s.
+CPU time of the CI run of 27 December 2026 on commit 687e2d9, 2,064 s wall and 13,040 CPU-s by /usr/bin/time, of which the benches printed 12,911 CPU-s.
 
 | Configuration | Bench and run | Runs | CPU-s a run | CPU-s | Newton iterations a run |
 |---|---|---|---|---|---|
-| cactra | chopgen | 4 | 15 to 28 | 76 | |
-| cactra | dc | 4 | 267 to 480 | 1,294 | |
-| cactra | dc, transistor run | 4 | 210 to 341 | 981 | 338,330 to 582,224 |
-| cactra | dc_chop | 4 | 245 to 352 | 1,107 | |
-| cactra | dc_chop, transistor run | 4 | 244 to 350 | 1,101 | 370,379 to 621,597 |
-| cactra | flow | 1 | 117 | 117 | |
+| cactra | chopgen | 4 | 16 to 34 | 86 | |
+| cactra | dc | 4 | 344 to 564 | 1,610 | |
+| cactra | dc, transistor run | 4 | 280 to 401 | 1,253 | 338,330 to 582,224 |
+| cactra | dc_chop | 4 | 292 to 425 | 1,338 | |
+| cactra | dc_chop, transistor run | 4 | 290 to 424 | 1,331 | 370,379 to 621,597 |
+| cactra | flow | 1 | 127 | 127 | |
 | cactra | hold_step | 1 | 1 | 1 | |
-| cactra | model | 4 | 83 to 208 | 477 | |
-| cactra | offset | 40 | 12 to 15 | 535 | |
-| cactra | offset_chop | 20 | 24 to 39 | 612 | |
-| cactra | ota1_loop | 4 | 4 to 13 | 30 | |
-| cactra | ota1_loop_ch | 4 | 5 to 14 | 33 | |
-| cactra | ota2_loop | 4 | 5 to 21 | 51 | |
-| cactra | startup | 4 | 1 | 5 | |
-| cactra | substrate | 8 | 67 to 101 | 621 | |
+| cactra | model | 4 | 99 to 247 | 561 | |
+| cactra | offset | 40 | 20 to 25 | 907 | |
+| cactra | offset_chop | 20 | 32 to 46 | 787 | |
+| cactra | ota1_loop | 4 | 5 to 16 | 35 | |
+| cactra | ota1_loop_ch | 4 | 6 to 13 | 33 | |
+| cactra | ota2_loop | 4 | 5 to 24 | 55 | |
+| cactra | startup | 4 | 1 | 4 | |
+| cactra | substrate | 8 | 74 to 103 | 718 | |
 | cactra | tester | 1 | 2 | 2 | |
-| cactra | testmode | 8 | 544 to 768 | 4,926 | |
-| cactra | testmode, edges run | 8 | 5 to 7 | 48 | |
-| cactra | testmode, test run | 8 | 249 to 351 | 2,285 | 336,164 to 533,887 |
-| cactra | testmode, short run | 8 | 199 to 318 | 1,973 | 334,295 to 536,280 |
-| cactra | testmode, drift run | 8 | 61 to 90 | 601 | |
+| cactra | testmode | 8 | 593 to 858 | 5,453 | |
+| cactra | testmode, edges run | 8 | 7 to 11 | 74 | |
+| cactra | testmode, test run | 8 | 253 to 359 | 2,335 | 336,164 to 533,887 |
+| cactra | testmode, short run | 8 | 249 to 371 | 2,324 | 334,295 to 536,280 |
+| cactra | testmode, drift run | 8 | 65 to 118 | 701 | |
 | cactra | fault bias_startup_sense_on_vp (startup) | 4 | 1 | 4 | |
-| cactra | fault ota1_bias_diode_narrow (model) | 4 | 77 to 201 | 442 | |
-| cactra | fault tester_window_early (tester) | 1 | 1 | 1 | |
-| integrator1 | substrate | 8 | 76 to 100 | 679 | |
-| | benches in all | | | 11,012 | |
+| cactra | fault ota1_bias_diode_narrow (model) | 4 | 76 to 202 | 451 | |
+| cactra | fault tester_window_early (tester) | 1 | 2 | 2 | |
+| integrator1 | substrate | 8 | 80 to 106 | 738 | |
+| | benches in all | | | 12,911 | |
 <!-- cpu end -->
 
-The run is `.ci/run` on a clean clone of commit 701473d, beside the
+The run is `.ci/run` on a clean clone of commit 687e2d9, beside the
 project's shared folder, with an empty HOME on 8 cores and nothing else
 running, under `/usr/bin/time -v`. It ended SIGNOFF PASS for both
-configurations in 1,741 s and 11,117 CPU-s (user and system time by
-`/usr/bin/time`). The models configuration took 1,617 s and the drawn-core
-configuration 111 s, and at most 8 ngspice processes ran at once.
+configurations in 2,064 s and 13,040 CPU-s (user and system time by
+`/usr/bin/time`). The models configuration took 1,921 s and the drawn-core
+configuration 121 s, and at most 8 ngspice processes ran at once. The
+paragraphs below compare the earlier runs of the same work.
 
 The run of 07e92d9 made the same decks at every corner and sample, and its
 whole-modulator runs counted the same ranges of Newton iterations (338,330
